@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by readers who had only the
+requirements and the plan, and each finding was fixed in the plan. A second reading of the plan
+and the specification added one more case (S1). The table keeps the failing case, its severity,
+the fix, and the test or run that covers it now. Entries marked *with the model* or *with the
+layout* are covered once those parts exist, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trim ending on the pedestal's sign alone keeps code 7 at -2.3 mV when code 8 gives
+       +0.3 mV, and the pedestal row fails at ff_hot. An LSB planned at 2 mV grows to about
+       2.6 mV with supply and the low MIM corner.
+     - high
+     - Unit finger near minimum width, so one LSB is at most 1 mV at ff_hot. After the four
+       steps the code above (below, at 15) is measured too and the smaller \|pedestal\| is kept.
+     - ``tests/test_trim.py::test_upper_code_kept_when_nearer_zero``; row ``pedestal`` at ff_hot
+   * - 2
+     - The switch PMOS sits in an n-well at vdd and is at or below threshold at 1.65 V, so the
+       1.65 V null is NMOS channel charge against PMOS overlap charge, and plus writes to 2.8 V
+       carry PMOS channel charge.
+     - high
+     - W_n at the least that settling allows, W_p from the overlap balance, the 2.8 V column of
+       the error budget carries the PMOS channel charge.
+     - ``make thresholds`` (``runs/switch_thresholds.csv``); row ``rpv`` at 0.8 and 2.8 V
+   * - 3
+     - With the video held still after the interval, an NMOS gate drawn on SMPB never isolates
+       the hold node, yet trim reads 0 mV and write reads 100.00 %.
+     - high
+     - The trim and write benches move the video to the far end of its range at the end of the
+       interval and keep it there until the line is read.
+     - Stimulus in ``thrensa/column.py``; the planted fault "NMOS gate on SMPB" is listed as pending
+   * - 4
+     - The model has no feeding-direction term, so the buffer's input charge on plus writes
+       (about 0.29 points at 2.8 V) breaks the model agreement.
+     - high
+     - Hold-node error as a table over video, start level and code from block runs opened while
+       the buffer slews; input pair sized for a kick of at most 3 mV at tt.
+     - *with the model*: row ``model_agreement``; the kick is measured on the output buffer now
+   * - 5
+     - One ``ibias`` pin feeding two diodes gives each block about 5 uA, doubling t_w past the
+       interval and halving the buffer current.
+     - high
+     - The ``bias`` cell holds the only diode on the pin and hands vbn and vbp to the delay and
+       the buffer.
+     - Bench ``edges`` prints t_w at every corner (stretch row ``pulse_width``); row ``rpv``
+   * - 6
+     - Trimming at each corner's own supply and temperature shows nothing of a code set once at
+       test (drift about 2.7 mV/V).
+     - medium
+     - Trim once at the corner's process with 5.0 V and 27 C, then measure at the corner's own
+       supply and temperature.
+     - Benches ``trim`` and ``write`` (``trim_at_test``); rows ``pedestal`` and ``rpv`` at every corner
+   * - 7
+     - The model and the column can trim to codes one apart, up to 0.25 points at 0.8 V.
+     - medium
+     - The model bench trims once per corner and passes that code on.
+     - *with the model*
+   * - 8
+     - The last stage's SMP fall (NMOS) and SMPB rise (PMOS) drift apart at sf_hot and fs_hot,
+       70 to 190 ps from that stage alone.
+     - medium
+     - Last stage at most 100 ps and the chains at most 50 ps, with weak cross-coupled inverters
+       between SMP and SMPB.
+     - Row ``smp_skew``; ``runs/edges_before_sizing.txt`` (sf_hot and fs_hot before the last stage was sized)
+   * - 9
+     - t_f planned at exactly 2 ns/(1+e_f) leaves no margin for extracted wiring on SMP.
+     - medium
+     - Aim at (1+e_f)·t_f of at most 1.7 ns, with e_f from extracted edge runs.
+     - *with the layout*: row ``smp_fall`` on the extracted core
+   * - 10
+     - The 0.8 V budget was written at nominal C_H and vdd, and reaches 8.6 mV at ff_hot. The
+       search bound B did not match the table.
+     - medium
+     - Budget rewritten at ff_hot, B = 0.55 % in the search.
+     - Row ``rpv`` at ff_hot; ``make search`` uses B = 0.55 %
+   * - 11
+     - At 0.8 V the lowest RPV is the plus write, so a search that widens W_n on the minus
+       direction moves the wrong way.
+     - medium
+     - Case D and Case E are the lowest and highest RPV over all cases at each step.
+     - ``tests/test_search.py`` (non-monotonic case)
+   * - S1
+     - The listed corners cancel the spread of the starved delay (C·V_trip/I). High capacitance
+       at 5.5 V, which the ranges allow, stretches t_w from 80 ns to about 99 ns, so SMP falls
+       after the video moves at 100 ns.
+     - high
+     - Capacitor and supply spread budgeted independently, nominal t_w near 72 ns, a trip point
+       that does not follow vdd; the end of SMP's fall is measured.
+     - Rows ``sample_end`` (every corner) and ``sample_end_high_cap`` (ss_cold at 5.5 V)

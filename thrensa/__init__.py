@@ -1,0 +1,1 @@
+"""Thrensa column sample-and-hold: design scripts and production trim."""

@@ -1,0 +1,118 @@
+"""Column transients shared by the trim and write benches: stimulus, deck and figures."""
+
+import re
+from pathlib import Path
+
+from . import ngspice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMN = ROOT / "cells" / "column.spice"
+
+LOW, HIGH = 0.8, 2.8          # video range, V
+TRIM_VIDEO = 1.65             # steepest-luminance video level, V
+TEST_VDD, TEST_TEMP = 5.0, 27  # trim is done once, at test
+LINE = 2.5e-6                 # line period, s
+INTERVAL = 100e-9             # video interval, s
+EDGE = 1e-9                   # clk, track and video edges, s
+FIRST = 0.2e-6                # first strobe, after power-up
+TRACK_END = 1.5e-6            # track falls here in a trim run
+VIDEO_GAP = 10e-9             # video moves this long after track falls, once the switch is open
+HOLD_READ = 1.0e-6            # line read this long after track falls
+WINDOW = 20e-9                # averaging window of a line read
+
+
+def far_end(volts):
+    """The end of the video range that the next pixel moves to: the one farther from this sample."""
+    return HIGH if volts < (LOW + HIGH) / 2 else LOW
+
+
+def test_header(header):
+    """The corner's header moved to the test condition: same process, models and seed, 5.0 V and 27 C."""
+    text, count = re.subn(r"(?mi)^\.temp\s+\S+\s*$", f".temp {TEST_TEMP}", header)
+    text, found = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={TEST_VDD}", text)
+    if count != 1 or found != 1:
+        raise ngspice.SimulationError("the header has no single .temp and .param vdd line to move to the test condition")
+    return text
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def _video_steps(steps):
+    """A PWL of the video bus from (time, level) changes, each with a 1 ns edge."""
+    points, level = [(0, steps[0][1])], steps[0][1]
+    for time, new in steps[1:]:
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    return _pwl(points)
+
+
+def _deck(title, header, netlist, code, video, track, clk, stop, measures):
+    trim_bits = trim.bits(code)
+    lines = [
+        f"* {title}",
+        header.rstrip(),
+        f".include {netlist}",
+        f".include {COLUMN}",
+        ".param " + " ".join(f"trimbit{bit}={value}" for bit, value in enumerate(trim_bits)),
+        "",
+        "* supply and bias reference",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd ibias 10u",
+        "",
+        "* inputs through their source impedances",
+        f"Vvideo video_source 0 {video}",
+        "Rvideo video_source video 1k",
+        f"Vclk clk_source 0 {clk}",
+        "Rclk clk_source clk 100",
+        f"Vtrack track_source 0 {track}",
+        "Rtrack track_source track 100",
+        *[f"Vtrim{bit} trim{bit}_source 0 {{vdd*trimbit{bit}}}\nRtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(trim.BITS)],
+        "",
+        "* line: 10-section RC ladder, 20 pF and 2 kohm",
+        *[f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p" for section in range(10)],
+        "",
+        "Xdut video clk track trim0 trim1 trim2 trim3 ibias line0 vdd 0 column",
+        "",
+        ".options method=gear",
+        f".tran 0.2n {stop:.6g}",
+        *measures,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _read(name, start):
+    return f".meas tran {name} avg v(line0) from={start:.6g} to={start + WINDOW:.6g}"
+
+
+def pedestal_deck(header, netlist, code):
+    """Trim run at 1.65 V: the line read in track, then after the turn-off edge."""
+    video = _video_steps([(0, TRIM_VIDEO), (TRACK_END + VIDEO_GAP, far_end(TRIM_VIDEO))])
+    track = f"PWL(0 {{vdd}} {TRACK_END:.6g} {{vdd}} {TRACK_END + EDGE:.6g} 0)"
+    stop = TRACK_END + HOLD_READ + WINDOW
+    measures = [_read("line_track", TRACK_END - 2 * WINDOW), _read("line_held", TRACK_END + HOLD_READ - WINDOW)]
+    return _deck(f"trim run, code {code}", header, netlist, code, video, track, "0", stop, measures)
+
+
+def pedestal(header, netlist, code, folder, name):
+    """The pedestal at 1.65 V in volts: line after turn-off less line in track."""
+    figures = ngspice.run(pedestal_deck(header, netlist, code), Path(folder) / name, name, ("line_track", "line_held"))
+    return figures["line_held"][-1] - figures["line_track"][-1]
+
+
+def write_deck(header, netlist, code, target, start):
+    """Two lines: the first writes the start level, the second the target, read at the end of the line."""
+    second = FIRST + LINE
+    video = _video_steps([(0, start), (FIRST + INTERVAL, far_end(start)), (second, target), (second + INTERVAL, far_end(target))])
+    clk = f"PULSE(0 {{vdd}} {FIRST:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
+    read = second + LINE - 2 * WINDOW
+    return _deck(f"pixel write, {target:g} V from {start:g} V, code {code}", header, netlist, code, video, "0", clk,
+                 read + WINDOW, [_read("line_end", read)])
+
+
+def rpv(header, netlist, code, target, start, folder, name):
+    """RPV in percent: the settled line over the video voltage."""
+    figures = ngspice.run(write_deck(header, netlist, code, target, start), Path(folder) / name, name, ("line_end",))
+    return 100 * figures["line_end"][-1] / target
