@@ -87,6 +87,8 @@ def models(process="tt", res="typ", cap="typ", mismatch=False):
     """Model cards of one corner, with the passives' corner swapped in, without the slow .lib parse."""
     if not LIBRARY.exists():
         raise SimulationError(f"the kit's model library {LIBRARY} is missing")
+    if (res == "typ") != (cap == "typ"):
+        raise SimulationError("the kit moves resistors and capacitors together: give both as low or high, or both typical")
     text = "\n".join(_section(LIBRARY, process + "_mm" * mismatch))
     if res != "typ":
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")

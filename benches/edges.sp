@@ -1,0 +1,58 @@
+Thrensa sampling edges: pulse shaper, sampling buffer and core from power-up, second line measured
+.param vdd=5
+
+* SUPPLY AND BIAS, RAMPED FROM ZERO
+Vdd vdd 0 pwl(0 0 200n {vdd})
+Vpulse vdd vdd_pulse 0       $ pulse shaper supply, measured apart
+Ibias vdd ibias pwl(0 0 200n 10u)
+
+* INPUTS
+Vclk clk_source 0 pulse(0 {vdd} 500n 1n 1n 99n 2.5u)
+Rclk clk_source clk 100
+Rtrack track 0 10k
+Vvideo video_source 0 1.65
+Rvideo video_source video 1k
+Rtrim0 trim0 0 10k
+Rtrim1 trim1 0 10k
+Rtrim2 trim2 0 10k
+Rtrim3 vdd trim3 10k
+
+* SAMPLING PATH
+Xbias ibias vbn vbp vdd 0 bias
+Xpulse clk track vbn vbp smp_pre vdd_pulse 0 pulse_shaper
+Xbuffer smp_pre a b vdd 0 sampling_buffer
+Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core
+
+* OUTPUT BUFFER INPUT
+* estimate: gate and overlap of the buffer input device on the hold node
+Cbuffer hold 0 20f
+
+.tran 10p 5.4u 0 1n
+
+* FIRST LINE, FROM POWER-UP
+.meas tran t_first_rise when v(xcore.smp)={vdd/2} rise=1 from=400n to=2.9u
+.meas tran t_first_fall when v(xcore.smp)={vdd/2} fall=1 from=400n to=2.9u
+.meas tran first_tw_ns param='(t_first_fall-t_first_rise)*1e9'
+
+* SECOND LINE
+.meas tran t_clk when v(clk)={vdd/2} rise=1 from=2.9u
+.meas tran t_smp_rise when v(xcore.smp)={vdd/2} rise=1 from=2.9u
+.meas tran t_smp_rise90 when v(xcore.smp)={0.9*vdd} rise=1 from=2.9u
+.meas tran t_smp_fall90 when v(xcore.smp)={0.9*vdd} fall=1 from=2.9u
+.meas tran t_smp_fall when v(xcore.smp)={vdd/2} fall=1 from=2.9u
+.meas tran t_smp_fall10 when v(xcore.smp)={0.1*vdd} fall=1 from=2.9u
+.meas tran t_smpb_rise when v(xcore.smpb)={vdd/2} rise=1 from=2.9u
+.meas tran t_a_rise when v(a)={vdd/2} rise=1 from=2.9u
+.meas tran t_b_fall when v(b)={vdd/2} fall=1 from=2.9u
+.meas tran t_g3_rise when v(xcore.g3)={vdd/2} rise=1 from=2.9u
+.meas tran i_pulse avg i(Vpulse) from=2.9u to=5.4u
+.meas tran smp_skew_ps param='(t_smp_fall-t_smpb_rise)*1e12'
+.meas tran smp_fall_ns param='(t_smp_fall10-t_smp_fall90)*1e9'
+.meas tran tw_ns param='(t_smp_fall-t_smp_rise)*1e9'
+.meas tran tr_ns param='(t_smp_rise90-t_clk)*1e9'
+.meas tran smp_fall_end_ns param='(t_smp_fall10-t_clk)*1e9'
+.meas tran chain_skew_ps param='(t_a_rise-t_b_fall)*1e12'
+.meas tran finger_skew_ps param='(t_g3_rise-t_smpb_rise)*1e12'
+.meas tran delay_power_mw param='i_pulse*vdd*1e3'
+
+.end
