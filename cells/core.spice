@@ -1,6 +1,7 @@
 .subckt core a b trim0 trim1 trim2 trim3 video hold vdd vss
 
 * LAST STAGE
+* Sized for the switch of the bracketing search of 2026-12-24 (NMOS 1.57 um, PMOS 3.93 um at code 8).
 * L = 1 keeps the edges near 0.25 ns on a 1 to 2 um NMOS and a 2 to 5 um PMOS switch. The
 * SMPB pull-up is 2.5 times the SMP pull-down, so the SMP fall and the SMPB rise cross together.
 XMN1 smp a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
