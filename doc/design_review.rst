@@ -6,6 +6,9 @@ requirements and the plan, and each finding was fixed in the plan. A second read
 and the specification added one more case (S1). The table keeps the failing case, its severity,
 the fix, and the test or run that covers it now. Entries marked *with the model* or *with the
 layout* are covered once those parts exist, and stand in ``signoff/pending`` until then.
+Findings 2 and 8 were checked against the circuit as built: the switch PMOS turned out to be
+above threshold at 1.65 V at every corner, and the keepers do not reduce skew in the runs made
+(see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +41,7 @@ layout* are covered once those parts exist, and stand in ``signoff/pending`` unt
      - high
      - The trim and write benches move the video to the far end of its range at the end of the
        interval and keep it there until the line is read.
-     - Stimulus in ``thrensa/column.py``; the planted fault "NMOS gate on SMPB" is listed as pending
+     - Stimulus in ``thrensa/column.py``; planted fault ``nmos_gate_on_smpb`` fails row ``pedestal``
    * - 4
      - The model has no feeding-direction term, so the buffer's input charge on plus writes
        (about 0.29 points at 2.8 V) breaks the model agreement.
