@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -94,3 +95,12 @@ def models(process="tt", res="typ", cap="typ", mismatch=False):
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
         text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
     return text + "\n"
+
+
+def main_or_exit(main, what):
+    """Run a command's main; a failed simulation prints why and exits with code 1."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{what} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,6 @@
 """The trim bench: trim at test, then the pedestal at the corner's own supply and temperature."""
 
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -39,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.main_or_exit(main, "trim bench")

@@ -1,7 +1,6 @@
 """The write bench: trim at test, then pixel writes across the video range in both feeding directions."""
 
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import column, ngspice
@@ -9,29 +8,26 @@ from .trim_bench import environment, trim_at_test
 
 LEVELS = (0.8, 1.2, 1.65, 2.2, 2.8)
 DIRECTIONS = {"plus": column.LOW, "minus": column.HIGH}  # the level the hold node starts from
+POINTS = [(direction, start, level) for direction, start in DIRECTIONS.items() for level in LEVELS]
+
+
+def write_point(header, netlist, code, folder, point):
+    """RPV of one write, (direction, start level, video level), in a run folder of its own."""
+    direction, start, level = point
+    return column.rpv(header, netlist, code, level, start, folder, f"write_{direction}_{level:g}".replace(".", "p"))
 
 
 def main():
     header_path, netlist, folder = environment()
     header = header_path.read_text()
     code, _ = trim_at_test(header, netlist, folder)
-    points = [(direction, start, level) for direction, start in DIRECTIONS.items() for level in LEVELS]
-
-    def write(point):
-        direction, start, level = point
-        return column.rpv(header, netlist, code, level, start, folder, f"write_{direction}_{level:g}".replace(".", "p"))
-
     with ThreadPoolExecutor(max_workers=int(os.environ.get("THRENSA_JOBS", "2"))) as pool:
-        results = list(pool.map(write, points))
+        results = list(pool.map(lambda point: write_point(header, netlist, code, folder, point), POINTS))
     print(f"trim_code = {code}")
-    for (direction, _, level), value in zip(points, results):
+    for (direction, _, level), value in zip(POINTS, results):
         print(f"* {direction} write at {level:g} V")
         print(f"rpv_pct = {value:.5f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"write bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.main_or_exit(main, "write bench")
