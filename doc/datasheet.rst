@@ -163,7 +163,10 @@ pair draws from the isolated hold node while it is still slewing.
 Block figures
 -------------
 
-These come from the block benches and from block runs at each corner, all on 2026-12-24.
+The pulse and loop figures come from the edges and loop benches (``signoff sim``, 2026-12-24,
+schematic). The slew and input-kick figures come from block runs made during design, on the
+schematic, with scratch decks that are not part of the project, in which an ideal switch
+isolated the 1 pF input. They stand as estimates until the model's block runs replace them.
 
 .. list-table::
    :header-rows: 1
