@@ -9,7 +9,6 @@ import os
 import shutil
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,9 +16,10 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .column import HIGH, LOW, far_end
+from .corners import corners as locked_corners
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "thrensa.limits.toml"
 HOLD_CAP = ROOT / "cells" / "hold_cap.spice"
 RESULT = ROOT / "runs" / "search.csv"
 WORK = ROOT / "runs" / "work" / "search"
@@ -37,7 +37,6 @@ VIDEO_EDGE = 1e-9
 READ_DELAY = 60e-9            # hold node read this long after SMP has fallen
 
 # CASES
-LOW, HIGH = 0.8, 2.8
 BALANCE_VIDEO = 1.65
 VIDEOS = (LOW, BALANCE_VIDEO, HIGH)
 DIRECTIONS = {"plus": LOW, "minus": HIGH}  # level the hold node starts from
@@ -102,13 +101,9 @@ class Corner:
     cap: str = "typ"
 
 
-def corners(path=LIMITS):
-    table = tomllib.loads(Path(path).read_text())
-    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                    entry.get("res", "typ"), entry.get("cap", "typ")) for entry in table.get("corner", [])]
-    if not found:
-        raise SearchError(f"{path} lists no corners")
-    return {corner.name: corner for corner in found}
+def corners():
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  entry.get("res", "typ"), entry.get("cap", "typ")) for entry in locked_corners()}
 
 
 @dataclass(frozen=True, order=True)
@@ -123,7 +118,7 @@ class Case:
 
     @property
     def far(self):
-        return HIGH if self.video < (LOW + HIGH) / 2 else LOW
+        return far_end(self.video)
 
     def __str__(self):
         return f"{self.corner} {self.direction} {self.video:g} V"
