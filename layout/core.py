@@ -153,8 +153,14 @@ def grid(value, step=0.005):
 # Units of each finger sit symmetric about the base PMOS, g0 beside it, with a dummy at each end.
 LEFT = ["dummy", "U7", "U3", "U8", "U1", "U9", "U4", "U10"]
 RIGHT = ["U0", "U11", "U5", "U12", "U2", "U13", "U6", "U14", "dummy"]
-FINGER = {"U0": "g0", **{f"U{i}": "g1" for i in (1, 2)}, **{f"U{i}": "g2" for i in range(3, 7)},
-          **{f"U{i}": "g3" for i in range(7, 15)}}
+GATE_LINE = {
+    "MN": "smp",
+    "MP": "smpb",
+    "U0": "g0",
+    **{f"U{i}": "g1" for i in (1, 2)},
+    **{f"U{i}": "g2" for i in range(3, 7)},
+    **{f"U{i}": "g3" for i in range(7, 15)},
+}
 
 GATE_Y = -1.4                 # switch gate contacts, below the video bus
 VIDEO_Y = -0.65
@@ -209,7 +215,7 @@ def switch(drawing):
             drawing.stack(x, GATE_Y, "poly", "li")
             drawing.wire("li", [(x, GATE_Y), (x, -1.95 - 0.2)], 0.33)
             continue
-        line = {"MP": "smpb", "MN": "smp"}.get(name) or FINGER[name]
+        line = GATE_LINE[name]
         drawing.stack(x, GATE_Y, "poly", "m2")
         drawing.wire("m2", [(x, GATE_Y), (x, LINES[line])])
         drawing.stack(x, LINES[line], "m1", "m2")
@@ -307,7 +313,7 @@ def main():
     taps = {}
     for name, x in gates.items():
         if name != "dummy":
-            taps.setdefault({"MP": "smpb", "MN": "smp"}.get(name) or FINGER[name], []).append(x)
+            taps.setdefault(GATE_LINE[name], []).append(x)
     for x, _, net in rising:
         taps.setdefault(net, []).append(x)
     pair = [x for net in ("smp", "smpb") for x in taps[net]]
