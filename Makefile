@@ -1,12 +1,20 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thrensa.toml
 
-.PHONY: all test search trim sweep thresholds plots signoff write clean
+.PHONY: all layout picture test search trim sweep crossings thresholds plots signoff write clean
 
 all: test
 
 test:
+	$(PYTHON) -m pip install -q pytest numpy
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
 
 search:
 	$(PYTHON) -m thrensa.search
@@ -19,6 +27,9 @@ trim:
 
 sweep:
 	$(PYTHON) -m thrensa.write_corners
+
+crossings:
+	$(PYTHON) -m thrensa.crossings
 
 plots:
 	$(PYTHON) -m thrensa.plots

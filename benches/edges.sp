@@ -23,9 +23,28 @@ Xpulse clk track vbn vbp smp_pre vdd_pulse 0 pulse_shaper
 Xbuffer smp_pre a b vdd 0 sampling_buffer
 Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core
 
-* OUTPUT BUFFER INPUT
-* estimate: gate and overlap of the buffer input device on the hold node
-Cbuffer hold 0 20f
+* OUTPUT BUFFER AND LINE
+Xoutput hold line line vbn vbp vdd 0 output_buffer
+R1 line l1 200
+C1 l1 0 2p
+R2 l1 l2 200
+C2 l2 0 2p
+R3 l2 l3 200
+C3 l3 0 2p
+R4 l3 l4 200
+C4 l4 0 2p
+R5 l4 l5 200
+C5 l5 0 2p
+R6 l5 l6 200
+C6 l6 0 2p
+R7 l6 l7 200
+C7 l7 0 2p
+R8 l7 l8 200
+C8 l8 0 2p
+R9 l8 l9 200
+C9 l9 0 2p
+R10 l9 l10 200
+C10 l10 0 2p
 
 .tran 10p 5.4u 0 1n
 

@@ -49,6 +49,14 @@ let rise_error = 1000*abs(rise_2us - rise_final)
 let fall_error = 1000*abs(fall_2us - fall_final)
 echo settle_error_mv = $&rise_error
 echo settle_error_mv = $&fall_error
+
+* Time from each edge to the last sample outside 5 mV of the level before the next edge
+let rise_out = (time ge 1u) * (time lt 6u) * (abs(v(line) - rise_final) gt 5m)
+let fall_out = (time ge 6u) * (time lt 11u) * (abs(v(line) - fall_final) gt 5m)
+let rise_settle = 1e6 * (vecmax(rise_out * time) - 1u)
+let fall_settle = 1e6 * (vecmax(fall_out * time) - 6u)
+echo settle_time_us = $&rise_settle
+echo settle_time_us = $&fall_settle
 .endc
 
 .end

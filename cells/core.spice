@@ -1,8 +1,8 @@
 .subckt core a b trim0 trim1 trim2 trim3 video hold vdd vss
 
 * LAST STAGE
-* Sized for the switch of the bracketing search of 2026-12-24 (NMOS 1.57 um, PMOS 3.93 um at code 8).
-* L = 1 keeps the edges near 0.25 ns on a 1 to 2 um NMOS and a 2 to 5 um PMOS switch. The
+* Sized for a 1 to 2 um NMOS and a 2 to 5 um PMOS switch (1.58 um and 3.94 um at code 8 now).
+* L = 1 keeps the edges near 0.3 ns on the drawn core with its wiring. The
 * SMPB pull-up is 2.5 times the SMP pull-down, so the SMP fall and the SMPB rise cross together.
 XMN1 smp a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP1 smp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -42,13 +42,4 @@ XMN23 n3 trim3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.48
 * SWITCH AND HOLD CAPACITOR
 Xswitch video hold smp smpb g0 g1 g2 g3 vdd vss switch
 Xhold hold vss hold_cap
-
-* WIRE LOADS, ESTIMATED AT 0.2 fF/um
-Csmp smp vss 8f       $ estimate, 40 um from the last stage along the NMOS gate
-Csmpb smpb vss 8f     $ estimate, 40 um from the last stage along the base PMOS gate
-Cg0 g0 vss 3f         $ estimate, 15 um to the one-unit finger
-Cg1 g1 vss 3.5f       $ estimate, 17.5 um to the two-unit finger
-Cg2 g2 vss 4.5f       $ estimate, 22.5 um to the four-unit finger
-Cg3 g3 vss 6.5f       $ estimate, 32.5 um along the eight-unit finger
-Chold hold vss 12f    $ estimate, 60 um from the switch over the MIM plate to the core edge
 .ends core

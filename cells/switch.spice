@@ -2,9 +2,9 @@
 
 * sizes from the bracketing search of 2026-12-24 (runs/search.csv)
 * NMOS: narrowest width that keeps the base PMOS drawable, plus the width tolerance
-XMN video smp hold vss sky130_fd_pr__nfet_g5v0d10v5 w=1.57 l=0.5 ad=0.455 as=0.455 pd=3.72 ps=3.72
-* base PMOS: W_p = 2.751*W_n - 0.393 um at code 8 (3.93 um) less the eight units on g3
-XMP video smpb hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.57 l=0.5 ad=0.165 as=0.165 pd=1.72 ps=1.72
+XMN video smp hold vss sky130_fd_pr__nfet_g5v0d10v5 w=1.58 l=0.5 ad=0.458 as=0.458 pd=3.74 ps=3.74
+* base PMOS: W_p = 2.759*W_n - 0.417 um at code 8 (3.94 um) less the eight units on g3
+XMP video smpb hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
 
 * trim fingers, minimum-width unit repeated 1, 2, 4 and 8 times (about 0.5 mV a unit at 1.65 V)
 XU0 video g0 hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

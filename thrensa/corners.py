@@ -2,6 +2,9 @@
 
 import csv
 import datetime
+import re
+import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -11,6 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thrensa.limits.toml"
 CONFIG = ROOT / "signoff" / "thrensa.toml"
 BLOCKS = ("bias", "pulse_shaper", "sampling_buffer", "switch", "hold_cap", "core", "output_buffer")
+CORE_PARTS = ("core", "switch", "hold_cap")
+WIRES = ROOT / "cells" / "estimates" / "core_wires.spice"
+LAYOUT = ROOT / "layout" / "core.py"
+GDS = ROOT / "build" / "gds" / "core.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTION = (("make", "layout"), ("signoff", "extract", "signoff/core.toml", "core"))
+SCHEMATIC_NOTE = "schematic netlist with estimated wire loads"
+EXTRACTED_NOTE = "extracted core (build/extracted/core.spice)"
+
+_extraction = threading.Lock()
+_extracted = None
+_used = set()
 
 
 def corners():
@@ -28,21 +43,80 @@ def header(corner, seed=1):
             + f".option seed={seed} {options}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
 
 
+def with_wires(core, wires=WIRES):
+    """The core subcircuit with the estimated wire loads added just before its .ends."""
+    wires = Path(wires)
+    if not wires.is_file():
+        raise ngspice.SimulationError(f"{wires} is missing, so the schematic core has no wire loads")
+    ends = list(re.finditer(r"(?mi)^\.ends\s+core\s*$", core))
+    if len(ends) != 1 or not re.search(r"(?mi)^\.subckt\s+core\s", core):
+        raise ngspice.SimulationError("the core netlist has no single .subckt core ... .ends core")
+    at = ends[0].start()
+    return core[:at] + wires.read_text().rstrip() + "\n" + core[at:]
+
+
+def extracted_core():
+    """build/extracted/core.spice, drawn and extracted once in this process."""
+    global _extracted
+    with _extraction:
+        if _extracted is None:
+            for command in EXTRACTION:
+                done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+                if done.returncode != 0:
+                    tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
+                    raise ngspice.SimulationError(f"{' '.join(command)} failed with exit code {done.returncode}: "
+                                                  + " / ".join(tail))
+                # make takes the layout folder for the target when it has no rule, and then draws nothing
+                if command == EXTRACTION[0] and (not GDS.is_file() or GDS.stat().st_mtime < LAYOUT.stat().st_mtime):
+                    raise ngspice.SimulationError(f"make layout left {GDS} missing or older than {LAYOUT}")
+            if not EXTRACTED.is_file():
+                raise ngspice.SimulationError(f"the extraction wrote no {EXTRACTED}")
+            text = EXTRACTED.read_text()
+            if not re.search(r"(?mi)^\.subckt\s+core\s", text):
+                raise ngspice.SimulationError(f"{EXTRACTED} holds no subcircuit core")
+            # a closing .end would stop the deck that includes this file
+            _extracted = re.sub(r"(?mi)^\.end\s*$", "", text)
+        return _extracted
+
+
+def drawn():
+    return LAYOUT.exists()
+
+
+def netlist_note():
+    """What the netlists made in this process were, for a record's first line."""
+    if not _used:
+        raise ngspice.SimulationError("no netlist was made in this run, so the record cannot name one")
+    return " and ".join(sorted(_used))
+
+
 def netlist(folder):
-    """The column's blocks in one file, as the sign-off tool hands them to a command bench."""
+    """The column's blocks in one file, as the sign-off tool hands them to a command bench.
+
+    Once the core is drawn, its extraction stands in for the core, switch and hold capacitor
+    schematics. Until then the schematic core carries the estimated wire loads.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if drawn():
+        parts = [(ROOT / "cells" / f"{block}.spice").read_text() for block in BLOCKS if block not in CORE_PARTS]
+        parts.append(extracted_core())
+        _used.add(EXTRACTED_NOTE)
+    else:
+        parts = [(ROOT / "cells" / f"{block}.spice").read_text() for block in BLOCKS]
+        parts[BLOCKS.index("core")] = with_wires(parts[BLOCKS.index("core")])
+        _used.add(SCHEMATIC_NOTE)
     path = folder / "cells.spice"
-    path.write_text("".join((ROOT / "cells" / f"{block}.spice").read_text() + "\n" for block in BLOCKS))
+    path.write_text("".join(part + "\n" for part in parts))
     return path
 
 
 def write_record(name, generator, note, header, rows):
-    """A generated CSV in runs/, whose first line names its generator, its date and how it was run."""
+    """A generated CSV in runs/, whose first line names its generator, its date, how it was run and its netlist."""
     path = ROOT / "runs" / name
     path.parent.mkdir(exist_ok=True)
     with open(path, "w", newline="") as stream:
-        stream.write(f"# generated by {generator}, run of {datetime.date.today()}, {note}; schematic netlist, no mismatch\n")
+        stream.write(f"# generated by {generator}, run of {datetime.date.today()}, {note}; {netlist_note()}, no mismatch\n")
         table = csv.writer(stream)
         table.writerow(header)
         table.writerows(rows)

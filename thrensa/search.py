@@ -1,11 +1,13 @@
-"""Switch sizing by charge-injection balance and a bracketing search of W_n and t_r."""
+"""Switch sizing by charge-injection balance and a bracketing search of W_n, t_r and t_f."""
 
 import argparse
 import csv
 import datetime
+import itertools
 import math
 import multiprocessing
 import os
+import re
 import shutil
 import sys
 import time
@@ -15,12 +17,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import corners as netlists
 from . import ngspice
 from .column import HIGH, LOW, far_end
-from .corners import corners as locked_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 HOLD_CAP = ROOT / "cells" / "hold_cap.spice"
+EDGES_DECK = ROOT / "benches" / "edges.sp"
 RESULT = ROOT / "runs" / "search.csv"
 WORK = ROOT / "runs" / "work" / "search"
 
@@ -35,6 +38,8 @@ HOLD_WIRE = 20e-15            # hold-node wire, estimate
 SOURCE = 1e3                  # video source resistance, ohm
 VIDEO_EDGE = 1e-9
 READ_DELAY = 60e-9            # hold node read this long after SMP has fallen
+RISE_LEVEL = 0.9              # t_r ends at SMP 90 %, as the edges testbench measures it
+FALL_SHARE = 0.8              # t_f is the 90 to 10 % part of the fall ramp
 
 # CASES
 BALANCE_VIDEO = 1.65
@@ -44,8 +49,9 @@ DIRECTIONS = {"plus": LOW, "minus": HIGH}  # level the hold node starts from
 # SEARCH
 BAND = 0.55                   # % of RPV, hold-node share of the error budget
 RELATION_WIDTHS = (2.0, 3.0, 4.0, 6.0)   # um of W_n for the width relation
-RELATION_RISE = 3e-9
-RISES = (2e-9, 3e-9, 4e-9, 5e-9, 6e-9)  # t_r grid, strobe to SMP high
+RISE_TOP = 6e-9               # top of the t_r range
+EDGE_POINTS = 3               # t_r and t_f points each, from the built edge to the top of its range
+PATH_FIGURES = ("tr_ns", "smp_fall_ns", "tw_ns")
 WIDEST = 10.0                 # um, W_n at the top of the search range
 WIDTH_SPREAD = 0.05           # um, drawn-width tolerance taken for both devices
 WIDTH_TOLERANCE = 0.02        # um, end of a W_n bisection
@@ -73,19 +79,22 @@ class Budget:
     skew: float = 0.15e-9
     fall_reach: float = 1.7e-9     # (1 + e_f) t_f aimed at on the extracted core
 
-    def fall(self):
+    def fall_bound(self):
+        """Longest t_f: SMPB must be up before the video moves, and the core's fall reach."""
         return min(2 * (self.strobe_to_video - self.skew), self.fall_reach) / (1 + self.fall_spread)
 
-    def width(self, rise):
-        spare = self.period * (1 - self.period_spread) - (1 + self.rise_spread) * rise - (1 + self.fall_spread) * self.fall()
-        if spare <= 0:
+    def width(self, rise, fall):
+        if not 0 < fall <= self.fall_bound() * (1 + 1e-9):
+            raise SearchError(f"t_f = {fall * 1e9:g} ns is outside 0 to {self.fall_bound() * 1e9:.3f} ns")
+        spare = self.period * (1 - self.period_spread) - (1 + self.rise_spread) * rise - (1 + self.fall_spread) * fall
+        if spare <= 0 or rise <= 0:
             raise SearchError(f"t_r = {rise * 1e9:g} ns leaves no t_w in the pulse budget")
         return spare / (1 + self.width_spread)
 
-    def edges(self, rise, spread=0):
+    def edges(self, rise, fall, spread=0):
         """t_r, t_w and t_f, each moved by its own spread times -1 (early), 0 or +1 (late)."""
-        return (rise * (1 + spread * self.rise_spread), self.width(rise) * (1 + spread * self.width_spread),
-                self.fall() * (1 + spread * self.fall_spread))
+        return (rise * (1 + spread * self.rise_spread), self.width(rise, fall) * (1 + spread * self.width_spread),
+                fall * (1 + spread * self.fall_spread))
 
 
 BUDGET = Budget()
@@ -103,7 +112,14 @@ class Corner:
 
 def corners():
     return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                  entry.get("res", "typ"), entry.get("cap", "typ")) for entry in locked_corners()}
+                                  entry.get("res", "typ"), entry.get("cap", "typ")) for entry in netlists.corners()}
+
+
+def edge_range(built, top, points=EDGE_POINTS):
+    """Edges from the one the sampling path makes up to the top of its range, evenly on a log scale."""
+    if not 0 < built < top:
+        raise SearchError(f"the built edge of {built * 1e9:.3f} ns is not inside its range, below {top * 1e9:.3f} ns")
+    return tuple(float(value) for value in np.geomspace(built, top, points))
 
 
 @dataclass(frozen=True, order=True)
@@ -172,10 +188,10 @@ def worst(rpvs, count):
     return ranked[:count], ranked[::-1][:count]
 
 
-def select_candidates(evaluate, cases, widths, rise, count=CANDIDATES):
-    """Case D and Case E candidates: the bottom and top few at each end of the W_n range."""
+def select_candidates(evaluate, cases, widths, pulses, count=CANDIDATES):
+    """Case D and Case E candidates: the bottom and top few at each end of the W_n range, at each pulse."""
     lowest, highest = [], []
-    for rpvs in evaluate([(width, rise) for width in widths], cases):
+    for rpvs in evaluate([(width, pulse) for pulse in pulses for width in widths], cases):
         bottom, top = worst(rpvs, count)
         lowest += [case for case in bottom if case not in lowest]
         highest += [case for case in top if case not in highest]
@@ -185,9 +201,17 @@ def select_candidates(evaluate, cases, widths, rise, count=CANDIDATES):
 # BRACKETING SEARCH
 @dataclass
 class Window:
-    rise: float
+    pulse: tuple             # (t_r, t_f)
     minimum: float | None    # None when no W_n in the range is wide enough
     maximum: float | None    # None when no W_n in the range is narrow enough
+
+    @property
+    def rise(self):
+        return self.pulse[0]
+
+    @property
+    def fall(self):
+        return self.pulse[1]
 
     def span(self):
         if self.minimum is None or self.maximum is None:
@@ -211,70 +235,81 @@ def too_wide(rpvs, slopes, band=BAND):
                for case, value in rpvs.items())
 
 
-def bracket(evaluate, rises, candidates, low, high, band=BAND, tolerance=WIDTH_TOLERANCE, steps=STEPS):
-    """W_n,min and W_n,max at each t_r, all bisections stepped together.
+def bracket(evaluate, pulses, candidates, low, high, band=BAND, tolerance=WIDTH_TOLERANCE, steps=STEPS):
+    """W_n,min and W_n,max at each (t_r, t_f), all bisections stepped together.
 
     Each candidate is tied to the side it limits by the sign of its RPV change from the narrowest
     to the widest W_n. The lowest RPV can be a write whose RPV falls as W_n grows (injection at
     0.8 V), and that case must bound W_n from above, not push it wider.
     """
-    rises = list(rises)
-    results = evaluate([(low, rise) for rise in rises] + [(high, rise) for rise in rises], candidates)
+    pulses = [tuple(pulse) for pulse in pulses]
+    results = evaluate([(low, pulse) for pulse in pulses] + [(high, pulse) for pulse in pulses], candidates)
     slopes, lower, upper, windows = {}, {}, {}, {}
-    for index, rise in enumerate(rises):
-        narrow, wide = results[index], results[len(rises) + index]
-        slopes[rise] = _slopes(narrow, wide)
-        window = windows[rise] = Window(rise, low, high)
-        if too_narrow(narrow, slopes[rise], band):
-            if too_narrow(wide, slopes[rise], band):
+    for index, pulse in enumerate(pulses):
+        narrow, wide = results[index], results[len(pulses) + index]
+        slopes[pulse] = _slopes(narrow, wide)
+        window = windows[pulse] = Window(pulse, low, high)
+        if too_narrow(narrow, slopes[pulse], band):
+            if too_narrow(wide, slopes[pulse], band):
                 window.minimum = None
             else:
-                lower[rise] = [low, high]        # fails, passes
-        if too_wide(wide, slopes[rise], band):
-            if too_wide(narrow, slopes[rise], band):
+                lower[pulse] = [low, high]        # fails, passes
+        if too_wide(wide, slopes[pulse], band):
+            if too_wide(narrow, slopes[pulse], band):
                 window.maximum = None
             else:
-                upper[rise] = [low, high]        # passes, fails
+                upper[pulse] = [low, high]        # passes, fails
 
     for _ in range(steps):
-        open_lower = [rise for rise, (fail, good) in lower.items() if good - fail > tolerance]
-        open_upper = [rise for rise, (good, fail) in upper.items() if fail - good > tolerance]
+        open_lower = [pulse for pulse, (fail, good) in lower.items() if good - fail > tolerance]
+        open_upper = [pulse for pulse, (good, fail) in upper.items() if fail - good > tolerance]
         if not open_lower and not open_upper:
             break
-        points = [(sum(lower[rise]) / 2, rise) for rise in open_lower] + [(sum(upper[rise]) / 2, rise) for rise in open_upper]
+        points = [(sum(lower[pulse]) / 2, pulse) for pulse in open_lower] + [(sum(upper[pulse]) / 2, pulse) for pulse in open_upper]
         results = evaluate(points, candidates)
-        for (width, rise), rpvs in zip(points[:len(open_lower)], results[:len(open_lower)]):
-            lower[rise][0 if too_narrow(rpvs, slopes[rise], band) else 1] = width
-        for (width, rise), rpvs in zip(points[len(open_lower):], results[len(open_lower):]):
-            upper[rise][1 if too_wide(rpvs, slopes[rise], band) else 0] = width
+        for (width, pulse), rpvs in zip(points[:len(open_lower)], results[:len(open_lower)]):
+            lower[pulse][0 if too_narrow(rpvs, slopes[pulse], band) else 1] = width
+        for (width, pulse), rpvs in zip(points[len(open_lower):], results[len(open_lower):]):
+            upper[pulse][1 if too_wide(rpvs, slopes[pulse], band) else 0] = width
 
-    for rise, (_, good) in lower.items():
-        windows[rise].minimum = good
-    for rise, (good, _) in upper.items():
-        windows[rise].maximum = good
-    return [windows[rise] for rise in rises]
+    for pulse, (_, good) in lower.items():
+        windows[pulse].minimum = good
+    for pulse, (good, _) in upper.items():
+        windows[pulse].maximum = good
+    return [windows[pulse] for pulse in pulses]
 
 
 @dataclass(frozen=True)
 class Choice:
     rise: float
+    fall: float
     width: float
     window: Window
 
 
-def choose(windows, margin):
-    """The longest t_r whose window still holds the width tolerance, and W_n near its lower edge.
+def _pulse_text(pulse):
+    return f"t_r {pulse[0] * 1e9:.3g} ns, t_f {pulse[1] * 1e9:.3g} ns"
 
-    The reference procedure lengthens t_r until the window shrinks to the margin and takes its
-    middle. When the window is still wider at the last t_r of the grid, W_n is put half a margin
-    above W_n,min, where that procedure would end.
+
+def choose(windows, margin, built):
+    """The edges that the sampling path makes, and W_n half a margin above W_n,min there.
+
+    The reference procedure lengthens t_r and t_f until the window shrinks to the margin, which
+    lets the delay buffer shrink. The last stage here is already sized and drawn, so the search
+    keeps its edges, and the rest of the grid shows how far they could move. A window narrower
+    than the margin at the built edges is a failure that names the grid points that would hold
+    it, so that the last stage can be resized to one of them.
     """
-    feasible = [window for window in windows if window.span() >= margin]
-    if not feasible:
-        spans = ", ".join(f"{window.rise * 1e9:g} ns: {window.span():.3f} um" for window in windows)
-        raise SearchError(f"no t_r leaves a W_n window of {margin:.3f} um ({spans})")
-    best = max(feasible, key=lambda window: window.rise)
-    return Choice(best.rise, best.minimum + margin / 2, best)
+    table = {window.pulse: window for window in windows}
+    built = tuple(built)
+    if built not in table:
+        raise SearchError(f"the grid does not hold the built edges ({_pulse_text(built)})")
+    window = table[built]
+    if window.span() < margin:
+        feasible = "; ".join(_pulse_text(other.pulse) for other in windows if other.span() >= margin) or "none"
+        raise SearchError(f"the W_n window at the built edges ({_pulse_text(built)}) is under the {margin:.3f} um "
+                          f"margin; grid points that hold it: {feasible}")
+    return Choice(built[0], built[1], window.minimum + margin / 2, window)
 
 
 def snap(width):
@@ -311,18 +346,18 @@ class Run:
     corner: Corner
     nmos: float
     pmos: float
-    rise: float
+    pulse: tuple                  # t_r, t_w and t_f, spreads already applied
     start: float
     video: float
     far: float | None = None      # level the video moves to after the interval, None to hold it
     code: int = MID_CODE
-    spread: int = 0
 
     def deck(self, models, budget=BUDGET):
         vdd = self.corner.vdd
-        rise, width, fall = budget.edges(self.rise, self.spread)
-        opened = rise + width
-        closed = opened + fall
+        rise, width, fall = self.pulse
+        top = rise / RISE_LEVEL
+        opened = top + width
+        closed = opened + fall / FALL_SHARE
         read = closed + READ_DELAY
         # ngspice can fail its last step on an odd stop time, so the run ends on a whole nanosecond
         stop = math.ceil(read / 1e-9 + 1) * 1e-9
@@ -341,8 +376,8 @@ class Run:
             f"Vdd vdd 0 {vdd:g}",
             f"Vvideo video_source 0 {video}",
             f"Rvideo video_source video {SOURCE:g}",
-            f"Vsmp smp 0 {_pwl([(0, 0), (rise, vdd), (opened, vdd), (closed, 0)])}",
-            f"Vsmpb smpb 0 {_pwl([(0, vdd), (rise, 0), (opened, 0), (closed, vdd)])}",
+            f"Vsmp smp 0 {_pwl([(0, 0), (top, vdd), (opened, vdd), (closed, 0)])}",
+            f"Vsmpb smpb 0 {_pwl([(0, vdd), (top, 0), (opened, 0), (closed, vdd)])}",
             f"Xswitch video hold smp smpb {gates} vdd 0 switch",
             "Xhold hold 0 hold_cap",
             f"Cload hold 0 {HOLD_LOAD:g}",
@@ -355,6 +390,30 @@ class Run:
             f".meas tran held_after find v(hold) at={read:.6g}",
             ".end",
         ]) + "\n"
+
+
+def flat_width(half_width, rise, fall):
+    """Flat top of the search's pulse whose 50 % points are half_width apart."""
+    return half_width - 0.5 * (rise / RISE_LEVEL + fall / FALL_SHARE)
+
+
+# SAMPLING PATH
+def path_deck(header, netlist, deck=EDGES_DECK):
+    """The edges testbench on a netlist file, its own supply value replaced by the corner's header."""
+    title, _, body = Path(deck).read_text().partition("\n")
+    body, count = re.subn(r"(?mi)^\.param\s+vdd\s*=.*$", "", body)
+    if count != 1:
+        raise SearchError(f"{deck} has {count} .param vdd lines, one expected")
+    return "\n".join([title, header.rstrip(), f".include {netlist}", body])
+
+
+def path_edges(figures):
+    """t_r, t_f and the 50 % pulse width of the built path, in seconds, from the edges figures."""
+    rise, fall, width = (figures[name][-1] * 1e-9 for name in PATH_FIGURES)
+    if not (0 < rise < RISE_TOP and 0 < fall < BUDGET.fall_bound() and 0 < width < BUDGET.period):
+        raise SearchError(f"the sampling path's edges are out of reach: t_r {rise * 1e9:g} ns, t_f {fall * 1e9:g} ns, "
+                          f"t_w {width * 1e9:g} ns")
+    return rise, fall, width
 
 
 # PARALLEL RUNS
@@ -380,6 +439,11 @@ def _simulate(run):
     return figures["held_open"][-1], figures["held_after"][-1]
 
 
+def _simulate_path(job):
+    name, deck = job
+    return path_edges(ngspice.run(deck, _folder, f"path_{name}", PATH_FIGURES))
+
+
 class Simulator:
     """ngspice behind the search: a process pool, every run logged as one row."""
 
@@ -390,6 +454,7 @@ class Simulator:
         self.step = ""
         self.rows = []
         self.memo = {}
+        self.work = Path(work)
         shutil.rmtree(work, ignore_errors=True)
         Path(work).mkdir(parents=True)
         counter = multiprocessing.get_context("fork").Value("i", 0)
@@ -409,39 +474,62 @@ class Simulator:
         slope, offset = self.relation
         return slope * nmos + offset
 
-    def rpvs(self, points, cases):
-        """RPV in % of every case at every (W_n, t_r), the search's evaluation function."""
-        wanted = {}
-        for width, rise in points:
-            for case in cases:
-                key = (width, self.pmos(width), rise, self.spread, case)
-                if key not in self.memo and key not in wanted:
-                    corner = self.corners[case.corner]
-                    wanted[key] = Run(corner, width, self.pmos(width), rise, case.start, case.video, case.far,
-                                      spread=self.spread)
-        for key, (opened, after) in zip(wanted, self.simulate(list(wanted.values()))):
-            width, _, rise, _, case = key
-            self.memo[key] = 100 * after / case.video
-            point = dict(t_r_ns=rise * 1e9, w_n_um=width, w_p_um=self.pmos(width), corner=case.corner,
-                         direction=case.direction, video_v=case.video)
+    def path(self):
+        """t_r, t_f and 50 % width of the sampling path at every corner, from the edges testbench."""
+        self.step = "path"
+        locked = {entry["name"]: entry for entry in netlists.corners()}
+        netlist = netlists.netlist(self.work / "path").resolve()
+        jobs = [(name, path_deck(netlists.header(locked[name]), netlist)) for name in self.corners]
+        found = dict(zip(self.corners, self.pool.map(_simulate_path, jobs)))
+        for name, (rise, fall, width) in found.items():
+            self.log(corner=name, quantity="built_t_r_ns", value=rise * 1e9)
+            self.log(corner=name, quantity="built_t_f_ns", value=fall * 1e9)
+            self.log(corner=name, quantity="built_t_w_ns", value=width * 1e9)
+        return found
+
+    def held(self, runs, cases):
+        """RPV in % of each run, logged against its case."""
+        results = self.simulate(runs)
+        values = []
+        for run, case, (opened, after) in zip(runs, cases, results):
+            values.append(100 * after / case.video)
+            point = dict(t_r_ns=run.pulse[0] * 1e9, t_w_ns=run.pulse[1] * 1e9, t_f_ns=run.pulse[2] * 1e9,
+                         w_n_um=run.nmos, w_p_um=run.pmos, corner=case.corner, direction=case.direction,
+                         video_v=case.video)
             self.log(**point, quantity="open_error_mv", value=(opened - case.video) * 1e3)
-            self.log(**point, quantity="rpv_pct", value=self.memo[key])
-        return [{case: self.memo[(width, self.pmos(width), rise, self.spread, case)] for case in cases}
-                for width, rise in points]
+            self.log(**point, quantity="rpv_pct", value=values[-1])
+        return values
+
+    def rpvs(self, points, cases):
+        """RPV in % of every case at every (W_n, (t_r, t_f)), the search's evaluation function."""
+        wanted = {}
+        for width, (rise, fall) in points:
+            pulse = BUDGET.edges(rise, fall, self.spread)
+            for case in cases:
+                key = (width, self.pmos(width), pulse, case)
+                if key not in self.memo and key not in wanted:
+                    wanted[key] = Run(self.corners[case.corner], width, self.pmos(width), pulse, case.start, case.video,
+                                      case.far)
+        values = self.held(list(wanted.values()), [key[3] for key in wanted])
+        for key, value in zip(wanted, values):
+            self.memo[key] = value
+        return [{case: self.memo[(width, self.pmos(width), BUDGET.edges(rise, fall, self.spread), case)] for case in cases}
+                for width, (rise, fall) in points]
 
 
 # STEPS
-def width_relation(simulator, widths=RELATION_WIDTHS):
+def width_relation(simulator, pulse, widths=RELATION_WIDTHS):
     simulator.step = "relation"
     floor = MID_CODE * UNIT + MIN_WIDTH
     tt = simulator.corners["tt"]
+    edges = BUDGET.edges(*pulse)
 
     def pedestals(pairs):
-        runs = [Run(tt, nmos, pmos, RELATION_RISE, BALANCE_VIDEO, BALANCE_VIDEO) for nmos, pmos in pairs]
+        runs = [Run(tt, nmos, pmos, edges, BALANCE_VIDEO, BALANCE_VIDEO) for nmos, pmos in pairs]
         values = [after - opened for opened, after in simulator.simulate(runs)]
         for (nmos, pmos), value in zip(pairs, values):
-            simulator.log(t_r_ns=RELATION_RISE * 1e9, w_n_um=nmos, w_p_um=pmos, corner="tt", video_v=BALANCE_VIDEO,
-                          quantity="pedestal_mv", value=value * 1e3)
+            simulator.log(t_r_ns=edges[0] * 1e9, t_w_ns=edges[1] * 1e9, t_f_ns=edges[2] * 1e9, w_n_um=nmos, w_p_um=pmos,
+                          corner="tt", video_v=BALANCE_VIDEO, quantity="pedestal_mv", value=value * 1e3)
         return values
 
     found = balance_widths(pedestals, widths, [floor] * len(widths), [4 * width + 4 for width in widths])
@@ -453,12 +541,13 @@ def width_relation(simulator, widths=RELATION_WIDTHS):
     return relation
 
 
-def trim_check(simulator, nmos, pmos, rise):
+def trim_check(simulator, nmos, pmos, pulse):
     """Untrimmed pedestal at code 8 and the LSB from codes 7 and 9, at every corner."""
     simulator.step = "trim"
     codes = (MID_CODE - 1, MID_CODE, MID_CODE + 1)
     names = list(simulator.corners)
-    runs = [Run(simulator.corners[name], nmos, pmos, rise, BALANCE_VIDEO, BALANCE_VIDEO, code=code)
+    edges = BUDGET.edges(*pulse)
+    runs = [Run(simulator.corners[name], nmos, pmos, edges, BALANCE_VIDEO, BALANCE_VIDEO, code=code)
             for name in names for code in codes]
     values = iter(after - opened for opened, after in simulator.simulate(runs))
     report = {}
@@ -475,16 +564,39 @@ def trim_check(simulator, nmos, pmos, rise):
     return report
 
 
-def search(simulator, band=BAND, rises=RISES):
+def built_check(simulator, nmos, pmos, built, cases):
+    """RPV of every case at its own corner's built edges and pulse width."""
+    simulator.step = "check_built"
+    runs = []
+    for case in cases:
+        rise, fall, width = built[case.corner]
+        runs.append(Run(simulator.corners[case.corner], nmos, pmos, (rise, flat_width(width, rise, fall), fall),
+                        case.start, case.video, case.far))
+    return dict(zip(cases, simulator.held(runs, cases)))
+
+
+def search(simulator, band=BAND):
     corner_names = list(simulator.corners)
+    if "tt" not in corner_names:
+        raise SearchError("the corners hold no tt, so the built edges have no nominal")
     cases = all_cases(corner_names)
-    relation = simulator.relation = width_relation(simulator)
+
+    built = simulator.path()
+    nominal = built["tt"][:2]
+    print(f"sampling path at tt: t_r {nominal[0] * 1e9:.3f} ns, t_f {nominal[1] * 1e9:.3f} ns, "
+          f"t_w {built['tt'][2] * 1e9:.1f} ns")
+
+    relation = simulator.relation = width_relation(simulator, nominal)
     print(f"width relation at {BALANCE_VIDEO} V, tt: W_p = {relation[0]:.4f} W_n + {relation[1]:.4f} um")
 
     # narrowest W_n whose base PMOS stays drawable at code 8
     floor = math.ceil((MID_CODE * UNIT + MIN_WIDTH - relation[1]) / relation[0] / GRID) * GRID
+    rises = edge_range(nominal[0], RISE_TOP)
+    falls = edge_range(nominal[1], BUDGET.fall_bound())
+    pulses = list(itertools.product(rises, falls))
+
     simulator.step = "candidates"
-    lowest, highest = select_candidates(simulator.rpvs, cases, (floor, WIDEST), max(rises))
+    lowest, highest = select_candidates(simulator.rpvs, cases, (floor, WIDEST), [nominal, (rises[-1], falls[-1])])
     candidates = lowest + [case for case in highest if case not in lowest]
     print("Case D candidates: " + "; ".join(map(str, lowest)))
     print("Case E candidates: " + "; ".join(map(str, highest)))
@@ -494,16 +606,17 @@ def search(simulator, band=BAND, rises=RISES):
         simulator.log(corner=case.corner, direction=case.direction, video_v=case.video, quantity="case_e", value=1)
 
     simulator.step = "bracket"
-    windows = bracket(simulator.rpvs, rises, candidates, floor, WIDEST, band)
+    windows = bracket(simulator.rpvs, pulses, candidates, floor, WIDEST, band)
     for window in windows:
         for quantity, value in (("w_n_min_um", window.minimum), ("w_n_max_um", window.maximum)):
-            simulator.log(t_r_ns=window.rise * 1e9, quantity=quantity, value="none" if value is None else value)
+            simulator.log(t_r_ns=window.rise * 1e9, t_f_ns=window.fall * 1e9, quantity=quantity,
+                          value="none" if value is None else value)
         edges = ["none" if value is None else f"{value:.3f}" for value in (window.minimum, window.maximum)]
-        print(f"t_r = {window.rise * 1e9:g} ns: W_n,min {edges[0]} um, W_n,max {edges[1]} um")
+        print(f"{_pulse_text(window.pulse)}: W_n,min {edges[0]} um, W_n,max {edges[1]} um")
 
     slope = relation[0]
     margin = max(2 * WIDTH_SPREAD, 2 * WIDTH_SPREAD / slope)
-    choice = choose(windows, margin)
+    choice = choose(windows, margin, nominal)
     nmos = snap(choice.width)
     pmos = snap(slope * nmos + relation[1])
 
@@ -512,20 +625,29 @@ def search(simulator, band=BAND, rises=RISES):
     check = {}
     for spread, label in PULSES.items():
         simulator.step, simulator.spread = f"check_{label}", spread
-        for case, value in simulator.rpvs([(nmos, choice.rise)], cases)[0].items():
+        for case, value in simulator.rpvs([(nmos, nominal)], cases)[0].items():
             check[(label, case)] = value
     simulator.spread = 0
+    for case, value in built_check(simulator, nmos, pmos, built, cases).items():
+        check[("built", case)] = value
     low_case, high_case = worst(check, 1)
     inside = all(abs(value - 100) <= band for value in check.values())
 
-    trims = trim_check(simulator, nmos, pmos, choice.rise)
+    trims = trim_check(simulator, nmos, pmos, nominal)
     return dict(relation=relation, floor=floor, candidates=(lowest, highest), windows=windows, margin=margin,
                 choice=choice, nmos=nmos, pmos=pmos, check=check, worst=(low_case[0], high_case[0]), inside=inside,
-                trims=trims)
+                trims=trims, built=built)
 
 
 # RECORD
-FIELDS = ("step", "t_r_ns", "w_n_um", "w_p_um", "corner", "direction", "video_v", "quantity", "value")
+FIELDS = ("step", "t_r_ns", "t_w_ns", "t_f_ns", "w_n_um", "w_p_um", "corner", "direction", "video_v", "quantity", "value")
+
+
+def _netlist_note():
+    try:
+        return netlists.netlist_note()
+    except ngspice.SimulationError:
+        return "no column netlist, none was made"
 
 
 def write_rows(path, rows, command):
@@ -533,7 +655,8 @@ def write_rows(path, rows, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     stamp = datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
     with path.open("w", newline="") as handle:
-        handle.write(f"# generated by thrensa/search.py on {stamp}: {command}\n")
+        handle.write(f"# generated by thrensa/search.py on {stamp}: {command}; sampling path on the {_netlist_note()}, "
+                     "switch and hold node at the searched widths, no mismatch\n")
         writer = csv.DictWriter(handle, FIELDS, restval="")
         writer.writeheader()
         for row in rows:
@@ -542,9 +665,12 @@ def write_rows(path, rows, command):
 
 def summary_rows(result, budget=BUDGET):
     choice = result["choice"]
+    built = result["built"]["tt"]
     rows = [("w_n_um", result["nmos"]), ("w_p_um", result["pmos"]), ("w_p_base_um", result["pmos"] - MID_CODE * UNIT),
-            ("unit_um", UNIT), ("t_r_ns", choice.rise * 1e9), ("t_w_ns", budget.width(choice.rise) * 1e9),
-            ("t_f_ns", budget.fall() * 1e9), ("a", result["relation"][0]), ("b_um", result["relation"][1]),
+            ("unit_um", UNIT), ("t_r_ns", choice.rise * 1e9), ("t_w_ns", budget.width(choice.rise, choice.fall) * 1e9),
+            ("t_f_ns", choice.fall * 1e9), ("t_f_bound_ns", budget.fall_bound() * 1e9),
+            ("built_t_r_ns", built[0] * 1e9), ("built_t_f_ns", built[1] * 1e9), ("built_t_w_ns", built[2] * 1e9),
+            ("a", result["relation"][0]), ("b_um", result["relation"][1]),
             ("w_n_floor_um", result["floor"]), ("margin_um", result["margin"]),
             ("w_n_min_um", choice.window.minimum), ("w_n_max_um", choice.window.maximum),
             ("rpv_min_pct", result["check"][result["worst"][0]]), ("rpv_max_pct", result["check"][result["worst"][1]]),
@@ -586,7 +712,7 @@ def main(argv=None):
     choice = result["choice"]
     print(f"chosen: W_n = {result['nmos']:.2f} um, W_p = {result['pmos']:.2f} um at code 8 "
           f"(base {result['pmos'] - MID_CODE * UNIT:.2f} um), t_r = {choice.rise * 1e9:g} ns, "
-          f"t_w = {BUDGET.width(choice.rise) * 1e9:.2f} ns, t_f = {BUDGET.fall() * 1e9:.3f} ns")
+          f"t_w = {BUDGET.width(choice.rise, choice.fall) * 1e9:.2f} ns, t_f = {choice.fall * 1e9:.3f} ns")
     low_case, high_case = result["worst"]
     print(f"check on {len(result['check'])} runs: RPV from {result['check'][low_case]:.3f} % ({low_case[1]}, "
           f"{low_case[0]} edges) to {result['check'][high_case]:.3f} % ({high_case[1]}, {high_case[0]} edges)")

@@ -1,0 +1,19 @@
+output buffer input-referred offset in unity gain, 20 pF line, 1.65 V input
+.param vdd=5
+
+* SUPPLY AND BIAS, RAMPED FROM ZERO
+VDD vdd 0 pwl(0 0 1u {vdd})
+IREF vdd ibias pwl(0 0 1u 10u)
+Xbias ibias vbn vbp vdd 0 bias
+
+* BUFFER
+VIN inp 0 1.65
+Xbuffer inp line line vbn vbp vdd 0 output_buffer
+CLINE line 0 20p
+
+* The offset is read from a transient because a failed operating point would silently become one.
+.tran 10n 10u
+.meas tran line_mean avg v(line) from=8u to=10u
+.meas tran input_mean avg v(inp) from=8u to=10u
+.meas tran offset_mv param='(line_mean-input_mean)*1e3'
+.end

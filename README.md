@@ -47,24 +47,30 @@ prints. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
-The tools are the SKY130A kit under `PDK_ROOT`, ngspice 45, Python 3.11 with
-`python3 -m pip install pytest numpy` (matplotlib for `make plots`), and the sign-off tool
-`signoff`, which this project needs and does not ship. Only a run whose last line reads
-SIGNOFF PASS is signed off.
+The tools are the SKY130A kit under `PDK_ROOT`, ngspice 45, Python 3.11 (matplotlib for
+`make plots`), and the sign-off tool `signoff`, which this project needs and does not ship. Only
+a run whose last line reads SIGNOFF PASS is signed off.
 
-Run the pixel write at the typical corner (trim at test, then the ten writes):
+Run the pixel write at the typical corner (trim at test, then the ten writes). It needs nothing
+but the tools above, on a clean clone:
 
     make write
 
-Run the tests:
+Run the tests. The target first installs pytest and numpy with `python3 -m pip`:
 
     make test
+
+The search, trim and sweep runs simulate the core as drawn once `layout/core.py` exists. Each
+such run then draws and extracts the core once (`make layout`, then
+`signoff extract signoff/core.toml core`) and stops if either step fails. Until the core is
+drawn they use its schematic with the wire loads estimated in
+`cells/estimates/core_wires.spice`. The first line of each record names the netlist it used.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make search` | width relation and bracketing search of the switch, writes `runs/search.csv` |
+| `make search` | edges of the built sampling path, width relation and bracketing search of W_n, t_r and t_f, writes `runs/search.csv` |
 | `make trim` | production trim at every corner, writes `runs/trim.csv` |
 | `make sweep` | pixel writes at every corner after trim, writes `runs/write.csv` |
 | `make thresholds` | operating point of the switch devices, writes `runs/switch_thresholds.csv` |
