@@ -34,8 +34,8 @@ crossings:
 plots:
 	$(PYTHON) -m thrensa.plots
 
-write:
-	signoff sim $(CONFIG) write --corner tt
+write: layout
+	signoff sim $(CONFIG) write --corner tt --samples 0
 
 signoff:
 	signoff run $(CONFIG)

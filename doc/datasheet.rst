@@ -58,10 +58,38 @@ tapered inverter chains and a last stage with weak cross-coupled inverters give 
 and each trim finger's gate is driven by a NAND of the SMPB-phase signal and its trim bit, so
 an enabled finger switches with the base PMOS and a disabled one stays off.
 
-The switch is an NMOS of 1.57/0.5 um in parallel with a base PMOS of 0.57/0.5 um and fingers
-of 1, 2, 4 and 8 unit PMOS of 0.42/0.5 um. At code 8 the PMOS totals 3.93 um, on the width
-relation W_p = 2.751·W_n − 0.393 um that cancels the injected charge at 1.65 V. The sizes come
-from the bracketing search (``make search``, run of 2026-12-24, 134 s on 8 workers).
+The switch is an NMOS of 1.58/0.5 um in parallel with a base PMOS of 0.58/0.5 um and fingers
+of 1, 2, 4 and 8 unit PMOS of 0.42/0.5 um. At code 8 the PMOS totals 3.94 um, on the width
+relation W_p = 2.759·W_n − 0.417 um that cancels the injected charge at 1.65 V. The sizes come
+from the bracketing search (``python3 -m thrensa.search -j 3``, the command of ``make search``
+on three workers, run of 2026-12-24, 500 s, ``runs/search.csv``).
+
+The search first runs the edges testbench on the sampling path at every corner and takes the
+edges at tt as its own. It then brackets W_n over t_r from there to 6 ns and t_f from there to
+its bound of 1.31 ns. The window at the built edges is 1.53 to 3.28 um. It does not move with
+t_r, and W_n,max grows to 4.13 um at the longest t_f. We keep the edges that the drawn last
+stage makes, so the pulse that the search chose is the one that is built.
+
+.. list-table:: Sampling edges at tt, chosen against built (extracted core)
+   :header-rows: 1
+
+   * - Edge
+     - Chosen by the search
+     - Edges testbench
+   * - t_r, strobe 50 % to SMP 90 %
+     - 0.987 ns
+     - 0.987 ns
+   * - t_f, SMP 90 to 10 %
+     - 0.304 ns
+     - 0.304 ns
+   * - t_w, SMP 50 % to 50 %
+     - 77.1 ns from the budget, checked from 57.8 to 96.3 ns
+     - 72.2 ns
+
+The chosen column is from ``runs/search.csv`` above, and the testbench column from
+``signoff sim signoff/thrensa.toml edges --corner tt`` of 2026-12-24 on the extracted core of
+that day's layout. Each corner's writes were also checked at that corner's own edges and pulse
+width, with RPV from 99.72 % (ff_hot) to 100.19 % (fs_hot).
 
 The buffer is a PMOS-input two-stage amplifier with a 4 pF Miller capacitor and a 4 kohm
 nulling resistor, with 20 uA in the first stage and 100 uA in the second.
@@ -160,11 +188,98 @@ pair draws from the isolated hold node while it is still slewing.
 
 .. image:: figures/rpv.png
 
+Mismatch
+--------
+
+The specification holds RPV without mismatch. A column's random offset still shows on a panel
+as a vertical line, so three stretch rows run the kit's mismatch models at tt with fixed seeds
+(sample n takes seed n). They gate nothing.
+
+.. list-table:: Mismatch at tt (``signoff sim``, runs of 2026-12-24)
+   :header-rows: 1
+
+   * - Figure
+     - Samples
+     - Result
+     - Netlist
+   * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
+     - 20, seeds 1 to 20
+     - −14.9 to −7.9 ps, σ 1.9 ps
+     - extracted core, layout of 2026-12-24
+   * - Output buffer input-referred offset at 1.65 V (row buffer_offset)
+     - 20, seeds 1 to 20
+     - σ 9.4 mV, −14.5 to +18.4 mV
+     - schematic
+   * - RPV after trim (row rpv_mismatch, 99 to 101 %)
+     - 10, seeds 1 to 10
+     - 95.68 to 103.43 %, 7 of 10 samples outside
+     - schematic with estimated wire loads
+
+On the schematic core the skew is −0.2 to +5.0 ps (σ 1.2 ps). The offset is taken from the
+offset bench, which holds the buffer in unity gain with its bias cell and a 20 pF line at a
+1.65 V input. Without mismatch it is −0.05 mV.
+
+The trim reads the pedestal as the line after turn-off less the line in track, so the buffer's
+offset cancels in it and every sample keeps code 8. The offset therefore reaches RPV whole. In
+the write runs each sample's error is one constant over the video range (σ 19 mV over these 10
+samples), and the two worst samples read 95.68 % and 103.43 % at 0.8 V, 99.01 % and 101.27 %
+at 2.8 V. The
+kit's threshold coefficients give σ ≈ 11 mV for the buffer, and a 20-sample σ is itself only
+known to about ±16 %. The cause and the options are in the design notes.
+
+Crossings
+---------
+
+``make crossings`` runs the edges, step, loop and trim benches once at the crossings of the
+supply and temperature ranges that the five corners leave out, and holds every printed figure
+to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
+not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
+fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
+2026-12-24 (``runs/crossings.csv``, extracted core of that day's layout, 112 s with three
+benches at once) meets every row.
+
+.. list-table:: Worst over the seven crossings
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Crossing
+   * - SMP fall against SMPB rise
+     - ±150 ps
+     - −38.5 ps
+     - sf at 4.5 V, −20 C
+   * - SMP fall time, 90 to 10 %
+     - ≤ 2 ns
+     - 0.41 ns
+     - ss at 4.5 V, 85 C
+   * - SMP fall end after the strobe
+     - ≤ 98 ns
+     - 79.3 ns
+     - ff_hot with high R and C
+   * - Pedestal after trim at 1.65 V
+     - ±2 mV
+     - −0.97 mV
+     - ff at 5.5 V, −20 C
+   * - Buffer error 2 us after a step
+     - ≤ 5 mV
+     - 0.001 mV
+     - ff at 4.5 V, 85 C
+   * - Buffer phase margin into the 20 pF line
+     - ≥ 55°
+     - 77.2°
+     - ff at 4.5 V, 85 C
+
+On that extracted core the pedestal at code 8 is 2.2 to 3.2 mV and the trim picks code 4 or 5
+at every crossing. The same run on the schematic core with estimated wire loads also meets
+every row, with codes 7 to 9 and a skew within −19.3 to +16.0 ps.
+
 Block figures
 -------------
 
-The pulse and loop figures come from the edges and loop benches (``signoff sim``, 2026-12-24,
-schematic). The slew and input-kick figures come from block runs made during design, on the
+The pulse figures come from the edges bench on the extracted core, and the settle times from
+the step bench (``signoff sim``, 2026-12-24). The loop figures come from the loop bench
+(``signoff sim``, 2026-12-24, schematic). The slew and input-kick figures come from block runs made during design, on the
 schematic, with scratch decks that are not part of the project, in which an ideal switch
 isolated the 1 pF input. They stand as estimates until the model's block runs replace them.
 
@@ -178,17 +293,29 @@ isolated the 1 pF input. They stand as estimates until the model's block runs re
      - sf_hot
      - fs_hot
    * - Pulse width t_w (ns), edges bench
-     - 71.7
-     - 83.5
-     - 60.5
-     - 68.9
-     - 77.7
+     - 72.2
+     - 83.8
+     - 61.4
+     - 69.6
+     - 78.2
    * - Strobe to SMP at 90 % (ns), edges bench
-     - 0.88
-     - 0.91
-     - 0.87
-     - 1.04
-     - 1.08
+     - 0.99
+     - 1.02
+     - 0.98
+     - 1.18
+     - 1.22
+   * - SMP fall, 90 to 10 % (ns), edges bench
+     - 0.30
+     - 0.30
+     - 0.32
+     - 0.37
+     - 0.39
+   * - Line within 5 mV after the step, up / down (us), step bench
+     - 0.85 / 0.59
+     - 0.75 / 0.69
+     - 0.85 / 0.48
+     - 0.92 / 0.62
+     - 0.93 / 0.60
    * - Buffer unity-gain frequency (MHz), loop bench, line ladder
      - 1.77
      - 1.72
@@ -220,5 +347,5 @@ Limitations
 - The core is not drawn. The rows that the specification sets on the extracted core are met on
   the schematic with estimated wire loads only.
 - The behavioural model and its agreement row are not built.
-- The crossings outside the five corners were run on the block benches during design, but are
-  not yet a make target with a record.
+- With the kit's mismatch models, the buffer's random offset (σ 9.4 mV) is not trimmed and
+  takes RPV outside 99 to 101 % in most samples at 0.8 V.

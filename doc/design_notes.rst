@@ -30,6 +30,26 @@ Tail headroom at the top of the input range
    stay saturated, and its current falls to about 17.7 uA. The offset only moves from 0.03 mV to
    0.11 mV, so the tail was left as it is.
 
+Random offset reaches RPV untrimmed
+   With the kit's mismatch models at tt, RPV after trim leaves 99 to 101 % in 7 of 10 samples
+   (95.68 to 103.43 %). Each sample's error is one constant over the video range, the buffer's
+   offset, because the trim reads the line after turn-off less the line in track, and the offset
+   cancels in that difference. The offset bench gives σ 9.4 mV over 20 samples. The kit's
+   threshold coefficients are 12 mV·um for the g5v0d10v5 PMOS (marked as an estimate in the
+   kit) and 8.2 mV·um for the NMOS. The 3/1 input pair then gives 9.8 mV, and the 8/2 mirror
+   gives 2.9 mV, which counts 1.7 times at the input since the mirror runs at gm/I_D = 8.1 /V
+   against the pair's 4.7 /V. Together that is about 11 mV, or 1.4 % at 0.8 V, where the budget
+   without mismatch already takes 7.5 of the 8 mV.
+
+   Area buys little here. Four times the area halves σ, but the pair's gate charge is drawn from
+   the isolated hold node, so the input kick (2.46 mV at 3 um²) grows to about 10 mV, the hold
+   node gains the pair's gate capacitance, and the larger mirror lowers the first stage's second
+   pole. The mirror's share can be cut without touching the hold node by drawing it longer at a
+   larger overdrive, which leaves about 10 mV from the pair. Meeting 99 to 101 % in every
+   sample needs the offset inside the trim: a trim read of the line against the video at test,
+   with a few offset-trim bits on the mirror, or an auto-zeroed first stage. The specification
+   holds RPV without mismatch, so the row rpv_mismatch is stretch and the choice is open.
+
 Sampling pulse and edges
 ------------------------
 
@@ -70,7 +90,7 @@ The switch PMOS conducts at 1.65 V
 
 The narrowest NMOS is set by the fingers, not by settling
    Eight minimum-width units at code 8 plus a base PMOS that can be drawn need W_p of at least
-   3.78 um, which the width relation maps to W_n of at least 1.52 um. The 1 kohm source and the
+   3.78 um, which the width relation maps to W_n of at least 1.53 um. The 1 kohm source and the
    1 pF hold node settle to under 1 uV within t_w at that width, so the search sits at this floor
    plus the drawn-width tolerance.
 
@@ -84,11 +104,81 @@ Transient stopped at an odd end time
    A check run ending at 119.215 ns stopped with "Timestep too small" at its last point. The search
    decks now end on a whole nanosecond after the read point.
 
-The search's fall time against the column's
-   The search drives the switch gates with t_f at its budget bound of 1.3 ns, while the last
-   stage gives 0.23 to 0.31 ns. Both lie in the fast turn-off regime for a 1 pF hold node, so the
-   split of channel charge hardly changes, and the write and trim benches on the whole column
-   show RPV and pedestal within their limits at the faster edge.
+The search chose edges that the path does not make
+   The search drove the switch gates with t_r at the top of its grid (6 ns) and t_f fixed at its
+   budget bound (1.31 ns), while the drawn last stage gives about 1.0 ns and 0.30 ns at tt. The
+   window does not move with t_r, but W_n,max falls from 4.13 to 3.28 um as t_f falls from
+   1.31 to 0.30 ns, because a faster turn-off leaves more channel charge on the hold node. So the
+   old choice was not the pulse that is built. The search now runs the edges testbench on the
+   sampling path first, brackets W_n over t_r and t_f from those edges to the tops of their
+   ranges, and keeps the built edges if their window holds the width margin. It also checks
+   every corner at that corner's own edges and pulse width. Taking the width relation at the
+   built edges moved the W_n floor from 1.52 to 1.53 um, so the switch became 1.58 um NMOS and
+   3.94 um PMOS at code 8.
+
+Core layout
+-----------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and measures 28.9 by 45.2 um
+(1306 um²). The switch row sits under the MIM plate, with the hold strap between them and the
+video bus on the far side of the row. The finger lines g0 to g3, then SMPB and SMP as a pair,
+run under the video bus, and the last stage, keepers and finger NANDs sit below them in one
+standard-cell style row. Figures below are from ``make layout`` and
+``signoff extract signoff/core.toml core`` of 2026-12-24 (capacitance only).
+
+.. list-table:: Extracted coupling to the hold net
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - g0 / g1 / g2 / g3
+     - 0.047 / 0.057 / 0.119 / 0.228
+   * - SMP / SMPB
+     - 0.084 / 0.035
+   * - video
+     - 1.44
+   * - vdd / vss
+     - 1.55 / 7.38
+
+First DRC run
+   The base PMOS has its own diffusion, 0.58 um wide against the units' 0.42 um, and the
+   implant of each island broke the 0.38 um psdm spacing rule across the 0.45 um gaps. One psdm
+   box now covers the whole switch row. The mcon columns were also centred with no end margin,
+   which left 0.02 um of met1 at the ends against 0.06 um. Both are fixed, and the KLayout deck
+   and Magic's rules are clean.
+
+Dummy units and LVS
+   The dummy unit at each end of the row (gate on vdd, source and drain on video) is not
+   dropped by the comparison, because the two dummies merge into one device that is not
+   shorted on all of its terminals. The switch schematic now holds both dummies, which only add
+   junction capacitance on the video input.
+
+Finger-line coupling
+   The finger lines run on the far side of the row, so each finger's coupling to the hold net
+   comes from its own gates beside the hold contacts, about 0.03 fF a unit. That scales every
+   finger's weight alike, and the trim steps stay of one sign. The one-unit finger carries
+   another 0.02 fF from its place beside the base PMOS, so steps that turn g0 on are about
+   0.8 mV and the others about 0.6 mV at tt (row ``trim_step``, 0.57 to 0.83 mV).
+
+Video feedthrough moved the trim code
+   The source and drain contacts of the row alternate between video and hold at a 0.79 um pitch,
+   and their li and met1 straps give 1.44 fF from video to hold. With the switch open, a video
+   step of 1 V after the interval moves the hold node by about 1.4 mV. The trim run moves the
+   video 1.15 V after turn-off, so the pedestal at code 8 went from −0.07 mV on the schematic to
+   +2.6 mV on the extracted core at tt, and the trim code from 8 to 4. The range still reaches
+   −3.1 mV at code 0. The strap coupling is in the nature of a row of shared diffusion, so it was
+   left and the trim takes it out at 1.65 V. By this estimate the rest shows in RPV as about
+   +0.15 points at 0.8 V and −0.16 points at 2.8 V, where the next pixel moves the video by 2 V.
+
+SMP and SMPB coupling
+   SMP couples 0.084 fF to the hold net and SMPB 0.035 fF, since the NMOS gate is 2.7 times as
+   wide as the base PMOS gate. The difference gives a common kick of about 0.25 mV, which the
+   trim absorbs.
+
+Fall time on the extracted core
+   The extracted SMP fall is 0.30 ns at tt and 0.39 ns at fs_hot in the edges testbench, so
+   ε_f = 0.30 and (1+ε_f)·t_f = 0.40 ns against the 1.7 ns aimed at. The core alone, driven by
+   the sampling buffer (bench ``core_edges``), gives 0.31 to 0.40 ns.
 
 Bias
 ----

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from thrensa import column, ngspice, trim, trim_bench
+from thrensa import column, ngspice, trim, trim_bench, trim_steps
 
 CASES = Path(__file__).parent / "cases"
 
@@ -87,3 +87,25 @@ def test_bench_prints_millivolts(monkeypatch, tmp_path, capsys):
     assert printed["trim_code"] == "8"
     assert float(printed["pedestal_mv"]) == pytest.approx(-0.7)
     assert float(printed["pedestal_untrimmed_mv"]) == pytest.approx(-0.7)
+
+
+# TRIM STEPS
+def test_steps_follow_code_order():
+    pedestals = [-3e-3 + 0.6e-3 * code + (0.2e-3 if code % 2 else 0.0) for code in range(16)]
+    steps = trim_steps.steps(pedestals)
+    assert len(steps) == 15
+    assert steps[0] == pytest.approx(0.8e-3)
+    assert steps[1] == pytest.approx(0.4e-3)
+
+
+def test_steps_keep_a_falling_step_negative():
+    pedestals = [0.5e-3 * code for code in range(16)]
+    pedestals[8] -= 4e-3
+    steps = trim_steps.steps(pedestals)
+    assert steps[7] == pytest.approx(-3.5e-3)
+    assert steps[8] == pytest.approx(4.5e-3)
+
+
+def test_steps_need_every_code():
+    with pytest.raises(ValueError):
+        trim_steps.steps([0.0] * 15)

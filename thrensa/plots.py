@@ -22,6 +22,16 @@ def rows(name):
     return list(csv.DictReader(lines))
 
 
+def source(name):
+    """Extracted core or schematic, as the record's first line names its netlist."""
+    first = (ROOT / "runs" / name).read_text().splitlines()[0]
+    if "extracted core" in first:
+        return "extracted core"
+    if "schematic" in first:
+        return "schematic"
+    raise ValueError(f"runs/{name} does not name its netlist on its first line")
+
+
 def rpv_plot():
     table = rows("write.csv")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -33,7 +43,7 @@ def rpv_plot():
     axes.axhspan(99, 101, color="0.92", zorder=0)
     axes.set_xlabel("video (V)")
     axes.set_ylabel("RPV (%)")
-    axes.set_title("RPV after trim, schematic (make sweep)")
+    axes.set_title(f"RPV after trim, {source('write.csv')} (make sweep)")
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -45,7 +55,7 @@ def trim_plot():
     names = [row["corner"] for row in table]
     positions = range(len(names))
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.bar([p - 0.2 for p in positions], [float(row["pedestal_untrimmed_mv"]) for row in table], 0.4, label="code 8")
+    axes.bar([p - 0.2 for p in positions], [float(row["pedestal_untrimmed_mv"]) for row in table], 0.4, label="code 8, untrimmed")
     axes.bar([p + 0.2 for p in positions], [float(row["pedestal_trimmed_mv"]) for row in table], 0.4, label="trimmed")
     for position, row in zip(positions, table):
         axes.annotate(f"code {row['code']}", (position + 0.2, float(row["pedestal_trimmed_mv"])), fontsize=7, ha="center",
@@ -53,7 +63,7 @@ def trim_plot():
     axes.axhspan(-2, 2, color="0.92", zorder=0)
     axes.set_xticks(list(positions), names)
     axes.set_ylabel("pedestal at 1.65 V (mV)")
-    axes.set_title("Pedestal before and after trim, schematic (make trim)")
+    axes.set_title(f"Pedestal before and after trim, {source('trim.csv')} (make trim)")
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(FIGURES / "trim.png")

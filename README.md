@@ -74,8 +74,11 @@ Other targets:
 | `make trim` | production trim at every corner, writes `runs/trim.csv` |
 | `make sweep` | pixel writes at every corner after trim, writes `runs/write.csv` |
 | `make thresholds` | operating point of the switch devices, writes `runs/switch_thresholds.csv` |
-| `make plots` | datasheet plots in `doc/figures/` from the two records above |
-| `make signoff` | the whole sign-off run, as CI makes it |
+| `make crossings` | edges, step, loop and trim benches at the seven crossings that the corners leave out, writes `runs/crossings.csv` |
+| `make plots` | datasheet plots in `doc/figures/` from the trim and sweep records |
+| `make layout` | draws the core with `layout/core.py` into `build/gds/core.gds` |
+| `make picture` | `doc/figures/core.png` from the drawn core |
+| `make signoff` | the whole sign-off run of the column, as CI makes it |
 
 CI (`.ci/run`) installs its Python packages, runs `make test`, then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-24 it took 268 s on 8
