@@ -6,8 +6,10 @@ column's 100 ns video interval, holds the sample for the rest of the 2.5 us line
 20 pF column line through a unity-gain buffer. It is built in SKY130 on g5v0d10v5 devices and
 runs from one 5.0 V ±10 % supply from −20 to 85 C.
 
-Every figure here is from the schematic netlists with estimated wire loads, without mismatch
-unless stated. The core is not drawn yet, so no figure is from an extracted layout.
+The core (switch, trim fingers, last sampling stage and hold capacitor) is drawn and
+extracted, and the rows that the specification sets on the extracted core are judged on its
+extraction. The other blocks are simulated as schematics. Each table names its run and netlist,
+and figures are without mismatch unless stated.
 
 Pins
 ----
@@ -38,7 +40,8 @@ Pins
    * - trim0 to trim3
      - input
      - 0 / vdd, static
-     - trim code, trim0 the least significant bit; code 8 is the design point
+     - trim code, trim0 the least significant bit; code 8 is the design point of the width
+       relation, and the drawn core trims to code 4 or 5
    * - ibias
      - input
      - 10 uA into the pin
@@ -101,10 +104,10 @@ The part is trimmed once, at test: video at 1.65 V, 5.0 V and 27 C. The line is 
 (``track`` high) and again after the turn-off edge, and the difference is the pedestal. Four
 steps set the code from the top bit down, keeping a bit while the pedestal stays negative, since
 a negative pedestal calls for a wider PMOS. The code above (below, at 15) is then measured too,
-and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by about
-0.5 mV at tt and 0.7 mV at ff_hot.
+and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65 to
+0.75 mV at tt on the extracted core (row ``trim_step``).
 
-.. list-table:: Trim at every corner (``make trim``, run of 2026-12-24, schematic)
+.. list-table:: Trim at every corner (``make trim``, run of 2026-12-24, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -112,29 +115,31 @@ and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedesta
      - Pedestal at code 8 (mV)
      - Pedestal after trim (mV)
    * - tt (5.0 V, 27 C)
-     - 8
-     - −0.07
-     - −0.07
+     - 4
+     - 2.60
+     - −0.27
    * - ss_cold (4.5 V, −20 C)
-     - 8
-     - 0.05
-     - 0.05
+     - 4
+     - 2.25
+     - 0.15
    * - ff_hot (5.5 V, 85 C)
-     - 8
-     - −0.07
-     - −0.07
+     - 4
+     - 3.22
+     - −0.69
    * - sf_hot (4.5 V, 85 C)
-     - 9
-     - 0.19
-     - 0.67
+     - 5
+     - 2.67
+     - 0.77
    * - fs_hot (4.5 V, 85 C)
-     - 7
-     - 1.09
-     - 0.51
+     - 4
+     - 3.55
+     - 0.75
 
-Note that the code is found at 5.0 V and 27 C and then held at the corner's own supply and
-temperature, so at sf_hot the trimmed pedestal is larger than the untrimmed one. It stays well
-inside ±2 mV.
+The code is found at 5.0 V and 27 C and then held at the corner's own supply and temperature,
+so the trimmed pedestal is not zero at the corners. It stays inside ±2 mV. On the extracted
+core the pedestal at code 8 is 2.2 to 3.6 mV, mostly video-to-hold coupling of the switch row
+(1.44 fF) seen when the trim run moves the video after turn-off, so the trim settles four codes
+below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 
 .. image:: figures/trim.png
 
@@ -235,7 +240,7 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-24 (``runs/crossings.csv``, extracted core of that day's layout, 112 s with three
+2026-12-24 (``runs/crossings.csv``, extracted core, 147 s with three
 benches at once) meets every row.
 
 .. list-table:: Worst over the seven crossings
@@ -341,11 +346,27 @@ isolated the 1 pF input. They stand as estimates until the model's block runs re
      - 2.58 / −1.09
      - 2.64 / −1.09
 
+Layout
+------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and is 28.9 by 45.2 um (1306 um²,
+figure ``core.area_um2`` of the core's sign-off). The 1 pF MIM plate takes the top half. The
+switch row sits under it, with the NMOS beside the PMOS row, the units of each finger placed
+symmetric about the base PMOS and a dummy unit at each end. The hold strap runs between the row
+and the plate. The video bus, the finger lines g0 to g3 and the SMPB and SMP pair run on the
+far side of the row, and the last stage, keepers and finger NANDs sit in one row at the bottom.
+The PMOS row has an n-well guard ring on vdd, the NMOS a substrate ring on vss, and the MIM's
+bottom plate is on vss.
+
+.. image:: figures/core.png
+
+The picture is made from the GDS by ``layout/picture.py`` (``make picture``). The core's ports
+are labelled on met1 in the top cell: a, b, trim0 to trim3, video, hold, vdd and vss. The
+extracted coupling of the hold net to each line is in the design notes.
+
 Limitations
 -----------
 
-- The core is not drawn. The rows that the specification sets on the extracted core are met on
-  the schematic with estimated wire loads only.
 - The behavioural model and its agreement row are not built.
 - With the kit's mismatch models, the buffer's random offset (σ 9.4 mV) is not trimmed and
   takes RPV outside 99 to 101 % in most samples at 0.8 V.

@@ -132,13 +132,13 @@ standard-cell style row. Figures below are from ``make layout`` and
    * - Net
      - fF
    * - g0 / g1 / g2 / g3
-     - 0.047 / 0.057 / 0.119 / 0.228
+     - 0.029 / 0.056 / 0.119 / 0.229
    * - SMP / SMPB
      - 0.084 / 0.035
    * - video
      - 1.44
    * - vdd / vss
-     - 1.55 / 7.38
+     - 1.53 / 7.43
 
 First DRC run
    The base PMOS has its own diffusion, 0.58 um wide against the units' 0.42 um, and the
@@ -148,17 +148,25 @@ First DRC run
    and Magic's rules are clean.
 
 Dummy units and LVS
-   The dummy unit at each end of the row (gate on vdd, source and drain on video) is not
-   dropped by the comparison, because the two dummies merge into one device that is not
-   shorted on all of its terminals. The switch schematic now holds both dummies, which only add
-   junction capacitance on the video input.
+   The first comparison counted 18 PMOS in the layout against 17 in the schematic, with the
+   two dummy units (gate on vdd, source and drain on video) merged into one device and kept.
+   The switch schematic now holds both dummies, which only add junction capacitance on the
+   video input.
 
 Finger-line coupling
    The finger lines run on the far side of the row, so each finger's coupling to the hold net
    comes from its own gates beside the hold contacts, about 0.03 fF a unit. That scales every
-   finger's weight alike, and the trim steps stay of one sign. The one-unit finger carries
-   another 0.02 fF from its place beside the base PMOS, so steps that turn g0 on are about
-   0.8 mV and the others about 0.6 mV at tt (row ``trim_step``, 0.57 to 0.83 mV).
+   finger's weight alike, by about a third over the schematic, and the trim steps stay of one
+   sign.
+
+Trim steps above 1.0 mV at ff_hot
+   In the first sign-off run of the drawn core the row ``trim_step`` failed at ff_hot, with
+   steps up to 1.008 mV (0.82 mV at tt). Every step that turns g0 on was about a third larger
+   than the others, and the one-unit finger coupled 0.047 fF to the hold net against 0.028 fF a
+   unit for the rest. Its gate sat right under the via stack that takes the hold strap up to
+   the MIM's top plate. The stack now stands between the PMOS and NMOS guard rings, over no
+   gate. g0 couples 0.029 fF, and the steps are 0.65 to 0.75 mV at tt and 0.74 to 0.93 mV at
+   ff_hot (``signoff sim signoff/thrensa.toml trim_steps``, 2026-12-24).
 
 Video feedthrough moved the trim code
    The source and drain contacts of the row alternate between video and hold at a 0.79 um pitch,
@@ -178,7 +186,12 @@ SMP and SMPB coupling
 Fall time on the extracted core
    The extracted SMP fall is 0.30 ns at tt and 0.39 ns at fs_hot in the edges testbench, so
    ε_f = 0.30 and (1+ε_f)·t_f = 0.40 ns against the 1.7 ns aimed at. The core alone, driven by
-   the sampling buffer (bench ``core_edges``), gives 0.31 to 0.40 ns.
+   the sampling buffer (bench ``core_edges``), gives 0.31 to 0.40 ns. In that bench at fs_hot
+   (code 8, video held at 1.65 V) SMP first rises 0.26 V above the supply as its input edge
+   couples through, then falls from 90 % to 10 % between 101.94 and 102.34 ns. SMPB crosses
+   50 % together with SMP and g3 30 ps later. The hold node dips by 1.7 mV while the NMOS
+   still conducts, then steps to +1.69 mV as the PMOS devices turn off, and stays within 13 uV
+   of that from 103 ns on.
 
 Bias
 ----

@@ -285,6 +285,7 @@ def drivers(drawing, left):
 # top plate. The hold strap climbs from the hold bus to a via3 band along the top plate's near edge.
 MIM_Y = 3.6
 VSS_X = 26.5
+HOLD_X = 17.45                # between the guard rings: over a unit's gate it added a third to that finger's weight
 
 
 def hold_capacitor(drawing, hold_x):
@@ -338,7 +339,7 @@ def main():
     drawing.stack(-0.705, sum(VDD_Y) / 2, "m1", "m2")
 
     ring_x = NMOS_X + SIZE["MN"][1] + 2 * SD + 0.5 + 0.205
-    plate_y = hold_capacitor(drawing, 9.0)
+    plate_y = hold_capacitor(drawing, HOLD_X)
     drawing.stack(ring_x, 0.0, "li", "m2")
     drawing.wire("m2", [(ring_x, 0.0), (VSS_X, 0.0)])
     drawing.wire("m2", [(VSS_X, plate_y), (VSS_X, sum(VSS_Y) / 2)])
