@@ -146,50 +146,67 @@ below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 Characteristics
 ---------------
 
-.. list-table:: Sign-off run of 2026-12-24, schematic, worst over the five corners
+.. list-table:: Sign-off run of CI, 2026-12-24, worst over the five corners
    :header-rows: 1
 
    * - Parameter
      - Limit
      - Worst
      - Corner
+     - Netlist
    * - RPV after trim, 0.8 to 2.8 V, both feeding directions
      - 99 to 101 %
-     - 99.55 %
+     - 99.71 %
      - ff_hot
+     - extracted core
    * - Pedestal after trim at 1.65 V
      - ±2 mV
-     - 0.67 mV
+     - 0.77 mV
      - sf_hot
+     - extracted core
    * - SMP fall against SMPB rise, 50 % points
      - ±150 ps
-     - 20 ps
-     - fs_hot
+     - −29.4 ps
+     - sf_hot
+     - extracted core
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
-     - 0.31 ns
+     - 0.39 ns
      - fs_hot
+     - extracted core
+   * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes
+     - 0.2 to 1.0 mV
+     - 0.93 mV (least 0.57 mV)
+     - ff_hot
+     - extracted core
    * - SMP fall end after the strobe
      - ≤ 98 ns
-     - 84.3 ns
+     - 84.7 ns
      - ss_cold
+     - extracted core
    * - Buffer error 2 us after a 0.8 to 2.8 V step into 20 pF
      - ≤ 5 mV
      - 0.0001 mV
      - tt
+     - schematic
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
      - 73.6°
      - ff_hot
+     - schematic
    * - Power at 5.0 V, one sample a line, bias reference included
      - ≤ 1.2 mW
-     - 0.75 mW
+     - 0.76 mW
      - tt
+     - schematic
 
-The pixel write sweep at every corner (``make sweep``, run of 2026-12-24) gives RPV from
-99.55 % (ff_hot, minus write at 0.8 V) to 100.28 % (sf_hot, plus write at 2.8 V). Plus writes
-read higher than minus writes by 0.1 to 0.15 points, which is the charge that the buffer's input
-pair draws from the isolated hold node while it is still slewing.
+In the column's rows only the core is extracted, and the other blocks are schematics. The
+core alone, driven by the sampling buffer, gives an SMP fall of 0.31 to 0.40 ns in the core's
+own sign-off. The pixel write sweep at every corner (``make sweep``, run of 2026-12-24,
+extracted core) gives RPV from 99.71 % (ff_hot, minus write at 0.8 V) to 100.14 % (sf_hot,
+plus write at 1.65 V). Plus writes read higher than minus writes by 0.07 to 0.19 points, which is
+the charge that the buffer's input pair draws from the isolated hold node while it is still
+slewing.
 
 .. image:: figures/rpv.png
 
@@ -200,7 +217,7 @@ The specification holds RPV without mismatch. A column's random offset still sho
 as a vertical line, so three stretch rows run the kit's mismatch models at tt with fixed seeds
 (sample n takes seed n). They gate nothing.
 
-.. list-table:: Mismatch at tt (``signoff sim``, runs of 2026-12-24)
+.. list-table:: Mismatch at tt (sign-off run of CI, 2026-12-24)
    :header-rows: 1
 
    * - Figure
@@ -208,27 +225,29 @@ as a vertical line, so three stretch rows run the kit's mismatch models at tt wi
      - Result
      - Netlist
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
-     - 20, seeds 1 to 20
-     - −14.9 to −7.9 ps, σ 1.9 ps
-     - extracted core, layout of 2026-12-24
+     - 20
+     - −14.6 to −8.3 ps, σ 1.8 ps
+     - extracted core
+   * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
+     - 20
+     - −0.31 to −0.22 mV
+     - extracted core
    * - Output buffer input-referred offset at 1.65 V (row buffer_offset)
-     - 20, seeds 1 to 20
-     - σ 9.4 mV, −14.5 to +18.4 mV
+     - 20
+     - σ 9.4 mV
      - schematic
    * - RPV after trim (row rpv_mismatch, 99 to 101 %)
-     - 10, seeds 1 to 10
-     - 95.68 to 103.43 %, 7 of 10 samples outside
-     - schematic with estimated wire loads
+     - 10
+     - 98.26 to 103.47 %, 4 of 10 samples outside
+     - extracted core
 
-On the schematic core the skew is −0.2 to +5.0 ps (σ 1.2 ps). The offset is taken from the
-offset bench, which holds the buffer in unity gain with its bias cell and a 20 pF line at a
-1.65 V input. Without mismatch it is −0.05 mV.
+The offset is taken from the offset bench, which holds the buffer in unity gain with its bias
+cell and a 20 pF line at a 1.65 V input. Without mismatch it is −0.05 mV.
 
 The trim reads the pedestal as the line after turn-off less the line in track, so the buffer's
-offset cancels in it and every sample keeps code 8. The offset therefore reaches RPV whole. In
-the write runs each sample's error is one constant over the video range (σ 19 mV over these 10
-samples), and the two worst samples read 95.68 % and 103.43 % at 0.8 V, 99.01 % and 101.27 %
-at 2.8 V. The
+offset cancels in it and every sample keeps code 4. The offset therefore reaches RPV whole. In
+the write runs each sample's error is nearly one constant over the video range, from −15.7 to
++29.4 mV (σ 12 mV over these 10 samples), and the worst sample reads 103.47 % at 0.8 V. The
 kit's threshold coefficients give σ ≈ 11 mV for the buffer, and a 20-sample σ is itself only
 known to about ±16 %. The cause and the options are in the design notes.
 

@@ -31,10 +31,11 @@ Tail headroom at the top of the input range
    0.11 mV, so the tail was left as it is.
 
 Random offset reaches RPV untrimmed
-   With the kit's mismatch models at tt, RPV after trim leaves 99 to 101 % in 7 of 10 samples
-   (95.68 to 103.43 %). Each sample's error is one constant over the video range, the buffer's
-   offset, because the trim reads the line after turn-off less the line in track, and the offset
-   cancels in that difference. The offset bench gives σ 9.4 mV over 20 samples. The kit's
+   With the kit's mismatch models at tt, RPV after trim leaves 99 to 101 % in 4 of 10 samples
+   (98.26 to 103.47 %, extracted core, sign-off run of CI on 2026-12-24, and 7 of 10 in an
+   earlier run on the schematic core). Each sample's error is nearly one constant over the
+   video range, the buffer's offset, because the trim reads the line after turn-off less the
+   line in track, and the offset cancels in that difference. The offset bench gives σ 9.4 mV over 20 samples. The kit's
    threshold coefficients are 12 mV·um for the g5v0d10v5 PMOS (marked as an estimate in the
    kit) and 8.2 mV·um for the NMOS. The 3/1 input pair then gives 9.8 mV, and the 8/2 mirror
    gives 2.9 mV, which counts 1.7 times at the input since the mirror runs at gm/I_D = 8.1 /V
@@ -185,7 +186,8 @@ SMP and SMPB coupling
 
 Fall time on the extracted core
    The extracted SMP fall is 0.30 ns at tt and 0.39 ns at fs_hot in the edges testbench, so
-   ε_f = 0.30 and (1+ε_f)·t_f = 0.40 ns against the 1.7 ns aimed at. The core alone, driven by
+   ε_f = 0.30 and (1+ε_f)·t_f = 0.39 ns against the 1.7 ns aimed at (sign-off run of CI,
+   2026-12-24). The core alone, driven by
    the sampling buffer (bench ``core_edges``), gives 0.31 to 0.40 ns. In that bench at fs_hot
    (code 8, video held at 1.65 V) SMP first rises 0.26 V above the supply as its input edge
    couples through, then falls from 90 % to 10 % between 101.94 and 102.34 ns. SMPB crosses

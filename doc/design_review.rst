@@ -79,7 +79,7 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
      - t_f planned at exactly 2 ns/(1+e_f) leaves no margin for extracted wiring on SMP.
      - medium
      - Aim at (1+e_f)·t_f of at most 1.7 ns, with e_f from extracted edge runs.
-     - Row ``smp_fall`` on the extracted core; e_f and (1+e_f)·t_f = 0.40 ns in the design notes
+     - Row ``smp_fall`` on the extracted core; e_f and (1+e_f)·t_f = 0.39 ns in the design notes
    * - 10
      - The 0.8 V budget was written at nominal C_H and vdd, and reaches 8.6 mV at ff_hot. The
        search bound B did not match the table.
