@@ -192,7 +192,8 @@ the netlists and the kit's Magic tech file. Nothing was simulated in that readin
        added by the Python runs while no layout exists. Once drawn, those runs take the
        extracted core from ``signoff extract``, and each record's first line names its netlist.
      - ``tests/test_search.py`` (wire loads inside the core, missing file and failed extraction
-       fail); ``make trim`` against the sign-off trim bench at tt
+       fail); ``make trim`` gives the sign-off trim bench's codes and pedestals at every corner
+       (tt: code 4 and −0.275 mV in both, 2026-12-24)
    * - 15
      - An enabled finger line swings 5 V, so 0.1 fF of coupling to the hold net adds one LSB to
        that finger's weight. With 1 fF on g3 the 7 to 8 step turns negative, the trim settles on
