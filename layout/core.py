@@ -17,7 +17,7 @@ LABEL = 5                     # text datatype of a metal layer
 
 SD = 0.29                     # source or drain length, one contact column
 LINE = 0.32                   # routing line width, m1 and m2
-PITCH = 0.7                   # horizontal line pitch
+RING = 0.41                   # guard ring width
 
 
 # SIZES FROM THE SCHEMATIC
@@ -134,7 +134,7 @@ class Drawing:
             self.contacts("mcon", x1, y1, x2, y2, 0.17, 0.19, 0.06)
             self.box("m1", x1, y1, x2, y2)
 
-    def ring(self, kind, x1, y1, x2, y2, width=0.41):
+    def ring(self, kind, x1, y1, x2, y2, width=RING):
         """A guard ring on li whose inner edge is the given box."""
         for box in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
                     (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
@@ -192,14 +192,15 @@ def switch(drawing):
     # n-well, its ring on vdd
     drawing.box("psdm", -0.125, -0.2, end + 0.125, unit_w + 0.2)
     drawing.ring("n", -0.5, -1.95, end + 0.5, 0.9)
-    drawing.box("nwell", -0.5 - 0.41 - 0.33, -1.95 - 0.41 - 0.33, end + 0.5 + 0.41 + 0.33, 0.9 + 0.41 + 0.33)
+    drawing.box("nwell", -0.5 - RING - 0.33, -1.95 - RING - 0.33, end + 0.5 + RING + 0.33, 0.9 + RING + 0.33)
 
     # NMOS beside the row, in its own substrate ring
     columns, edges = drawing.mos("n", NMOS_X, -0.3, nmos_w, [nmos_l], extend=(-0.3 - GATE_Y + 0.25, 0.13))
     videos.append((columns[0], -0.3, -0.3 + nmos_w))
     holds.append((columns[1], -0.3, -0.3 + nmos_w))
     gates.append(("MN", sum(edges[0]) / 2))
-    drawing.ring("p", NMOS_X - 0.5, -1.95, columns[1] + SD / 2 + 0.5, 1.75)
+    ring_right = columns[1] + SD / 2 + 0.5
+    drawing.ring("p", NMOS_X - 0.5, -1.95, ring_right, 1.75)
 
     # hold and video straps, on opposite sides of the row
     for column, bottom, top in holds:
@@ -219,7 +220,7 @@ def switch(drawing):
         drawing.stack(x, GATE_Y, "poly", "m2")
         drawing.wire("m2", [(x, GATE_Y), (x, LINES[line])])
         drawing.stack(x, LINES[line], "m1", "m2")
-    return {name: x for name, x in gates}, end
+    return {name: x for name, x in gates}, ring_right + RING / 2
 
 
 # DRIVERS
@@ -307,7 +308,7 @@ def hold_capacitor(drawing, hold_x):
 
 def main():
     drawing = Drawing()
-    gates, switch_end = switch(drawing)
+    gates, ring_x = switch(drawing)
     rising, falling, drivers_end = drivers(drawing, 0.0)
 
     # LINES
@@ -338,7 +339,6 @@ def main():
     drawing.wire("m2", [(-0.705, -0.5), (-0.705, sum(VDD_Y) / 2)])
     drawing.stack(-0.705, sum(VDD_Y) / 2, "m1", "m2")
 
-    ring_x = NMOS_X + SIZE["MN"][1] + 2 * SD + 0.5 + 0.205
     plate_y = hold_capacitor(drawing, HOLD_X)
     drawing.stack(ring_x, 0.0, "li", "m2")
     drawing.wire("m2", [(ring_x, 0.0), (VSS_X, 0.0)])

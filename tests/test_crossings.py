@@ -1,6 +1,6 @@
 import pytest
 
-from thrensa import crossings, ngspice
+from thrensa import column, crossings, ngspice, trim_bench
 
 LOCKED = [
     {"name": "tt", "process": "tt", "vdd": 5.0, "temp": 27},
@@ -67,8 +67,8 @@ def test_deck_without_its_own_supply_fails():
 
 
 def test_trim_figures_in_millivolts(monkeypatch):
-    monkeypatch.setattr(crossings, "trim_at_test", lambda header, netlist, folder: (9, {}))
-    monkeypatch.setattr(crossings.column, "pedestal", lambda header, netlist, code, folder, name: {9: -0.4e-3, 8: 1.1e-3}[code])
+    monkeypatch.setattr(trim_bench, "trim_at_test", lambda header, netlist, folder: (9, {}))
+    monkeypatch.setattr(column, "pedestal", lambda header, netlist, code, folder, name: {9: -0.4e-3, 8: 1.1e-3}[code])
     figures = crossings.trim_figures("", "", "")
     assert figures == {"trim_code": [9], "pedestal_mv": [pytest.approx(-0.4)], "pedestal_untrimmed_mv": [pytest.approx(1.1)]}
 

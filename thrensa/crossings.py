@@ -7,8 +7,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import column, corners, ngspice
-from .trim_bench import MID_SCALE, trim_at_test
+from . import corners, ngspice
+from .trim_bench import trim_and_hold
 
 WORK = corners.ROOT / "runs" / "work" / "crossings"
 BENCHES = ("edges", "step", "loop", "trim")
@@ -78,9 +78,7 @@ def deck_at(deck, header, netlist):
 
 
 def trim_figures(header, netlist, folder):
-    code, _ = trim_at_test(header, netlist, folder)
-    trimmed = column.pedestal(header, netlist, code, folder, f"corner_code{code:02d}")
-    untrimmed = column.pedestal(header, netlist, MID_SCALE, folder, f"corner_code{MID_SCALE:02d}")
+    code, trimmed, untrimmed, _ = trim_and_hold(header, netlist, folder)
     return {"trim_code": [code], "pedestal_mv": [1e3 * trimmed], "pedestal_untrimmed_mv": [1e3 * untrimmed]}
 
 

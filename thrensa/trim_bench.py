@@ -22,16 +22,20 @@ def trim_at_test(header, netlist, folder):
     return trim.find_code(lambda code: column.pedestal(test, netlist, code, folder, f"trim_code{code:02d}"))
 
 
-def main():
-    header_path, netlist, folder = environment()
-    header = header_path.read_text()
+def trim_and_hold(header, netlist, folder, jobs=1):
+    """Trim at test, then the pedestal at the corner's own conditions: (code, trimmed, untrimmed, test pedestals)."""
     code, steps = trim_at_test(header, netlist, folder)
-    for step, value in steps.items():
-        print(f"* test pedestal at code {step}: {1e3 * value:.4f} mV")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         trimmed, untrimmed = pool.map(lambda chosen: column.pedestal(header, netlist, chosen, folder, f"corner_code{chosen:02d}"),
                                       (code, MID_SCALE))
+    return code, trimmed, untrimmed, steps
+
+
+def main():
+    header_path, netlist, folder = environment()
+    code, trimmed, untrimmed, steps = trim_and_hold(header_path.read_text(), netlist, folder, jobs=2)
+    for step, value in steps.items():
+        print(f"* test pedestal at code {step}: {1e3 * value:.4f} mV")
     print(f"trim_code = {code}")
     print(f"pedestal_mv = {1e3 * trimmed:.5f}")
     print(f"pedestal_untrimmed_mv = {1e3 * untrimmed:.5f}")

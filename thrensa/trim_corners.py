@@ -4,18 +4,15 @@ import argparse
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import column, corners, ngspice
-from .trim_bench import MID_SCALE, trim_at_test
+from . import corners, ngspice
+from .trim_bench import trim_and_hold
 
 WORK = corners.ROOT / "runs" / "work" / "trim"
 
 
 def trim_corner(corner):
     folder = WORK / corner["name"]
-    header, netlist = corners.header(corner), corners.netlist(folder)
-    code, steps = trim_at_test(header, netlist, folder)
-    trimmed = column.pedestal(header, netlist, code, folder, f"corner_code{code:02d}")
-    untrimmed = column.pedestal(header, netlist, MID_SCALE, folder, f"corner_code{MID_SCALE:02d}")
+    code, trimmed, untrimmed, steps = trim_and_hold(corners.header(corner), corners.netlist(folder), folder)
     return code, untrimmed, trimmed, steps
 
 
