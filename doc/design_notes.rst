@@ -178,8 +178,8 @@ Video feedthrough moved the trim code
    −3.1 mV at code 0. The strap coupling is in the nature of a row of shared diffusion, so it was
    left and the trim takes it out at 1.65 V. By this estimate the rest shows in RPV as about
    +0.15 points at 0.8 V and −0.16 points at 2.8 V, where the next pixel moves the video by 2 V.
-   The worst write of the sign-off run of CI (ff_hot, minus write to 0.8 V at code 4, 99.71 %)
-   shows it. The hold node steps to 795.8 mV at turn-off, rises 3.2 mV to 798.9 mV when the
+   The worst write of the sign-off run of CI (ff_hot, minus write to 0.8 V at code 4, 99.71 %),
+   rerun from its own deck with the waveforms saved, shows it. The hold node steps to 795.8 mV at turn-off, rises 3.2 mV to 798.9 mV when the
    video moves to 2.8 V, then falls 1.1 mV to 797.7 mV while the buffer slews down, and the
    line settles at 797.6 mV 0.42 us after SMP falls.
 
