@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thrensa.toml
 
-.PHONY: all layout picture test search trim sweep crossings thresholds plots signoff write clean
+.PHONY: all layout picture test search trim sweep crossings thresholds codes plots signoff write model-sweep clean
 
 all: test
 
@@ -30,6 +30,12 @@ sweep:
 
 crossings:
 	$(PYTHON) -m thrensa.crossings
+
+codes:
+	$(PYTHON) -m thrensa.codes
+
+model-sweep:
+	$(PYTHON) -m thrensa.model_sweep
 
 plots:
 	$(PYTHON) -m thrensa.plots

@@ -1,0 +1,76 @@
+// Pixel-write testbench of the column model: two lines, the line read at the end of the second.
+`timescale 1ns/1ps
+
+module column_tb;
+
+  localparam real FIRST = 200.0;     // first clk rise, ns
+  localparam real LINE = 2500.0;     // line period, ns
+  localparam real INTERVAL = 100.0;  // video interval, ns
+  localparam real CLK_HIGH = 99.0;   // ns
+  localparam real WINDOW = 20.0;     // line read, ns
+
+  real video, line, start, target, probe, sum, line_v;
+  logic clk = 0, track = 0;
+  logic [3:0] trim;
+  integer code;
+
+  column dut (.video(video), .clk(clk), .track(track), .trim(trim), .line(line));
+
+  function automatic real far_end(input real volts);
+    return volts < 1.8 ? 2.8 : 0.8;
+  endfunction
+
+  function automatic real plusarg_number(input string name);
+    string text, rest;
+    real value;
+    if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "no +%s=V", name);
+    if ($sscanf(text, "%f%s", value, rest) != 1) $fatal(1, "+%s=%s is not a number", name, text);
+    return value;
+  endfunction
+
+  // STIMULUS
+  initial begin
+    string text, rest;
+    start = plusarg_number("start");
+    target = plusarg_number("target");
+    if (!$value$plusargs("code=%s", text)) $fatal(1, "no +code=N");
+    if ($sscanf(text, "%d%s", code, rest) != 1 || code < 0 || code > 15) $fatal(1, "+code=%s is not a trim code", text);
+    trim = code;
+
+    video = start;
+    video <= #(FIRST + INTERVAL) far_end(start);
+    video <= #(FIRST + LINE) target;
+    video <= #(FIRST + LINE + INTERVAL) far_end(target);
+  end
+
+  initial begin
+    #(FIRST);
+    forever begin
+      clk = 1;
+      #(CLK_HIGH) clk = 0;
+      #(LINE - CLK_HIGH);
+    end
+  end
+
+  // READ
+  // Reads fall midway between the model's time steps, so they never race its update.
+  initial
+    if ($value$plusargs("probe=%f", probe)) begin
+      #(probe * 1e9 + 0.25);
+      $display("probe_v = %.6f", line);
+    end
+
+  initial begin
+    #(FIRST + 2 * LINE - 2 * WINDOW + 0.25);
+    sum = 0;
+    repeat (40) begin
+      sum += line;
+      #0.5;
+    end
+    line_v = sum / 40;
+    $display("rpv_pct = %.5f", 100 * line_v / target);
+    $display("line_v = %.6f", line_v);
+    $finish;
+  end
+
+endmodule

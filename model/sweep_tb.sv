@@ -1,0 +1,74 @@
+// Sweep testbench of the column model: pixel writes from one start level to each video level in turn.
+`timescale 1ns/1ps
+
+module sweep_tb;
+
+  localparam real FIRST = 200.0;     // first clk rise, ns
+  localparam real LINE = 2500.0;     // line period, ns
+  localparam real INTERVAL = 100.0;  // video interval, ns
+  localparam real CLK_HIGH = 99.0;   // ns
+  localparam real WINDOW = 20.0;     // line read, ns
+
+  real video, line, start, low, high, spacing, target, sum, base;
+  logic clk = 0, track = 0;
+  logic [3:0] trim;
+  integer code, points, point;
+
+  column dut (.video(video), .clk(clk), .track(track), .trim(trim), .line(line));
+
+  function automatic real far_end(input real volts);
+    return volts < 1.8 ? 2.8 : 0.8;
+  endfunction
+
+  function automatic real plusarg_number(input string name);
+    string text, rest;
+    real value;
+    if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "no +%s=V", name);
+    if ($sscanf(text, "%f%s", value, rest) != 1) $fatal(1, "+%s=%s is not a number", name, text);
+    return value;
+  endfunction
+
+  // Each point takes two lines: the first writes the start level, the second the target, which
+  // is read at the end of its line, as in the pixel-write testbench. The start level is put on
+  // the video bus as soon as the previous point has been read, 20 ns before its strobe.
+  initial begin
+    string text, rest;
+    start = plusarg_number("start");
+    low = plusarg_number("low");
+    high = plusarg_number("high");
+    spacing = plusarg_number("spacing");
+    if (!$value$plusargs("code=%s", text)) $fatal(1, "no +code=N");
+    if ($sscanf(text, "%d%s", code, rest) != 1 || code < 0 || code > 15) $fatal(1, "+code=%s is not a trim code", text);
+    if (spacing <= 0 || high < low) $fatal(1, "+low, +high and +spacing give no points");
+    trim = code;
+    points = $rtoi((high - low) / spacing + 0.5) + 1;
+
+    for (point = 0; point < points; point++) begin
+      base = point * 2 * LINE;
+      target = low + point * spacing;
+      video <= start;
+      #(base + FIRST + INTERVAL - $realtime) video <= far_end(start);
+      #(base + FIRST + LINE - $realtime) video <= target;
+      #(base + FIRST + LINE + INTERVAL - $realtime) video <= far_end(target);
+      #(base + FIRST + 2 * LINE - 2 * WINDOW + 0.25 - $realtime);
+      sum = 0;
+      repeat (40) begin
+        sum += line;
+        #0.5;
+      end
+      $display("video_v = %.4f", target);
+      $display("rpv_pct = %.5f", 100 * sum / 40 / target);
+    end
+    $finish;
+  end
+
+  initial begin
+    #(FIRST);
+    forever begin
+      clk = 1;
+      #(CLK_HIGH) clk = 0;
+      #(LINE - CLK_HIGH);
+    end
+  end
+
+endmodule

@@ -1,0 +1,201 @@
+import copy
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thrensa import model, ngspice
+from thrensa.column import far_end
+
+CASES = Path(__file__).parent / "cases"
+TOLERANCE = 1e-3  # percent of RPV
+
+IDEAL = {
+    "c_hold": 1.05e-12, "smp_delay": 3e-9, "smp_width": 72e-9, "feedthrough": 0.0,
+    "slew_rise": 4e6, "slew_fall": 4e6, "tau_line": 1.5e-7,
+    "ron": [(0.8, 1800.0), (1.65, 1300.0), (2.8, 4200.0)],
+    "pedestal": {4: [(0.8, 0.0), (2.8, 0.0)]},
+    "step": [(-2.0, 0.0, 0.0), (2.0, 0.0, 0.0)],
+    "offset": [(0.8, 0.0), (2.8, 0.0)],
+}
+KICK_STEPS = [(-2.0, 0.0, -1e-3), (-0.1, 0.0, -1e-3), (0.0, 0.0, 0.0), (0.1, 0.0, 3e-3), (2.0, 0.0, 3e-3)]
+EXAMPLE = {
+    "c_hold": 1.05e-12, "smp_delay": 3e-9, "smp_width": 72e-9, "feedthrough": 1.4e-3,
+    "slew_rise": 4e6, "slew_fall": 3e6, "tau_line": 1.5e-7,
+    "ron": [(0.8, 1800.0), (1.65, 1300.0), (2.8, 4200.0)],
+    "pedestal": {4: [(0.8, -0.4e-3), (1.65, 0.1e-3), (2.8, 0.6e-3)], 5: [(0.8, -0.2e-3), (2.8, 0.9e-3)]},
+    "step": [(-2.0, 0.1e-3, -1.0e-3), (0.0, 0.15e-3, 0.0), (2.0, 0.2e-3, 1.2e-3)],
+    "offset": [(0.8, 2.0e-3), (2.8, -1.0e-3)],
+}
+
+
+@pytest.fixture(scope="module")
+def vvp(tmp_path_factory):
+    return model.compile(tmp_path_factory.mktemp("model"))
+
+
+def write(folder, params, name="params.txt"):
+    path = Path(folder) / name
+    model.write_params(path, params, "test parameters")
+    return path
+
+
+def with_changes(**changes):
+    params = copy.deepcopy(IDEAL)
+    params.update(changes)
+    return params
+
+
+def reference(params, start, target, code):
+    """RPV from the model's equations for a settled two-line write, hold starting at 0 V."""
+    def curve(rows, column=1):
+        rows = sorted(rows)
+        return lambda x: float(np.interp(x, [row[0] for row in rows], [row[column] for row in rows]))
+
+    pedestal = curve(params["pedestal"][code])
+    turnoff, kick = curve(params["step"], 1), curve(params["step"], 2)
+    offset = curve(params["offset"])
+    feedthrough = params["feedthrough"]
+
+    hold = 0.0
+    previous = start
+    for level in (start, target):
+        hold += feedthrough * (level - previous)
+        step = level - hold
+        hold = level + pedestal(level) + turnoff(step) + kick(step)
+        hold += feedthrough * (far_end(level) - level)
+        previous = far_end(level)
+    return 100 * (hold + offset(hold)) / target
+
+
+def agrees(value, expected):
+    return abs(value - expected) < TOLERANCE
+
+
+# KNOWN ANSWERS
+@pytest.mark.parametrize("start", [0.8, 2.8])
+@pytest.mark.parametrize("target", [0.8, 1.65, 2.8])
+def test_ideal_column_writes_exactly(vvp, tmp_path, start, target):
+    assert agrees(model.rpv(vvp, write(tmp_path, IDEAL), start, target, 4), 100.0)
+
+
+@pytest.mark.parametrize("target", [0.8, 1.65, 2.8])
+def test_pedestal_shifts_rpv_by_its_share_of_video(vvp, tmp_path, target):
+    params = with_changes(pedestal={4: [(0.8, 5e-3), (1.65, 5e-3), (2.8, 5e-3)]})
+    for start in (0.8, 2.8):
+        assert agrees(model.rpv(vvp, write(tmp_path, params), start, target, 4), 100 + 0.5 / target)
+
+
+def test_kick_follows_the_direction_of_the_step(vvp, tmp_path):
+    params = with_changes(step=KICK_STEPS)
+    mirrored = with_changes(step=[(-step, turnoff, kick) for step, turnoff, kick in KICK_STEPS])
+    for start, target in ((0.8, 2.2), (2.8, 1.2)):
+        expected = reference(params, start, target, 4)
+        assert abs(expected - 100) > 0.05
+        assert agrees(model.rpv(vvp, write(tmp_path, params), start, target, 4), expected)
+        assert not agrees(model.rpv(vvp, write(tmp_path, mirrored, "mirrored.txt"), start, target, 4), expected)
+
+
+def test_feedthrough_of_the_next_pixel(vvp, tmp_path):
+    path = write(tmp_path, with_changes(feedthrough=1.4e-3))
+    # 1.2 V is followed by 2.8 V, 2.2 V by 0.8 V
+    assert agrees(model.rpv(vvp, path, 0.8, 1.2, 4), 100 * (1.2 + 1.4e-3 * 1.6) / 1.2)
+    assert agrees(model.rpv(vvp, path, 2.8, 2.2, 4), 100 * (2.2 - 1.4e-3 * 1.4) / 2.2)
+
+
+def test_short_sample_settles_with_the_source_and_switch_resistance(vvp, tmp_path):
+    path = write(tmp_path, with_changes(smp_width=12e-9, ron=[(0.8, 5000.0), (2.8, 5000.0)]))
+    left = np.exp(-12e-9 / ((1000 + 5000) * 1.05e-12))
+    first = 0.8 * (1 - left)
+    assert agrees(model.rpv(vvp, path, 0.8, 2.2, 4), 100 * (2.2 - (2.2 - first) * left) / 2.2)
+
+
+def test_slew_limits_the_line(vvp, tmp_path):
+    path = write(tmp_path, with_changes(slew_rise=1e6))
+    before = model.run(vvp, path, 0.8, 2.8, 4, probe=2.7e-6)["probe_v"][-1]
+    after = model.run(vvp, path, 0.8, 2.8, 4, probe=3.7e-6)["probe_v"][-1]
+    assert abs(before - 0.8) < 1e-4
+    assert 0.9 < after - before <= 1.0
+
+
+def test_hand_written_file_matches_the_equations(vvp, tmp_path):
+    written = write(tmp_path, EXAMPLE)
+    for start, target, code in ((0.8, 2.2, 4), (2.8, 1.2, 4), (0.8, 1.65, 5)):
+        expected = reference(EXAMPLE, start, target, code)
+        assert agrees(model.rpv(vvp, CASES / "model_example.txt", start, target, code), expected)
+        assert agrees(model.rpv(vvp, written, start, target, code), expected)
+
+
+# BROKEN INPUTS
+def test_missing_parameter_file_raises(vvp, tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="cannot open"):
+        model.rpv(vvp, tmp_path / "absent.txt", 0.8, 1.65, 4)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tau_line", "tau_lines", "unknown keyword"),
+    ("c_hold 1.05e-12", "c_hold 1.05e-1x2", "not a number"),
+    ("ron 0.8 1800.0", "ron 0.8", "takes 3 fields"),
+    ("pedestal 4 0.8", "pedestal 4.5 0.8", "not a trim code"),
+    ("slew_fall 4000000.0", "", "no slew_fall"),
+])
+def test_garbled_file_raises(vvp, tmp_path, old, new, message):
+    path = write(tmp_path, IDEAL)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ngspice.SimulationError, match=message):
+        model.rpv(vvp, path, 0.8, 1.65, 4)
+
+
+@pytest.mark.parametrize("table", ["ron", "pedestal", "step", "offset"])
+def test_missing_table_raises(vvp, tmp_path, table):
+    params = copy.deepcopy(IDEAL)
+    del params[table]
+    with pytest.raises(ngspice.SimulationError, match=f"no {table} rows"):
+        model.rpv(vvp, write(tmp_path, params), 0.8, 1.65, 4)
+
+
+def test_code_without_pedestal_rows_raises(vvp, tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="trim code 5"):
+        model.rpv(vvp, write(tmp_path, IDEAL), 0.8, 1.65, 5)
+
+
+def test_vvp_exits_nonzero_on_fatal(vvp, tmp_path):
+    path = write(tmp_path, IDEAL)
+    for arguments in ([f"+params={tmp_path / 'absent.txt'}", "+start=0.8", "+target=1.65", "+code=4"],
+                      [f"+params={path}", "+target=1.65", "+code=4"],
+                      [f"+params={path}", "+start=0.8", "+target=1.6x", "+code=4"]):
+        done = subprocess.run(["vvp", "-n", str(vvp), *arguments], capture_output=True, text=True, timeout=60)
+        assert done.returncode != 0
+        assert "rpv_pct" not in done.stdout
+
+
+def test_unknown_parameter_name_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        model.write_params(tmp_path / "params.txt", {"gain": 2.0}, "test")
+
+
+def test_missing_compiler_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="not on PATH"):
+        model.compile(tmp_path / "build")
+
+
+# SWEEP TESTBENCH
+def test_sweep_matches_single_writes(tmp_path):
+    image = model.compile(tmp_path / "sweep", "sweep_tb")
+    single = model.compile(tmp_path / "single")
+    path = write(tmp_path, EXAMPLE)
+    for start in (0.8, 2.8):
+        points = model.sweep(image, path, start, 0.8, 2.8, 1.0, 4)
+        assert [video for video, _ in points] == [0.8, 1.8, 2.8]
+        for video, value in points:
+            assert abs(value - model.rpv(single, path, start, video, 4)) < 0.01
+
+
+def test_sweep_without_pedestal_rows_raises(tmp_path):
+    image = model.compile(tmp_path / "sweep", "sweep_tb")
+    with pytest.raises(ngspice.SimulationError):
+        model.sweep(image, write(tmp_path, EXAMPLE), 0.8, 0.8, 2.8, 1.0, 9)

@@ -1,0 +1,105 @@
+"""The model bench: the column model, its parameters from block runs, against the transistor writes."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from statistics import mean
+
+from . import blocks, column, model, ngspice
+from .trim_bench import environment, trim_at_test
+from .write_bench import LEVELS, POINTS, write_point
+
+RON_LEVELS = [round(0.8 + 0.2 * index, 3) for index in range(11)]
+OFFSET_LEVELS = [round(0.6 + 0.1 * index, 3) for index in range(25)]
+
+
+def interpolate(table, x):
+    """Linear interpolation in a list of (x, y), held at its ends, as the model does it."""
+    table = sorted(table)
+    if x <= table[0][0]:
+        return table[0][1]
+    for (x0, y0), (x1, y1) in zip(table, table[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return table[-1][1]
+
+
+def hold_cases():
+    """The hold runs as (start, target): every level from itself, then each write with a step."""
+    steady = [(level, level) for level in LEVELS]
+    return steady + [(start, level) for _, start, level in POINTS if start != level]
+
+
+def fit(runs, codes):
+    """Pedestal, turn-off and kick terms of the model from hold runs keyed by (code, start, target).
+
+    The pedestal is the hold node 5 ns after SMP has fallen, less the video, when the buffer has
+    nothing to slew. A step adds a turn-off term at that read and a kick that arrives while the
+    buffer slews, once the feedthrough of the video's move to the far end is taken out.
+    """
+    code = codes[0]
+    stepped = [(start, target, run) for (chosen, start, target), run in runs.items() if chosen == code and start != target]
+    if not stepped:
+        raise ngspice.SimulationError("no hold run with a step, so the feedthrough and the kick are unknown")
+    feedthrough = mean((run["hold_before"] - run["hold_isolated"]) / (target - start) for start, target, run in stepped)
+
+    pedestal = {chosen: sorted((target, run["hold_off"] - target) for (key, start, target), run in runs.items()
+                               if key == chosen and start == target) for chosen in codes}
+
+    def kick(target, run):
+        return run["hold_end"] - run["hold_off"] - feedthrough * (column.far_end(target) - target)
+
+    steady = [kick(target, run) for (chosen, start, target), run in runs.items() if chosen == code and start == target]
+    steps = [(0.0, 0.0, mean(steady))]
+    for start, target, run in stepped:
+        turnoff = run["hold_off"] - target - interpolate(pedestal[code], target)
+        steps.append((round(target - start, 6), turnoff, kick(target, run)))
+    timing = [run for (chosen, _, _), run in runs.items() if chosen == code]
+    return {
+        "feedthrough": feedthrough,
+        "smp_delay": mean(run["smp_delay"] for run in timing),
+        "smp_width": mean(run["smp_width"] for run in timing),
+        "pedestal": pedestal,
+        "step": sorted(steps),
+    }
+
+
+def block_parameters(header, netlist, folder, codes, jobs):
+    """Every parameter of the model at one corner, from block runs at the trim codes given (the first is the column's)."""
+    code = codes[0]
+    cases = [(code, start, target) for start, target in hold_cases()]
+    cases += [(other, level, level) for other in codes[1:] for level in LEVELS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        holds = pool.map(lambda case: blocks.hold_run(header, netlist, case[0], case[1], case[2], folder), cases)
+        ron = pool.submit(blocks.on_resistance, header, netlist, code, folder, RON_LEVELS)
+        c_hold = pool.submit(blocks.hold_capacitance, header, netlist, code, folder)
+        offset = pool.submit(blocks.buffer_offset, header, netlist, folder, OFFSET_LEVELS)
+        slew = pool.submit(blocks.buffer_slew, header, netlist, folder)
+        parameters = fit(dict(zip(cases, holds)), codes)
+        parameters.update(ron=ron.result(), c_hold=c_hold.result(), offset=offset.result(), **slew.result())
+    return parameters
+
+
+def main():
+    header_path, netlist, folder = environment()
+    header = header_path.read_text()
+    jobs = int(os.environ.get("THRENSA_JOBS", "2"))
+    code, _ = trim_at_test(header, netlist, folder)
+
+    parameters = block_parameters(header, netlist, folder, [code], jobs)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        transistors = list(pool.map(lambda point: write_point(header, netlist, code, folder, point), POINTS))
+
+    path = folder / "model_parameters.txt"
+    model.write_params(path, parameters, f"column model parameters from block runs in {folder}, trim code {code}")
+    vvp = model.compile(folder)
+    print(f"trim_code = {code}")
+    for (direction, start, level), measured in zip(POINTS, transistors):
+        predicted = model.rpv(vvp, path, start, level, code)
+        print(f"* {direction} write at {level:g} V: transistors {measured:.5f} %, model {predicted:.5f} %")
+        print(f"transistor_rpv_pct = {measured:.5f}")
+        print(f"rpv_pct = {predicted:.5f}")
+        print(f"rpv_delta_pts = {predicted - measured:.5f}")
+
+
+if __name__ == "__main__":
+    ngspice.main_or_exit(main, "model bench")
