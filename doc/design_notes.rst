@@ -199,6 +199,27 @@ Fall time on the extracted core
    still conducts, then steps to +1.69 mV as the PMOS devices turn off, and stays within 13 uV
    of that from 103 ns on.
 
+Column model
+------------
+
+What the hold node carries at tt
+   The model bench's hold runs split the hold node's error at tt, code 4 (extracted core,
+   ``signoff sim signoff/thrensa.toml model --corner tt``, 2026-12-24). With nothing to slew, the
+   switch leaves −3.19 mV at 0.8 V, −1.93 mV at 1.65 V and +0.95 mV at 2.8 V, 5 ns after SMP
+   falls. The video's move to the far end then adds 1.42 mV per volt through the 1.44 fF of the
+   row's straps, and the buffer's input pair adds +2.46 mV after a 2 V plus step and −0.98 mV
+   after a 2 V minus step while it slews. At 1.65 V the trim nulls the sum of the first two
+   (−1.93 + 1.63 mV), not the injection alone. The model keeps the three terms apart, so a chip
+   simulation whose next pixel is not at the far end still gets the hold node right.
+
+Sweep testbench that never ended
+   The first model sweep ran for over 20 minutes on one corner. Each point of the sweep
+   testbench waited for an absolute time to put the start level on the video bus, and that time
+   lay 0.25 ns before the end of the previous point's read. The negative delay became a huge
+   unsigned one, and the model's time step ran on toward it. The start level is now put on the
+   bus as soon as the read ends, 20 ns before the strobe, and a sweep of 201 points takes about
+   20 s.
+
 Bias
 ----
 

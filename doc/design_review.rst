@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only the
 requirements and the plan, and each finding was fixed in the plan. A second reading of the plan
 and the specification added one more case (S1). The table keeps the failing case, its severity,
-the fix, and the test or run that covers it now. Entries marked *with the model* are covered
-once the model exists, and stand in ``signoff/pending`` until then.
+the fix, and the test or run that covers it now.
 Findings 2 and 8 were checked against the circuit as built: the switch PMOS turned out to be
 above threshold at 1.65 V at every corner, and the keepers do not reduce skew in the runs made
 (see the design notes).
@@ -48,7 +47,9 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
      - high
      - Hold-node error as a table over video, start level and code from block runs opened while
        the buffer slews; input pair sized for a kick of at most 3 mV at tt.
-     - *with the model*: row ``model_agreement``; the kick is measured on the output buffer now
+     - Row ``model_agreement`` at every corner, both directions: the model bench's hold runs
+       give a turn-off term and a kick for each step; ``tests/test_model.py`` (a mirrored step
+       axis fails)
    * - 5
      - One ``ibias`` pin feeding two diodes gives each block about 5 uA, doubling t_w past the
        interval and halving the buffer current.
@@ -67,7 +68,8 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
      - The model and the column can trim to codes one apart, up to 0.25 points at 0.8 V.
      - medium
      - The model bench trims once per corner and passes that code on.
-     - *with the model*
+     - The model bench prints ``trim_code`` beside ``rpv_delta_pts``; its hold runs and the
+       model use that code
    * - 8
      - The last stage's SMP fall (NMOS) and SMPB rise (PMOS) drift apart at sf_hot and fs_hot,
        70 to 190 ps from that stage alone.
@@ -182,7 +184,8 @@ the netlists and the kit's Magic tech file. Nothing was simulated in that readin
      - high
      - The model's fault goes into a block that stays schematic (the output buffer's mirror
        output at half width), against a row on the model's own RPV.
-     - *with the model*
+     - Planted fault ``mirror_output_half_width`` fails row ``model_rpv``
+       (``signoff run signoff/thrensa.toml``, faults)
    * - 14
      - After the estimated wire capacitors leave the core schematic for LVS, the Python runs
        (search, trim, sweep, crossings), which join ``cells/`` themselves, simulate a core with
