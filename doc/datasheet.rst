@@ -8,8 +8,10 @@ runs from one 5.0 V ±10 % supply from −20 to 85 C.
 
 The core (switch, trim fingers, last sampling stage and hold capacitor) is drawn and
 extracted, and the rows that the specification sets on the extracted core are judged on its
-extraction. The other blocks are simulated as schematics. Each table names its run and netlist,
-and figures are without mismatch unless stated.
+extraction. The other blocks are simulated as schematics. A real-number SystemVerilog model of
+the column (``model/column.sv``) takes its parameters from block runs and is held to the
+transistors at every corner. Each table names its run and whether its figures come from the
+model, the schematic or the extracted core, and figures are without mismatch unless stated.
 
 Pins
 ----
@@ -97,6 +99,44 @@ width, with RPV from 99.72 % (ff_hot) to 100.19 % (fs_hot).
 The buffer is a PMOS-input two-stage amplifier with a 4 pF Miller capacitor and a 4 kohm
 nulling resistor, with 20 uA in the first stage and 100 uA in the second.
 
+.. list-table:: Timing of one write, over the five corners (sign-off run of CI, 2026-12-24, extracted core)
+   :header-rows: 1
+
+   * - Interval
+     - Value
+     - Note
+   * - Strobe 50 % to SMP 90 %
+     - 0.98 to 1.22 ns
+     - edges bench
+   * - Sampling pulse t_w, SMP 50 % to 50 %
+     - 61.4 to 83.8 ns
+     - edges bench
+   * - Strobe 50 % to SMP 10 % on its fall
+     - at most 84.7 ns (ss_cold)
+     - must end before the video moves at 100 ns
+   * - Video stable
+     - from the strobe to 100 ns after it
+     - the next pixel's level may follow
+   * - Line within 5 mV of its level after a 2 V step
+     - 0.48 to 0.93 us
+     - step bench, schematic buffer
+   * - Line period
+     - 2.5 us
+     - one sample a line
+
+With the switch open, the video bus still reaches the hold node through 1.44 fF of the switch
+row's straps, so the held level moves by 1.42 mV per volt that the video moves afterwards (tt,
+model bench). The RPV rows are taken with the next pixel at the far end of the video range, which
+is the worst case for this coupling at 0.8 and 2.8 V, and the trim nulls it at 1.65 V together
+with the switch's charge injection.
+
+.. image:: figures/turnoff.png
+
+The turn-off figure is made by ``make plots`` from the edges bench's circuit on the extracted
+core at tt, code 8 (run of 2026-12-24). SMP falls from 90 % to 10 % in 0.30 ns, SMPB rises with
+it, and the hold node dips by about 1.7 mV while the NMOS still conducts, then settles about
+0.95 mV above 1.65 V.
+
 Production trim
 ---------------
 
@@ -142,6 +182,13 @@ core the pedestal at code 8 is 2.2 to 3.6 mV, mostly video-to-hold coupling of t
 below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 
 .. image:: figures/trim.png
+
+.. image:: figures/codes.png
+
+The second figure is from ``make codes`` (``runs/codes.csv``, run of 2026-12-24, extracted
+core): the pedestal at 1.65 V at test conditions for each of the 16 codes, with each corner's
+process. It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
+code 15, in steps of 0.57 to 0.93 mV.
 
 Characteristics
 ---------------
@@ -303,9 +350,9 @@ Block figures
 
 The pulse figures come from the edges bench on the extracted core, and the settle times from
 the step bench (``signoff sim``, 2026-12-24). The loop figures come from the loop bench
-(``signoff sim``, 2026-12-24, schematic). The slew and input-kick figures come from block runs made during design, on the
-schematic, with scratch decks that are not part of the project, in which an ideal switch
-isolated the 1 pF input. They stand as estimates until the model's block runs replace them.
+(``signoff sim``, 2026-12-24, schematic). The slew, kick, feedthrough, R_on and C_H figures come
+from the model bench's block runs in the sign-off run of CI (BLOCK_RUN), with the core
+extracted and the buffer as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +411,105 @@ isolated the 1 pF input. They stand as estimates until the model's block runs re
      - 3.08 / −1.24
      - 2.58 / −1.09
      - 2.64 / −1.09
+
+.. image:: figures/step.png
+
+.. image:: figures/loop.png
+
+Both figures are made by ``make plots`` (run of 2026-12-24) from the step and loop benches'
+circuits at the five corners, with the buffer as a schematic. The driven end of the line
+overshoots the rising step by 0.01 to 0.29 V before it settles. The loop bench's line-ladder
+case crosses unity gain at 1.55 to 1.81 MHz with 75.8 to 85.6° of margin. The phase-margin row
+takes the worse of that case and a lumped 20 pF load, 73.6° at ff_hot.
+
+Column model
+------------
+
+``model/column.sv`` is a real-number model of the column for chip simulation in Icarus
+(``iverilog -g2012``). It follows the circuit's equations on a fixed 0.5 ns step:
+
+- SMP is high from ``smp_delay`` after the strobe's rise for ``smp_width``, and while ``track``
+  is high.
+- While SMP is high the hold node settles toward the video with τ = (R_source + R_on(video))·C_H.
+- When SMP falls the hold node takes the pedestal ΔV(video, code) and a turn-off term of the
+  step that the sample made. The buffer's input kick for that step then arrives in proportion to
+  how far the line has moved toward its new level.
+- With SMP low, every move of the video moves the hold node by the feedthrough times that move.
+- The line follows the hold node plus the buffer's offset, with one pole and a slew limit in
+  each direction.
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - video
+     - input real
+     - video bus, V
+   * - clk
+     - input logic
+     - column strobe
+   * - track
+     - input logic
+     - holds SMP high, for production trim
+   * - trim[3:0]
+     - input logic
+     - trim code
+   * - line
+     - output real
+     - column line, V
+
+The module parameter ``SOURCE_OHMS`` (1000 by default) is the video driver's resistance. The
+parameter file is named by the plusarg ``+params=FILE`` and is read at time zero. It holds the
+scalars ``c_hold``, ``smp_delay``, ``smp_width``, ``feedthrough``, ``slew_rise``, ``slew_fall``
+and ``tau_line`` and the tables ``ron`` (video, ohm), ``pedestal`` (code, video, V), ``step``
+(step, turn-off V, kick V) and ``offset`` (input, V), in SI units, one record a line. Tables are
+interpolated linearly and held at their ends. A missing file, an unknown keyword, a garbled
+number, a missing scalar or table, or a trim code without pedestal rows stops the simulation
+with ``$fatal`` and a non-zero exit. ``model/column_tb.sv`` is the testbench of the model bench
+and the sweep. To place the model in a chip simulation, instantiate ``column`` once per column,
+compile it with the chip's testbench, and pass the parameter file of the wanted corner, which
+``python3 -m thrensa.model_bench`` writes as ``model_parameters.txt`` in its run folder.
+
+The parameters come from block runs that the model bench makes at each corner on the column's
+own netlists (extracted core, other blocks as schematics):
+
+- core and output buffer, driven by their own sampling path into the 20 pF line, at every write
+  level from itself and at each write with a step. The switch opens while the buffer slews, as
+  in a pixel write. These give the pedestal, the turn-off term, the kick, the feedthrough and
+  the pulse timing;
+- the core in track at DC, with 1 uA drawn from the hold node, for R_on, and the isolated hold
+  node at 10 MHz for C_H;
+- the output buffer alone, with its bias cell and the line, for its offset at DC, its slew
+  rates (20 to 80 % of a 2 V step) and its pole (10 to 90 % of a 20 mV step).
+
+The bench first trims the column at test and passes the code to the block runs and to the
+model. It then runs the ten transistor writes of the write bench itself and prints
+``rpv_delta_pts``, the model's RPV less the transistors', for each of them.
+
+MODEL_TABLES
+
+The hold runs are taken at the write bench's five video levels, so at those points the model
+checks how the error is split and how the buffer's part is modelled. Between the levels the
+model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-24, 1024 s,
+extracted core) also compares it with transistor writes at 1.0, 1.45, 1.9 and 2.5 V, both
+directions and every corner. There the model is within −0.010 to +0.005 points of the
+transistors.
+
+.. image:: figures/model.png
+
+The model figure shows the model's RPV from ``make model-sweep`` (``runs/model_sweep.csv``, run
+of 2026-12-24, video in 10 mV steps, parameters from block runs at each corner) at the trimmed
+code, with the write bench's transistor points from ``make sweep`` (``runs/write.csv``,
+extracted core). Over the whole range the model gives 99.70 % (ff_hot, minus write at 0.8 V) to
+100.15 % (sf_hot, plus write just below 1.8 V). The step at 1.8 V is the next pixel's level
+jumping from 2.8 to 0.8 V, which the feedthrough carries onto the held level.
+
+.. image:: figures/model_codes.png
+
+The second figure shows the model at every code at tt. One code moves RPV at 1.65 V by about
+0.04 points, and codes 0 and 15 reach 99.5 % and 101.0 % at 0.8 V.
 
 Layout
 ------

@@ -1,4 +1,4 @@
-// Pixel-write testbench of the column model: two lines, the line read at the end of the second.
+// Pixel-write testbench of the column model: writes from one start level to each video level in turn.
 `timescale 1ns/1ps
 
 module column_tb;
@@ -9,10 +9,10 @@ module column_tb;
   localparam real CLK_HIGH = 99.0;   // ns
   localparam real WINDOW = 20.0;     // line read, ns
 
-  real video, line, start, target, probe, sum, line_v;
+  real video, line, start, low, high, spacing, target, base, sum, line_v, probe;
   logic clk = 0, track = 0;
   logic [3:0] trim;
-  integer code;
+  integer code, points, point;
 
   column dut (.video(video), .clk(clk), .track(track), .trim(trim), .line(line));
 
@@ -29,18 +29,41 @@ module column_tb;
   endfunction
 
   // STIMULUS
+  // Each point takes two lines: the first writes the start level and the second the target,
+  // which is read at the end of its line. After the first point the start level goes on the
+  // video bus as soon as the previous point has been read, 20 ns before its strobe. Reads fall
+  // midway between the model's time steps, so they never race its update.
   initial begin
     string text, rest;
     start = plusarg_number("start");
-    target = plusarg_number("target");
+    low = plusarg_number("low");
+    high = plusarg_number("high");
+    spacing = plusarg_number("spacing");
     if (!$value$plusargs("code=%s", text)) $fatal(1, "no +code=N");
     if ($sscanf(text, "%d%s", code, rest) != 1 || code < 0 || code > 15) $fatal(1, "+code=%s is not a trim code", text);
+    if (spacing <= 0 || high < low) $fatal(1, "+low, +high and +spacing give no points");
     trim = code;
+    points = $rtoi((high - low) / spacing + 0.5) + 1;
 
-    video = start;
-    video <= #(FIRST + INTERVAL) far_end(start);
-    video <= #(FIRST + LINE) target;
-    video <= #(FIRST + LINE + INTERVAL) far_end(target);
+    for (point = 0; point < points; point++) begin
+      base = point * 2 * LINE;
+      target = low + point * spacing;
+      video <= start;
+      #(base + FIRST + INTERVAL - $realtime) video <= far_end(start);
+      #(base + FIRST + LINE - $realtime) video <= target;
+      #(base + FIRST + LINE + INTERVAL - $realtime) video <= far_end(target);
+      #(base + FIRST + 2 * LINE - 2 * WINDOW + 0.25 - $realtime);
+      sum = 0;
+      repeat (40) begin
+        sum += line;
+        #0.5;
+      end
+      line_v = sum / 40;
+      $display("video_v = %.4f", target);
+      $display("rpv_pct = %.5f", 100 * line_v / target);
+      $display("line_v = %.6f", line_v);
+    end
+    $finish;
   end
 
   initial begin
@@ -52,25 +75,10 @@ module column_tb;
     end
   end
 
-  // READ
-  // Reads fall midway between the model's time steps, so they never race its update.
   initial
     if ($value$plusargs("probe=%f", probe)) begin
       #(probe * 1e9 + 0.25);
       $display("probe_v = %.6f", line);
     end
-
-  initial begin
-    #(FIRST + 2 * LINE - 2 * WINDOW + 0.25);
-    sum = 0;
-    repeat (40) begin
-      sum += line;
-      #0.5;
-    end
-    line_v = sum / 40;
-    $display("rpv_pct = %.5f", 100 * line_v / target);
-    $display("line_v = %.6f", line_v);
-    $finish;
-  end
 
 endmodule

@@ -113,8 +113,8 @@ def test_short_sample_settles_with_the_source_and_switch_resistance(vvp, tmp_pat
 
 def test_slew_limits_the_line(vvp, tmp_path):
     path = write(tmp_path, with_changes(slew_rise=1e6))
-    before = model.run(vvp, path, 0.8, 2.8, 4, probe=2.7e-6)["probe_v"][-1]
-    after = model.run(vvp, path, 0.8, 2.8, 4, probe=3.7e-6)["probe_v"][-1]
+    before = model.run(vvp, path, 0.8, 2.8, 2.8, 1.0, 4, probe=2.7e-6)["probe_v"][-1]
+    after = model.run(vvp, path, 0.8, 2.8, 2.8, 1.0, 4, probe=3.7e-6)["probe_v"][-1]
     assert abs(before - 0.8) < 1e-4
     assert 0.9 < after - before <= 1.0
 
@@ -164,9 +164,11 @@ def test_code_without_pedestal_rows_raises(vvp, tmp_path):
 
 def test_vvp_exits_nonzero_on_fatal(vvp, tmp_path):
     path = write(tmp_path, IDEAL)
-    for arguments in ([f"+params={tmp_path / 'absent.txt'}", "+start=0.8", "+target=1.65", "+code=4"],
-                      [f"+params={path}", "+target=1.65", "+code=4"],
-                      [f"+params={path}", "+start=0.8", "+target=1.6x", "+code=4"]):
+    sweep = ["+low=1.65", "+high=1.65", "+spacing=1"]
+    for arguments in ([f"+params={tmp_path / 'absent.txt'}", "+start=0.8", *sweep, "+code=4"],
+                      [f"+params={path}", *sweep, "+code=4"],
+                      [f"+params={path}", "+start=0.8", "+low=1.6x", "+high=1.65", "+spacing=1", "+code=4"],
+                      [f"+params={path}", "+start=0.8", "+low=1.65", "+high=0.8", "+spacing=1", "+code=4"]):
         done = subprocess.run(["vvp", "-n", str(vvp), *arguments], capture_output=True, text=True, timeout=60)
         assert done.returncode != 0
         assert "rpv_pct" not in done.stdout
@@ -183,19 +185,16 @@ def test_missing_compiler_raises(tmp_path, monkeypatch):
         model.compile(tmp_path / "build")
 
 
-# SWEEP TESTBENCH
-def test_sweep_matches_single_writes(tmp_path):
-    image = model.compile(tmp_path / "sweep", "sweep_tb")
-    single = model.compile(tmp_path / "single")
+# SWEEPS
+def test_sweep_matches_single_writes(vvp, tmp_path):
     path = write(tmp_path, EXAMPLE)
     for start in (0.8, 2.8):
-        points = model.sweep(image, path, start, 0.8, 2.8, 1.0, 4)
+        points = model.sweep(vvp, path, start, 0.8, 2.8, 1.0, 4)
         assert [video for video, _ in points] == [0.8, 1.8, 2.8]
         for video, value in points:
-            assert abs(value - model.rpv(single, path, start, video, 4)) < 0.01
+            assert abs(value - model.rpv(vvp, path, start, video, 4)) < 0.01
 
 
-def test_sweep_without_pedestal_rows_raises(tmp_path):
-    image = model.compile(tmp_path / "sweep", "sweep_tb")
+def test_sweep_without_pedestal_rows_raises(vvp, tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        model.sweep(image, write(tmp_path, EXAMPLE), 0.8, 0.8, 2.8, 1.0, 9)
+        model.sweep(vvp, write(tmp_path, EXAMPLE), 0.8, 0.8, 2.8, 1.0, 9)

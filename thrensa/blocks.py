@@ -62,17 +62,18 @@ def hold_run(header, netlist, code, start, target, folder):
 
 # SWITCH AND HOLD NODE
 
+def _opening(title, header, netlist):
+    """Title, corner, blocks, supply and bias cell of a block run."""
+    return [f"* {title}", header.rstrip(), f".include {netlist}", "Vdd vdd 0 {vdd}", "Iref vdd ibias 10u",
+            "Xbias ibias vbn vbp vdd 0 bias"]
+
+
 def _core_deck(title, header, netlist, code, sampling, analysis):
     """The core and the output buffer with the sampling inputs held, SMP high when sampling."""
     a, b = ("0", "{vdd}") if sampling else ("{vdd}", "0")
     trim_bits = trim.bits(code)
     lines = [
-        f"* {title}",
-        header.rstrip(),
-        f".include {netlist}",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias 10u",
-        "Xbias ibias vbn vbp vdd 0 bias",
+        *_opening(title, header, netlist),
         f"Va a 0 {a}",
         f"Vb b 0 {b}",
         *[f"Vtrim{bit} trim{bit} 0 {'{vdd}' if value else '0'}" for bit, value in enumerate(trim_bits)],
@@ -130,12 +131,7 @@ def hold_capacitance(header, netlist, code, folder, video=column.TRIM_VIDEO, fre
 
 def _buffer_deck(title, header, netlist, source, analysis):
     lines = [
-        f"* {title}",
-        header.rstrip(),
-        f".include {netlist}",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias 10u",
-        "Xbias ibias vbn vbp vdd 0 bias",
+        *_opening(title, header, netlist),
         f"Vin drive 0 {source}",
         "Rsource drive inp 1k",
         "Chold inp 0 1p",

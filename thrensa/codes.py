@@ -16,10 +16,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.time()
     chosen = corners.corners()
-    setups = {}
-    for corner in chosen:
-        folder = WORK / corner["name"]
-        setups[corner["name"]] = (column.test_header(corners.header(corner)), corners.netlist(folder), folder)
+    setups = corners.setups(WORK, column.test_header)
 
     points = [(corner["name"], code) for corner in chosen for code in range(trim.TOP + 1)]
 

@@ -111,6 +111,15 @@ def netlist(folder):
     return path
 
 
+def setups(work, adjust=lambda header: header):
+    """Header, netlist and run folder of every corner, by name, each folder under work."""
+    found = {}
+    for corner in corners():
+        folder = Path(work) / corner["name"]
+        found[corner["name"]] = (adjust(header(corner)), netlist(folder), folder)
+    return found
+
+
 def write_record(name, generator, note, header, rows):
     """A generated CSV in runs/, whose first line names its generator, its date, how it was run and its netlist."""
     path = ROOT / "runs" / name

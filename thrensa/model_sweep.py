@@ -30,20 +30,19 @@ def corner_sweep(corner, jobs):
     path = folder / "model_parameters.txt"
     model.write_params(path, parameters, f"column model parameters from block runs in {folder}, corner {name}, "
                                          f"trim code {code} and pedestals at every code")
-    sweep_image = model.compile(folder, "sweep_tb")
-    write_image = model.compile(folder)
+    image = model.compile(folder)
 
     cases = [(direction, start, chosen) for direction, start in DIRECTIONS.items() for chosen in range(trim.TOP + 1)]
     between = [(direction, start, level) for direction, start in DIRECTIONS.items() for level in BETWEEN]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        sweeps = pool.map(lambda case: model.sweep(sweep_image, path, case[1], column.LOW, column.HIGH, SPACING, case[2]),
+        sweeps = pool.map(lambda case: model.sweep(image, path, case[1], column.LOW, column.HIGH, SPACING, case[2]),
                           cases)
         writes = pool.map(lambda point: write_point(header, netlist, code, folder, point), between)
         rows = [[name, chosen, code, direction, f"{video:.2f}", f"{value:.5f}"]
                 for (direction, _, chosen), points in zip(cases, sweeps) for video, value in points]
         checks = []
         for (direction, start, level), measured in zip(between, writes):
-            predicted = model.rpv(write_image, path, start, level, code)
+            predicted = model.rpv(image, path, start, level, code)
             checks.append([name, code, direction, level, f"{measured:.5f}", f"{predicted:.5f}", f"{predicted - measured:.5f}"])
     return rows, checks
 

@@ -16,11 +16,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=8, help="ngspice runs at once")
     args = parser.parse_args(argv)
     started = time.time()
-    chosen = corners.corners()
-    setups = {}
-    for corner in chosen:
-        folder = WORK / corner["name"]
-        setups[corner["name"]] = (corners.header(corner), corners.netlist(folder), folder)
+    setups = corners.setups(WORK)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         codes = dict(zip(setups, pool.map(lambda name: trim_at_test(*setups[name])[0], setups)))

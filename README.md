@@ -57,8 +57,8 @@ The open items are listed in `signoff/pending`, which CI prints. The datasheet i
 
 ## Use
 
-The tools are the SKY130A kit under `PDK_ROOT`, ngspice 45, Python 3.11 (matplotlib for
-`make plots`), and the sign-off tool `signoff`, which this project needs and does not ship. Only
+The tools are the SKY130A kit under `PDK_ROOT`, ngspice 45, Icarus Verilog (12 or 13) for the
+model, Python 3.11 (matplotlib for `make plots`), and the sign-off tool `signoff`, which this project needs and does not ship. Only
 a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the pixel write at the typical corner (trim at test, then the ten writes). It needs nothing
@@ -85,7 +85,9 @@ Other targets:
 | `make sweep` | pixel writes at every corner after trim, writes `runs/write.csv` |
 | `make thresholds` | operating point of the switch devices, writes `runs/switch_thresholds.csv` |
 | `make crossings` | edges, step, loop and trim benches at the seven crossings that the corners leave out, writes `runs/crossings.csv` |
-| `make plots` | datasheet plots in `doc/figures/` from the trim and sweep records |
+| `make codes` | pedestal at 1.65 V under test conditions at every code and corner, writes `runs/codes.csv` |
+| `make model-sweep` | the column model at every corner and code, video in 10 mV steps, with its parameters from block runs, writes `runs/model_sweep.csv`; transistor writes between the model's table levels go into `runs/model_between.csv` (about 17 minutes on 8 cores) |
+| `make plots` | datasheet plots in `doc/figures/` from the records, and the step, loop and turn-off runs it makes itself |
 | `make layout` | draws the core with `layout/core.py` into `build/gds/core.gds` |
 | `make picture` | `doc/figures/core.png` from the drawn core |
 | `make signoff` | the whole sign-off run of the column, as CI makes it |
@@ -102,8 +104,9 @@ with them.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the `column` top level |
-| `benches/` | ngspice decks for the edges, step, loop and power benches |
-| `thrensa/` | the search, production trim, the trim and write benches, records and plots |
+| `benches/` | ngspice decks for the edges, step, loop, offset and power benches |
+| `model/` | the real-number SystemVerilog model of the column and its testbench |
+| `thrensa/` | the search, production trim, the trim, write and model benches, block runs, records and plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design notes |
