@@ -200,9 +200,19 @@ Characteristics
      - Limit
      - Worst
      - Corner
-     - Netlist
+     - Source
+   * - RPV after trim, typical corner alone
+     - 99 to 101 %
+     - 99.83 %
+     - tt
+     - extracted core
    * - RPV after trim, 0.8 to 2.8 V, both feeding directions
      - 99 to 101 %
+     - 99.71 %
+     - ff_hot
+     - extracted core
+   * - RPV after trim within 100 ± 0.5 % (stretch)
+     - 99.5 to 100.5 %
      - 99.71 %
      - ff_hot
      - extracted core
@@ -231,10 +241,35 @@ Characteristics
      - 84.7 ns
      - ss_cold
      - extracted core
+   * - SMP fall end, high capacitance at 5.5 V
+     - ≤ 98 ns
+     - 81.7 ns
+     - ss_cold at 5.5 V
+     - extracted core
+   * - Sampling pulse width t_w (stretch, reported)
+     - none
+     - 61.4 to 83.8 ns
+     - ff_hot to ss_cold
+     - extracted core
+   * - Pedestal at code 8, before trim (stretch, reported)
+     - none
+     - 2.25 to 3.55 mV
+     - ss_cold to fs_hot
+     - extracted core
+   * - Trim code (stretch, reported)
+     - none
+     - 4, 5 at sf_hot
+     - every corner
+     - extracted core
    * - Buffer error 2 us after a 0.8 to 2.8 V step into 20 pF
      - ≤ 5 mV
      - 0.0001 mV
      - tt
+     - schematic
+   * - Line within 5 mV after a 0.8 to 2.8 V step and back (stretch)
+     - ≤ 2 us
+     - 0.93 us
+     - fs_hot
      - schematic
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
@@ -246,9 +281,20 @@ Characteristics
      - 0.76 mW
      - tt
      - schematic
+   * - Model RPV less transistor RPV, ten writes a corner
+     - ±0.2 points
+     - −0.010 points
+     - ff_hot
+     - model against extracted core
+   * - Model RPV after trim, 0.8 to 2.8 V, both directions (project row)
+     - 99 to 101 %
+     - 99.70 %
+     - ff_hot
+     - model
 
-In the column's rows only the core is extracted, and the other blocks are schematics. The
-core alone, driven by the sampling buffer, gives an SMP fall of 0.31 to 0.40 ns in the core's
+Stretch rows are printed by the sign-off and gate nothing. The mismatch rows are in the
+Mismatch section below. In the column's rows only the core is extracted, and the other blocks
+are schematics. The core alone, driven by the sampling buffer, gives an SMP fall of 0.31 to 0.40 ns in the core's
 own sign-off. The pixel write sweep at every corner (``make sweep``, run of 2026-12-24,
 extracted core) gives RPV from 99.71 % (ff_hot, minus write at 0.8 V) to 100.14 % (sf_hot,
 plus write at 1.65 V). Plus writes read higher than minus writes by 0.07 to 0.19 points, which is
@@ -351,7 +397,7 @@ Block figures
 The pulse figures come from the edges bench on the extracted core, and the settle times from
 the step bench (``signoff sim``, 2026-12-24). The loop figures come from the loop bench
 (``signoff sim``, 2026-12-24, schematic). The slew, kick, feedthrough, R_on and C_H figures come
-from the model bench's block runs in the sign-off run of CI (BLOCK_RUN), with the core
+from the model bench's block runs in the sign-off run of CI (2026-12-24), with the core
 extracted and the buffer as a schematic.
 
 .. list-table::
@@ -399,18 +445,18 @@ extracted and the buffer as a schematic.
      - 87.4
      - 88.3
      - 88.0
-   * - Buffer slew up / down (V/us), block run
+   * - Buffer slew up / down (V/us), model bench
      - 3.9 / 5.2
      - 3.9 / 4.6
      - 3.9 / 6.0
      - 3.8 / 5.1
      - 3.7 / 5.1
-   * - Buffer input kick on 1 pF, plus / minus (mV), block run
+   * - Buffer input kick after a 2 V step, plus / minus (mV), model bench
      - 2.46 / −0.98
      - 1.89 / −0.78
-     - 3.08 / −1.24
-     - 2.58 / −1.09
-     - 2.64 / −1.09
+     - 3.09 / −1.26
+     - 2.57 / −1.11
+     - 2.62 / −1.11
 
 .. image:: figures/step.png
 
@@ -488,7 +534,113 @@ The bench first trims the column at test and passes the code to the block runs a
 model. It then runs the ten transistor writes of the write bench itself and prints
 ``rpv_delta_pts``, the model's RPV less the transistors', for each of them.
 
-MODEL_TABLES
+.. list-table:: Model against transistors (sign-off run of CI, 2026-12-24, extracted core, ten writes a corner)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistor RPV (%)
+     - Model RPV (%)
+     - Model less transistors (points)
+   * - tt
+     - 4
+     - 99.83 to 100.08
+     - 99.82 to 100.08
+     - −0.008 to −0.000
+   * - ss_cold
+     - 4
+     - 99.89 to 100.09
+     - 99.89 to 100.09
+     - −0.007 to −0.001
+   * - ff_hot
+     - 4
+     - 99.71 to 100.07
+     - 99.70 to 100.06
+     - −0.010 to −0.001
+   * - sf_hot
+     - 5
+     - 99.90 to 100.14
+     - 99.90 to 100.14
+     - −0.006 to −0.001
+   * - fs_hot
+     - 4
+     - 99.88 to 100.13
+     - 99.87 to 100.13
+     - −0.006 to −0.000
+
+The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
+row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
+``mirror_output_half_width`` draws the buffer's mirror output at half width. It gives the buffer
+an offset of about −150 mV, which the block runs hand to the model, and the model's RPV row
+fails, as the sign-off run shows.
+
+.. list-table:: Model parameters from the block runs of the same run
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - C_H (pF)
+     - 1.018
+     - 1.143
+     - 0.901
+     - 1.018
+     - 1.018
+   * - R_on at 0.8 / 1.6 / 2.8 V (kohm)
+     - 1.25 / 1.45 / 1.76
+     - 1.22 / 1.53 / 2.66
+     - 1.34 / 1.46 / 1.56
+     - 1.56 / 1.88 / 2.44
+     - 1.70 / 1.99 / 3.10
+   * - Pedestal at 0.8 / 1.65 / 2.8 V, trimmed code (mV)
+     - −3.19 / −1.93 / +0.95
+     - −2.34 / −1.32 / +1.35
+     - −4.18 / −2.57 / +0.64
+     - −2.20 / −0.88 / +2.35
+     - −2.47 / −0.90 / +2.11
+   * - Feedthrough (mV/V)
+     - 1.42
+     - 1.26
+     - 1.60
+     - 1.42
+     - 1.42
+   * - Kick after a 2 V step, plus / minus (mV)
+     - 2.46 / −0.98
+     - 1.89 / −0.78
+     - 3.09 / −1.26
+     - 2.57 / −1.11
+     - 2.62 / −1.11
+   * - Buffer offset at 0.8 / 1.6 / 2.8 V (mV)
+     - −0.07 / −0.05 / −0.02
+     - −0.03 / +0.01 / +0.11
+     - −0.20 / −0.16 / −0.11
+     - −0.11 / −0.08 / +0.10
+     - −0.29 / −0.20 / −0.09
+   * - Slew up / down (V/us)
+     - 3.9 / 5.2
+     - 3.9 / 4.6
+     - 3.9 / 6.0
+     - 3.8 / 5.1
+     - 3.7 / 5.1
+   * - Line pole τ (ns)
+     - 77
+     - 85
+     - 69
+     - 85
+     - 84
+   * - t_w (ns)
+     - 72.1
+     - 83.7
+     - 61.3
+     - 69.5
+     - 78.1
+
+The pedestal in this table is read on the hold node 5 ns after SMP falls, before the video
+moves. The trim reads the line after the video has moved 1.15 V, so at 1.65 V it nulls this
+pedestal together with the feedthrough. The turn-off term is within −52 to +65 uV at every corner.
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the
@@ -532,6 +684,10 @@ extracted coupling of the hold net to each line is in the design notes.
 Limitations
 -----------
 
-- The behavioural model and its agreement row are not built.
+- The model's pedestal and kick tables are taken at five video levels and at the trimmed code
+  (the pedestal at every code in ``make model-sweep``). Between the levels it interpolates, and
+  it takes the kick of a step at any code from the trimmed code's runs.
+- The model has no mismatch, no noise and no supply dependence within a corner, and its buffer
+  is one pole with a slew limit, so the line's overshoot at the driven end is not modelled.
 - With the kit's mismatch models, the buffer's random offset (σ 9.4 mV) is not trimmed and
   takes RPV outside 99 to 101 % in most samples at 0.8 V.

@@ -210,7 +210,11 @@ What the hold node carries at tt
    row's straps, and the buffer's input pair adds +2.46 mV after a 2 V plus step and −0.98 mV
    after a 2 V minus step while it slews. At 1.65 V the trim nulls the sum of the first two
    (−1.93 + 1.63 mV), not the injection alone. The model keeps the three terms apart, so a chip
-   simulation whose next pixel is not at the far end still gets the hold node right.
+   simulation whose next pixel is not at the far end still gets the hold node right. The
+   hold run from 1.65 V to itself, rerun from its own deck with the hold node and SMP saved,
+   shows the hold node at 1648.05 mV after track falls and 1648.07 mV 5 ns after the strobe's
+   SMP fall. It rises 1.55 mV within 1 ns when the video steps to 2.8 V, then creeps to
+   1649.69 mV over the next 1.4 us. The cause of that last 0.11 mV was not looked into.
 
 Sweep testbench that never ended
    The first model sweep ran for over 20 minutes on one corner. Each point of the sweep
