@@ -11,14 +11,10 @@ VIDEO_MOVE = 0.35e-6          # video moves from the start level to the target
 STROBE = 0.5e-6               # clk rises and samples the target
 SETTLED = 1.5e-6              # hold node read this long after the strobe, once the buffer has settled
 READ_DELAY = 5e-9             # pedestal read this long after SMP has fallen
-WINDOW = 20e-9
-
-LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
-               for section in range(10)]
 
 
 def _averages(*reads):
-    return [f"meas tran {name} avg v(xdut.hold) from={start:.6g} to={start + WINDOW:.6g}" for name, start in reads]
+    return [f"meas tran {name} avg v(xdut.hold) from={start:.6g} to={start + column.WINDOW:.6g}" for name, start in reads]
 
 
 def hold_deck(header, netlist, code, start, target):
@@ -31,7 +27,7 @@ def hold_deck(header, netlist, code, start, target):
     video = column._video_steps([(0, start), (VIDEO_MOVE, target), (STROBE + column.INTERVAL, column.far_end(target))])
     track = f"PWL(0 {{vdd}} {TRACK_END:.6g} {{vdd}} {TRACK_END + column.EDGE:.6g} 0)"
     clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {column.EDGE:.6g} {column.EDGE:.6g} {column.INTERVAL - column.EDGE:.6g} 1)"
-    stop = STROBE + SETTLED + WINDOW
+    stop = STROBE + SETTLED + column.WINDOW
     measures = [
         ".save v(vdd) v(xdut.hold) v(xdut.xcore.smp)",
         ".control",
@@ -41,8 +37,8 @@ def hold_deck(header, netlist, code, start, target):
         f"meas tran smp_fall when v(xdut.xcore.smp)=$&half fall=1 from={STROBE:.6g}",
         "let pedestal_read = smp_fall + " + f"{READ_DELAY:.6g}",
         "meas tran hold_off find v(xdut.hold) at=$&pedestal_read",
-        *_averages(("hold_isolated", VIDEO_MOVE - 2 * WINDOW), ("hold_before", STROBE - 2 * WINDOW),
-                   ("hold_end", stop - WINDOW)),
+        *_averages(("hold_isolated", VIDEO_MOVE - 2 * column.WINDOW), ("hold_before", STROBE - 2 * column.WINDOW),
+                   ("hold_end", stop - column.WINDOW)),
         f"let smp_delay = smp_rise - {STROBE + column.EDGE / 2:.6g}",
         "let smp_width = smp_fall - smp_rise",
         "print smp_delay smp_width",
@@ -136,7 +132,7 @@ def _buffer_deck(title, header, netlist, source, analysis):
         "Rsource drive inp 1k",
         "Chold inp 0 1p",
         "Xout inp line0 line0 vbn vbp vdd 0 output_buffer",
-        *LINE_LADDER,
+        *column.LINE_LADDER,
         *analysis,
         ".end",
     ]
@@ -183,7 +179,7 @@ def buffer_slew(header, netlist, folder):
         f".tran 1n {STEP_STOP:.6g}",
         ".control",
         "run",
-        *[f"meas tran {name} avg v(line0) from={at - 2 * WINDOW:.6g} to={at - WINDOW:.6g}"
+        *[f"meas tran {name} avg v(line0) from={at - 2 * column.WINDOW:.6g} to={at - column.WINDOW:.6g}"
           for name, at in (("rise_final", STEP_BACK), ("fall_final", SMALL_STEP), ("small_final", STEP_STOP))],
         "let rise_span = rise_final - fall_final",
         "let small_span = small_final - fall_final",

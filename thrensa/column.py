@@ -19,6 +19,8 @@ TRACK_END = 1.5e-6            # track falls here in a trim run
 VIDEO_GAP = 10e-9             # video moves this long after track falls, once the switch is open
 HOLD_READ = 1.0e-6            # line read this long after track falls
 WINDOW = 20e-9                # averaging window of a line read
+LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
+               for section in range(10)]
 
 
 def far_end(volts):
@@ -71,7 +73,7 @@ def _deck(title, header, netlist, code, video, track, clk, stop, measures):
         *[f"Vtrim{bit} trim{bit}_source 0 {{vdd*trimbit{bit}}}\nRtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(trim.BITS)],
         "",
         "* line: 10-section RC ladder, 20 pF and 2 kohm",
-        *[f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p" for section in range(10)],
+        *LINE_LADDER,
         "",
         "Xdut video clk track trim0 trim1 trim2 trim3 ibias line0 vdd 0 column",
         "",

@@ -12,17 +12,6 @@ RON_LEVELS = [round(0.8 + 0.2 * index, 3) for index in range(11)]
 OFFSET_LEVELS = [round(0.6 + 0.1 * index, 3) for index in range(25)]
 
 
-def interpolate(table, x):
-    """Linear interpolation in a list of (x, y), held at its ends, as the model does it."""
-    table = sorted(table)
-    if x <= table[0][0]:
-        return table[0][1]
-    for (x0, y0), (x1, y1) in zip(table, table[1:]):
-        if x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return table[-1][1]
-
-
 def hold_cases():
     """The hold runs as (start, target): every level from itself, then each write with a step."""
     steady = [(level, level) for level in LEVELS]
@@ -51,7 +40,7 @@ def fit(runs, codes):
     steady = [kick(target, run) for (chosen, start, target), run in runs.items() if chosen == code and start == target]
     steps = [(0.0, 0.0, mean(steady))]
     for start, target, run in stepped:
-        turnoff = run["hold_off"] - target - interpolate(pedestal[code], target)
+        turnoff = run["hold_off"] - target - dict(pedestal[code])[target]
         steps.append((round(target - start, 6), turnoff, kick(target, run)))
     timing = [run for (chosen, _, _), run in runs.items() if chosen == code]
     return {
