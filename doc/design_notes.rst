@@ -216,6 +216,24 @@ What the hold node carries at tt
    SMP fall. It rises 1.55 mV within 1 ns when the video steps to 2.8 V, then creeps to
    1649.69 mV over the next 1.4 us. The cause of that last 0.11 mV was not looked into.
 
+The model's worst write at ff_hot
+   The model bench's largest difference in the sign-off run of CI (2026-12-24) is at ff_hot, on
+   the plus write at 0.8 V with code 4, where the model reads 0.010 points low. That write was
+   rerun from its own deck (extracted core) with the hold node, SMP, SMPB, line and video saved.
+   SMP is above 50 % from 2.7013 to 2.7627 us, and SMPB crosses 50 % at the same instant. The
+   hold node has reached 800.0 mV by the end of the pulse, and 5 ns after turn-off it is at
+   795.8 mV, which is the model's pedestal of −4.18 mV. When the video moves to 2.8 V at 2.80 us
+   the hold node rises 3.1 mV to 798.9 mV. The line swings around these few millivolts, from
+   804.5 mV just after turn-off to 789.4 mV at 2.87 us, and is within 0.3 mV of its final level
+   from 3.5 us on. After that the hold node creeps up by 0.14 mV to 799.11 mV at the read, and
+   the line follows 0.21 mV below it, as the buffer-alone offset run gives (−0.20 mV). The model
+   has no leakage term, and the hold run reads its final level 1.5 us after the strobe, not
+   2.46 us. The creep it leaves out is about 0.01 points at 0.8 V. A first rerun of these decks
+   with a ``.spiceinit`` that set only ``num_threads=1``, without the project's other settings
+   (``ngbehavior=hsa`` among them), gave an offset of −0.55 mV in place of −0.20 mV. Which
+   setting makes the difference was not isolated, so decks are rerun only through the
+   project's runner or with its ``.spiceinit``.
+
 Sweep testbench that never ended
    The first model sweep ran for over 20 minutes on one corner. Each point of the sweep
    testbench waited for an absolute time to put the start level on the video bus, and that time
