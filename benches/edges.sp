@@ -16,6 +16,11 @@ Rtrim0 trim0 0 10k
 Rtrim1 trim1 0 10k
 Rtrim2 trim2 0 10k
 Rtrim3 vdd trim3 10k
+Roffset0 offset0 0 10k
+Roffset1 offset1 0 10k
+Roffset2 offset2 0 10k
+Roffset3 offset3 0 10k
+Roffset4 vdd offset4 10k
 
 * SAMPLING PATH
 Xbias ibias vbn vbp vdd 0 bias
@@ -24,7 +29,7 @@ Xbuffer smp_pre a b vdd 0 sampling_buffer
 Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core
 
 * OUTPUT BUFFER AND LINE
-Xoutput hold line line vbn vbp vdd 0 output_buffer
+Xoutput hold line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer
 R1 line l1 200
 C1 l1 0 2p
 R2 l1 l2 200

@@ -18,10 +18,16 @@ CHOLD2 inp2 0 1p
 
 * LOOP BREAK
 * The inductor closes the loop at DC only, and the capacitor injects the test signal at inn.
-Xbuffer1 inp1 inn1 line vbn1 vbp1 vdd 0 output_buffer
+* OFFSET TRIM AT MID-SCALE
+Roffset0 offset0 0 10k
+Roffset1 offset1 0 10k
+Roffset2 offset2 0 10k
+Roffset3 offset3 0 10k
+Roffset4 vdd offset4 10k
+Xbuffer1 inp1 inn1 line vbn1 vbp1 offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer
 LBREAK1 line inn1 1g
 CBREAK1 inn1 probe 1
-Xbuffer2 inp2 inn2 lumped vbn2 vbp2 vdd 0 output_buffer
+Xbuffer2 inp2 inn2 lumped vbn2 vbp2 offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer
 LBREAK2 lumped inn2 1g
 CBREAK2 inn2 probe 1
 VPROBE probe 0 dc 0 ac 1

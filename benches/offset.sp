@@ -8,7 +8,13 @@ Xbias ibias vbn vbp vdd 0 bias
 
 * BUFFER
 VIN inp 0 1.65
-Xbuffer inp line line vbn vbp vdd 0 output_buffer
+* OFFSET TRIM AT MID-SCALE
+Roffset0 offset0 0 10k
+Roffset1 offset1 0 10k
+Roffset2 offset2 0 10k
+Roffset3 offset3 0 10k
+Roffset4 vdd offset4 10k
+Xbuffer inp line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer
 CLINE line 0 20p
 
 * The offset is read from a transient because a failed operating point would silently become one.

@@ -19,6 +19,13 @@ Rtrim1 trim1 0 1k
 Rtrim2 trim2 0 1k
 Rtrim3 trim3 vdd 1k
 
+* mid-scale offset code
+Roffset0 offset0 0 1k
+Roffset1 offset1 0 1k
+Roffset2 offset2 0 1k
+Roffset3 offset3 0 1k
+Roffset4 offset4 vdd 1k
+
 * line: 10-section RC ladder, 20 pF and 2 kohm
 Rl0 line0 line1 200
 Cl0 line1 0 2p
@@ -41,7 +48,7 @@ Cl8 line9 0 2p
 Rl9 line9 line10 200
 Cl9 line10 0 2p
 
-Xdut video clk track trim0 trim1 trim2 trim3 ibias line0 vdd 0 column
+Xdut video clk track trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset4 ibias line0 vdd 0 column
 
 .options method=gear
 .tran 0.5n 10.2u

@@ -12,7 +12,13 @@ VSTEP drive 0 pwl(0 0.8 1u 0.8 1.001u 2.8 6u 2.8 6.001u 0.8)
 RSRC drive inp 1k
 CHOLD inp 0 1p
 
-Xbuffer inp line line vbn vbp vdd 0 output_buffer
+* OFFSET TRIM AT MID-SCALE
+Roffset0 offset0 0 10k
+Roffset1 offset1 0 10k
+Roffset2 offset2 0 10k
+Roffset3 offset3 0 10k
+Roffset4 vdd offset4 10k
+Xbuffer inp line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer
 
 * LINE
 R1 line l1 200

@@ -1,4 +1,4 @@
-.subckt output_buffer inp inn out vbn vbp vdd vss
+.subckt output_buffer inp inn out vbn vbp offset0 offset1 offset2 offset3 offset4 vdd vss
 
 * INPUT PAIR
 * Small gate area because the inp device draws its channel charge from the isolated hold node while the

@@ -1,36 +1,41 @@
-"""Production trim of the switch PMOS fingers: a search of the 4-bit code on the pedestal's sign."""
+"""Production trim: a search of a binary code on the sign of a measured error."""
 
-BITS = 4
+BITS = 4                      # switch PMOS fingers
 TOP = (1 << BITS) - 1
+OFFSET_BITS = 5               # output buffer offset trim
+OFFSET_TOP = (1 << OFFSET_BITS) - 1
+OFFSET_MID = 1 << (OFFSET_BITS - 1)
 
 
-def find_code(measure):
-    """Return (code, {code: pedestal}) for a measure(code) that gives the pedestal in volts.
+def find_code(measure, bits=BITS):
+    """Return (code, {code: error}) for a measure(code) that gives the error in volts.
 
-    Each step sets one bit from the top and keeps it while the pedestal stays negative, since a
-    negative pedestal calls for a wider PMOS. The neighbour above (below, at the top code) is then
-    measured too, and the code with the smaller |pedestal| is kept.
+    Each step sets one bit from the top and keeps it while the error stays negative, since a
+    higher code raises the error (a negative pedestal calls for a wider PMOS, a line below the
+    video for more offset). The neighbour above (below, at the top code) is then measured too, and
+    the code with the smaller |error| is kept.
     """
+    top = (1 << bits) - 1
     seen = {}
 
-    def pedestal(code):
+    def error(code):
         if code not in seen:
             seen[code] = float(measure(code))
         return seen[code]
 
     code = 0
-    for bit in reversed(range(BITS)):
+    for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if pedestal(trial) < 0:
+        if error(trial) < 0:
             code = trial
 
-    neighbour = code + 1 if code < TOP else code - 1
-    best = min((code, neighbour), key=lambda candidate: (abs(pedestal(candidate)), candidate))
+    neighbour = code + 1 if code < top else code - 1
+    best = min((code, neighbour), key=lambda candidate: (abs(error(candidate)), candidate))
     return best, dict(sorted(seen.items()))
 
 
-def bits(code):
-    """The trim pins of a code, trim0 first."""
-    if not 0 <= code <= TOP:
-        raise ValueError(f"trim code {code} is outside 0 to {TOP}")
-    return [(code >> bit) & 1 for bit in range(BITS)]
+def bits(code, width=BITS):
+    """The pins of a code, bit 0 first."""
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"trim code {code} is outside 0 to {(1 << width) - 1}")
+    return [(code >> bit) & 1 for bit in range(width)]
