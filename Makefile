@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thrensa.toml
 
-.PHONY: all layout picture test search trim sweep crossings thresholds codes plots signoff write model-sweep clean
+.PHONY: all layout picture test search trim sweep crossings thresholds codes plots signoff write model-sweep offset-samples clean
 
 all: test
 
@@ -36,6 +36,9 @@ codes:
 
 model-sweep:
 	$(PYTHON) -m thrensa.model_sweep
+
+offset-samples:
+	$(PYTHON) -m thrensa.offset_samples
 
 plots:
 	$(PYTHON) -m thrensa.plots

@@ -67,10 +67,15 @@ def test_deck_without_its_own_supply_fails():
 
 
 def test_trim_figures_in_millivolts(monkeypatch):
-    monkeypatch.setattr(trim_bench, "trim_at_test", lambda header, netlist, folder: (9, {}))
-    monkeypatch.setattr(column, "pedestal", lambda header, netlist, code, folder, name: {9: -0.4e-3, 8: 1.1e-3}[code])
+    monkeypatch.setattr(trim_bench, "trim_at_test", lambda header, netlist, folder: trim_bench.Trimmed(9, 14))
+    pedestals = {(9, 14): -0.4e-3, (8, 14): 1.1e-3}
+    offsets = {(9, 14): 0.7e-3, (9, 16): -21.5e-3}
+    monkeypatch.setattr(column, "pedestal", lambda header, netlist, codes, folder, name: pedestals[codes])
+    monkeypatch.setattr(column, "offset", lambda header, netlist, codes, folder, name: [offsets[codes]])
     figures = crossings.trim_figures("", "", "")
-    assert figures == {"trim_code": [9], "pedestal_mv": [pytest.approx(-0.4)], "pedestal_untrimmed_mv": [pytest.approx(1.1)]}
+    assert figures == {"trim_code": [9], "offset_code": [14], "pedestal_mv": [pytest.approx(-0.4)],
+                       "pedestal_untrimmed_mv": [pytest.approx(1.1)], "offset_mv": [pytest.approx(0.7)],
+                       "offset_untrimmed_mv": [pytest.approx(-21.5)]}
 
 
 def test_configuration_joins_the_included_rows(tmp_path):

@@ -1,4 +1,5 @@
 import csv
+import os
 from pathlib import Path
 
 import pytest
@@ -81,12 +82,87 @@ def test_bench_prints_millivolts(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     pedestals = table("trim_upper_nearer.csv")
-    monkeypatch.setattr(column, "pedestal", lambda header, netlist, code, folder, name: pedestals[code] - 1e-3 * ("vdd=4.5" in header))
+    corner = lambda header: 1e-3 * ("vdd=4.5" in header)
+    monkeypatch.setattr(column, "pedestal", lambda header, netlist, codes, folder, name: pedestals[codes[0]] - corner(header))
+    monkeypatch.setattr(column, "offset", lambda header, netlist, codes, folder, name: [linear_offset(codes[1]) + corner(header)])
     trim_bench.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert printed["trim_code"] == "8"
+    assert printed["offset_code"] == "11"
     assert float(printed["pedestal_mv"]) == pytest.approx(-0.7)
     assert float(printed["pedestal_untrimmed_mv"]) == pytest.approx(-0.7)
+    assert float(printed["offset_mv"]) == pytest.approx(2.0)
+    assert float(printed["offset_untrimmed_mv"]) == pytest.approx(14.0)
+
+
+# OFFSET SEARCH
+def linear_offset(code, untrimmed=13e-3, step=2.4e-3):
+    """Line less video at an offset code: the offset at code 16 plus one step per code."""
+    return untrimmed + step * (code - trim.OFFSET_MID)
+
+
+def test_offset_search_on_a_positive_offset():
+    measure, calls = counted({code: linear_offset(code) for code in range(32)})
+    code, seen = trim.find_code(measure, trim.OFFSET_BITS)
+    assert calls == [16, 8, 12, 10, 11]
+    assert code == 11
+    assert seen[10] == pytest.approx(-1.4e-3)
+    assert seen[11] == pytest.approx(1.0e-3)
+
+
+def test_offset_search_on_a_negative_offset():
+    code, seen = trim.find_code(counted({code: linear_offset(code, -13e-3) for code in range(32)})[0], trim.OFFSET_BITS)
+    assert code == 21
+    assert seen[21] == pytest.approx(-1.0e-3)
+    assert seen[22] == pytest.approx(1.4e-3)
+
+
+@pytest.mark.parametrize("below, above, chosen", [(-0.3e-3, 2.1e-3, 18), (-2.1e-3, 0.3e-3, 19)])
+def test_offset_search_keeps_the_nearer_neighbour(below, above, chosen):
+    offsets = {code: (below if code <= 18 else above) + 2.4e-3 * (code - (18 if code <= 18 else 19)) for code in range(32)}
+    code, seen = trim.find_code(counted(offsets)[0], trim.OFFSET_BITS)
+    assert code == chosen
+    assert set(seen) >= {18, 19}
+
+
+def test_offset_beyond_the_range_ends_at_each_end():
+    high = {code: linear_offset(code, 60e-3) for code in range(32)}
+    low = {code: linear_offset(code, -60e-3) for code in range(32)}
+    assert trim.find_code(counted(high)[0], trim.OFFSET_BITS)[0] == 0
+    code, seen = trim.find_code(counted(low)[0], trim.OFFSET_BITS)
+    assert code == 31
+    assert set(seen) >= {30, 31}
+
+
+def test_offset_bits_put_offset0_first():
+    assert trim.bits(16, trim.OFFSET_BITS) == [0, 0, 0, 0, 1]
+    assert trim.bits(trim.OFFSET_TOP, trim.OFFSET_BITS) == [1] * 5
+    with pytest.raises(ValueError):
+        trim.bits(32, trim.OFFSET_BITS)
+
+
+@pytest.mark.parametrize("case", ["offset_ngspice_missing.txt", "offset_ngspice_garbled.txt"])
+def test_offset_search_fails_on_bad_simulator_output(case, tmp_path, monkeypatch):
+    """A fake ngspice that prints a recorded output: the search must raise, never read it as an offset."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat '{CASES / case}'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(ngspice.SimulationError):
+        trim_bench.trim_at_test(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", tmp_path)
+
+
+def test_offset_deck_reads_each_level_in_track():
+    deck = column.offset_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (8, 16), (0.8, 1.65, 2.8))
+    assert "Vtrack track_source 0 {vdd}" in deck
+    assert ".param offsetbit0=0 offsetbit1=0 offsetbit2=0 offsetbit3=0 offsetbit4=1" in deck
+    assert ".param trimbit0=0 trimbit1=0 trimbit2=0 trimbit3=1" in deck
+    assert "offset0 offset1 offset2 offset3 offset4 ibias line0 vdd 0 column" in deck
+    assert "PWL(0 0.8 1.5e-06 0.8 1.501e-06 1.65 3e-06 1.65 3.001e-06 2.8)" in deck
+    for index, end in enumerate((1.5e-6, 3e-6, 4.5e-6)):
+        assert f".meas tran line_{index} avg v(line0) from={end - 40e-9:.6g} to={end - 20e-9:.6g}" in deck
 
 
 # TRIM STEPS

@@ -17,7 +17,7 @@ def _averages(*reads):
     return [f"meas tran {name} avg v(xdut.hold) from={start:.6g} to={start + column.WINDOW:.6g}" for name, start in reads]
 
 
-def hold_deck(header, netlist, code, start, target):
+def hold_deck(header, netlist, codes, start, target):
     """Core and output buffer, driven by the sampling path: the hold node from start to target.
 
     Track holds SMP high from power-up, so the hold node and the line begin settled at the start
@@ -44,15 +44,15 @@ def hold_deck(header, netlist, code, start, target):
         "print smp_delay smp_width",
         ".endc",
     ]
-    return column._deck(f"hold run, {target:g} V from {start:g} V, code {code}", header, netlist, code, video, track, clk,
-                        stop, measures)
+    return column._deck(f"hold run, {target:g} V from {start:g} V, codes {codes[0]} and {codes[1]}", header, netlist, codes,
+                        video, track, clk, stop, measures)
 
 
-def hold_run(header, netlist, code, start, target, folder):
+def hold_run(header, netlist, codes, start, target, folder):
     """Hold-node voltages and SMP timing of one hold run, in volts and seconds."""
-    name = f"hold_code{code:02d}_{start:g}_to_{target:g}".replace(".", "p")
+    name = f"hold_code{codes[0]:02d}_{start:g}_to_{target:g}".replace(".", "p")
     wanted = ("hold_isolated", "hold_before", "hold_off", "hold_end", "smp_delay", "smp_width")
-    figures = ngspice.run(hold_deck(header, netlist, code, start, target), Path(folder) / name, name, wanted)
+    figures = ngspice.run(hold_deck(header, netlist, codes, start, target), Path(folder) / name, name, wanted)
     return {key: figures[key][-1] for key in wanted}
 
 
@@ -64,17 +64,25 @@ def _opening(title, header, netlist):
             "Xbias ibias vbn vbp vdd 0 bias"]
 
 
-def _core_deck(title, header, netlist, code, sampling, analysis):
+def _pins(name, code, width):
+    """Static code pins held at the rails, bit 0 first."""
+    return [f"V{name}{bit} {name}{bit} 0 {'{vdd}' if value else '0'}" for bit, value in enumerate(trim.bits(code, width))]
+
+
+OFFSET_PINS = " ".join(f"offset{bit}" for bit in range(trim.OFFSET_BITS))
+
+
+def _core_deck(title, header, netlist, codes, sampling, analysis):
     """The core and the output buffer with the sampling inputs held, SMP high when sampling."""
     a, b = ("0", "{vdd}") if sampling else ("{vdd}", "0")
-    trim_bits = trim.bits(code)
     lines = [
         *_opening(title, header, netlist),
         f"Va a 0 {a}",
         f"Vb b 0 {b}",
-        *[f"Vtrim{bit} trim{bit} 0 {'{vdd}' if value else '0'}" for bit, value in enumerate(trim_bits)],
+        *_pins("trim", codes[0], trim.BITS),
+        *_pins("offset", codes[1], trim.OFFSET_BITS),
         "Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core",
-        "Xout hold line line vbn vbp vdd 0 output_buffer",
+        f"Xout hold line line vbn vbp {OFFSET_PINS} vdd 0 output_buffer",
         "Cline line 0 20p",
         *analysis,
         ".end",
@@ -82,7 +90,7 @@ def _core_deck(title, header, netlist, code, sampling, analysis):
     return "\n".join(lines) + "\n"
 
 
-def on_resistance(header, netlist, code, folder, videos):
+def on_resistance(header, netlist, codes, folder, videos):
     """Switch on-resistance in ohms at each video level, from a 1 uA test current out of the hold node."""
     analysis = [
         "Vvideo video 0 1.65",
@@ -97,15 +105,15 @@ def on_resistance(header, netlist, code, folder, videos):
         "end",
         ".endc",
     ]
-    name = f"ron_code{code:02d}"
-    figures = ngspice.run(_core_deck("switch on-resistance", header, netlist, code, True, analysis), Path(folder) / name,
+    name = f"ron_code{codes[0]:02d}"
+    figures = ngspice.run(_core_deck("switch on-resistance", header, netlist, codes, True, analysis), Path(folder) / name,
                           name, ("ron_video", "ron"))
     if figures["ron_video"] != [float(f"{video:g}") for video in videos] or len(figures["ron"]) != len(videos):
         raise ngspice.SimulationError(f"{name}: {len(figures['ron'])} resistances for {len(videos)} video levels")
     return list(zip(videos, figures["ron"]))
 
 
-def hold_capacitance(header, netlist, code, folder, video=column.TRIM_VIDEO, frequency=10e6):
+def hold_capacitance(header, netlist, codes, folder, video=column.TRIM_VIDEO, frequency=10e6):
     """Capacitance of the isolated hold node in farads, from its impedance at 10 MHz with the switch open."""
     analysis = [
         f"Vvideo video 0 {video:g}",
@@ -117,21 +125,22 @@ def hold_capacitance(header, netlist, code, folder, video=column.TRIM_VIDEO, fre
         "print c_hold",
         ".endc",
     ]
-    name = f"c_hold_code{code:02d}"
-    figures = ngspice.run(_core_deck("hold-node capacitance", header, netlist, code, False, analysis), Path(folder) / name,
+    name = f"c_hold_code{codes[0]:02d}"
+    figures = ngspice.run(_core_deck("hold-node capacitance", header, netlist, codes, False, analysis), Path(folder) / name,
                           name, ("c_hold",))
     return figures["c_hold"][-1]
 
 
 # OUTPUT BUFFER ALONE
 
-def _buffer_deck(title, header, netlist, source, analysis):
+def _buffer_deck(title, header, netlist, offset, source, analysis):
     lines = [
         *_opening(title, header, netlist),
+        *_pins("offset", offset, trim.OFFSET_BITS),
         f"Vin drive 0 {source}",
         "Rsource drive inp 1k",
         "Chold inp 0 1p",
-        "Xout inp line0 line0 vbn vbp vdd 0 output_buffer",
+        f"Xout inp line0 line0 vbn vbp {OFFSET_PINS} vdd 0 output_buffer",
         *column.LINE_LADDER,
         *analysis,
         ".end",
@@ -139,8 +148,8 @@ def _buffer_deck(title, header, netlist, source, analysis):
     return "\n".join(lines) + "\n"
 
 
-def buffer_offset(header, netlist, folder, levels):
-    """Line less input at each DC input level, in volts."""
+def buffer_offset(header, netlist, offset, folder, levels):
+    """Line less input at each DC input level, in volts, at one offset code."""
     analysis = [
         ".control",
         "foreach level " + " ".join(f"{level:g}" for level in levels),
@@ -152,8 +161,8 @@ def buffer_offset(header, netlist, folder, levels):
         "end",
         ".endc",
     ]
-    name = "buffer_offset"
-    figures = ngspice.run(_buffer_deck("output buffer offset", header, netlist, "1.65", analysis), Path(folder) / name,
+    name = f"buffer_offset_code{offset:02d}"
+    figures = ngspice.run(_buffer_deck("output buffer offset", header, netlist, offset, "1.65", analysis), Path(folder) / name,
                           name, ("offset_input", "offset"))
     if len(figures["offset"]) != len(levels):
         raise ngspice.SimulationError(f"{name}: {len(figures['offset'])} offsets for {len(levels)} levels")
@@ -164,7 +173,7 @@ STEP_START, STEP_BACK, SMALL_STEP, STEP_STOP = 0.2e-6, 2.7e-6, 5.2e-6, 6.2e-6
 SMALL = 0.02                  # V, a step small enough that the buffer never slews
 
 
-def buffer_slew(header, netlist, folder):
+def buffer_slew(header, netlist, offset, folder):
     """Slew rates up and down (V/s) and the settling time constant (s) of the output buffer into the line.
 
     The slew rates come from a 0.8 to 2.8 V step and back, between 20 % and 80 % of the step. The
@@ -199,7 +208,7 @@ def buffer_slew(header, netlist, folder):
     ]
     name = "buffer_slew"
     wanted = ("slew_rise", "slew_fall", "tau_line")
-    figures = ngspice.run(_buffer_deck("output buffer step", header, netlist, source, analysis), Path(folder) / name,
+    figures = ngspice.run(_buffer_deck("output buffer step", header, netlist, offset, source, analysis), Path(folder) / name,
                           name, wanted)
     values = {key: figures[key][-1] for key in wanted}
     if min(values.values()) <= 0 or not all(map(math.isfinite, values.values())):

@@ -23,7 +23,7 @@ def main(argv=None):
     def measure(point):
         name, code = point
         header, netlist, folder = setups[name]
-        return column.pedestal(header, netlist, code, folder, f"code{code:02d}")
+        return column.pedestal(header, netlist, (code, trim.OFFSET_MID), folder, f"code{code:02d}")
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         pedestals = list(pool.map(measure, points))

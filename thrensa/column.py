@@ -19,6 +19,7 @@ TRACK_END = 1.5e-6            # track falls here in a trim run
 VIDEO_GAP = 10e-9             # video moves this long after track falls, once the switch is open
 HOLD_READ = 1.0e-6            # line read this long after track falls
 WINDOW = 20e-9                # averaging window of a line read
+OFFSET_DWELL = 1.5e-6         # track at one video level until the line has settled to a few uV
 LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
                for section in range(10)]
 
@@ -50,14 +51,17 @@ def _video_steps(steps):
     return _pwl(points)
 
 
-def _deck(title, header, netlist, code, video, track, clk, stop, measures):
-    trim_bits = trim.bits(code)
+def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step="0.2n"):
+    code, offset = codes
+    pins = {"trim": trim.bits(code), "offset": trim.bits(offset, trim.OFFSET_BITS)}
+    sources = [f"V{name}{bit} {name}{bit}_source 0 {{vdd*{name}bit{bit}}}\nR{name}{bit} {name}{bit}_source {name}{bit} 1k"
+               for name, values in pins.items() for bit in range(len(values))]
     lines = [
         f"* {title}",
         header.rstrip(),
         f".include {netlist}",
         f".include {COLUMN}",
-        ".param " + " ".join(f"trimbit{bit}={value}" for bit, value in enumerate(trim_bits)),
+        *[".param " + " ".join(f"{name}bit{bit}={value}" for bit, value in enumerate(values)) for name, values in pins.items()],
         "",
         "* supply and bias reference",
         "Vdd vdd 0 {vdd}",
@@ -70,15 +74,16 @@ def _deck(title, header, netlist, code, video, track, clk, stop, measures):
         "Rclk clk_source clk 100",
         f"Vtrack track_source 0 {track}",
         "Rtrack track_source track 100",
-        *[f"Vtrim{bit} trim{bit}_source 0 {{vdd*trimbit{bit}}}\nRtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(trim.BITS)],
+        *sources,
         "",
         "* line: 10-section RC ladder, 20 pF and 2 kohm",
         *LINE_LADDER,
         "",
-        "Xdut video clk track trim0 trim1 trim2 trim3 ibias line0 vdd 0 column",
+        "Xdut video clk track " + " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
+        + " ibias line0 vdd 0 column",
         "",
         ".options method=gear",
-        f".tran 0.2n {stop:.6g}",
+        f".tran {step} {stop:.6g}",
         *measures,
         ".end",
     ]
@@ -89,32 +94,50 @@ def _read(name, start):
     return f".meas tran {name} avg v(line0) from={start:.6g} to={start + WINDOW:.6g}"
 
 
-def pedestal_deck(header, netlist, code):
+def pedestal_deck(header, netlist, codes):
     """Trim run at 1.65 V: the line read in track, then after the turn-off edge."""
     video = _video_steps([(0, TRIM_VIDEO), (TRACK_END + VIDEO_GAP, far_end(TRIM_VIDEO))])
     track = f"PWL(0 {{vdd}} {TRACK_END:.6g} {{vdd}} {TRACK_END + EDGE:.6g} 0)"
     stop = TRACK_END + HOLD_READ + WINDOW
     measures = [_read("line_track", TRACK_END - 2 * WINDOW), _read("line_held", TRACK_END + HOLD_READ - WINDOW)]
-    return _deck(f"trim run, code {code}", header, netlist, code, video, track, "0", stop, measures)
+    return _deck(f"trim run, codes {codes[0]} and {codes[1]}", header, netlist, codes, video, track, "0", stop, measures)
 
 
-def pedestal(header, netlist, code, folder, name):
+def pedestal(header, netlist, codes, folder, name):
     """The pedestal at 1.65 V in volts: line after turn-off less line in track."""
-    figures = ngspice.run(pedestal_deck(header, netlist, code), Path(folder) / name, name, ("line_track", "line_held"))
+    figures = ngspice.run(pedestal_deck(header, netlist, codes), Path(folder) / name, name, ("line_track", "line_held"))
     return figures["line_held"][-1] - figures["line_track"][-1]
 
 
-def write_deck(header, netlist, code, target, start):
+def write_deck(header, netlist, codes, target, start):
     """Two lines: the first writes the start level, the second the target, read at the end of the line."""
     second = FIRST + LINE
     video = _video_steps([(0, start), (FIRST + INTERVAL, far_end(start)), (second, target), (second + INTERVAL, far_end(target))])
     clk = f"PULSE(0 {{vdd}} {FIRST:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
     read = second + LINE - 2 * WINDOW
-    return _deck(f"pixel write, {target:g} V from {start:g} V, code {code}", header, netlist, code, video, "0", clk,
+    return _deck(f"pixel write, {target:g} V from {start:g} V, codes {codes[0]} and {codes[1]}", header, netlist, codes, video, "0", clk,
                  read + WINDOW, [_read("line_end", read)])
 
 
-def rpv(header, netlist, code, target, start, folder, name):
+def rpv(header, netlist, codes, target, start, folder, name):
     """RPV in percent: the settled line over the video voltage."""
-    figures = ngspice.run(write_deck(header, netlist, code, target, start), Path(folder) / name, name, ("line_end",))
+    figures = ngspice.run(write_deck(header, netlist, codes, target, start), Path(folder) / name, name, ("line_end",))
     return 100 * figures["line_end"][-1] / target
+
+
+def offset_deck(header, netlist, codes, levels):
+    """The switch held in track while the video dwells at each level in turn, line and video read at each."""
+    video = _video_steps([(index * OFFSET_DWELL, level) for index, level in enumerate(levels)])
+    measures = []
+    for index in range(len(levels)):
+        start = (index + 1) * OFFSET_DWELL - 2 * WINDOW
+        measures += [_read(f"line_{index}", start), f".meas tran video_{index} avg v(video) from={start:.6g} to={start + WINDOW:.6g}"]
+    return _deck(f"offset run in track, codes {codes[0]} and {codes[1]}", header, netlist, codes, video, "{vdd}", "0",
+                 len(levels) * OFFSET_DWELL, measures, step="2n")
+
+
+def offset(header, netlist, codes, folder, name, levels=(TRIM_VIDEO,)):
+    """Line less video in track at each level, in volts: the buffer's offset, since the hold node follows the video."""
+    wanted = [f"{kind}_{index}" for index in range(len(levels)) for kind in ("line", "video")]
+    figures = ngspice.run(offset_deck(header, netlist, codes, levels), Path(folder) / name, name, wanted)
+    return [figures[f"line_{index}"][-1] - figures[f"video_{index}"][-1] for index in range(len(levels))]

@@ -78,8 +78,9 @@ def deck_at(deck, header, netlist):
 
 
 def trim_figures(header, netlist, folder):
-    code, trimmed, untrimmed, _ = trim_and_hold(header, netlist, folder)
-    return {"trim_code": [code], "pedestal_mv": [1e3 * trimmed], "pedestal_untrimmed_mv": [1e3 * untrimmed]}
+    trimmed, values = trim_and_hold(header, netlist, folder)
+    return {"trim_code": [trimmed.code], "offset_code": [trimmed.offset],
+            **{f"{name}_mv": [1e3 * value] for name, value in values.items()}}
 
 
 def run_bench(crossing, bench, deck, rows):

@@ -128,10 +128,3 @@ def at_corners(run, chosen=None):
     chosen = chosen or corners.corners()
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return dict(zip((corner["name"] for corner in chosen), pool.map(run, chosen)))
-
-
-def typical():
-    found = [corner for corner in corners.corners() if corner["name"] == "tt"]
-    if len(found) != 1:
-        raise ngspice.SimulationError("the limits list no single tt corner")
-    return found[0]

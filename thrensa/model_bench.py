@@ -52,19 +52,20 @@ def fit(runs, codes):
     }
 
 
-def block_parameters(header, netlist, folder, codes, jobs):
-    """Every parameter of the model at one corner, from block runs at the trim codes given (the first is the column's)."""
+def block_parameters(header, netlist, folder, codes, offset, jobs):
+    """Every parameter of the model at one corner, from block runs at the trim codes given (the first is the column's)
+    and at the column's offset code."""
     code = codes[0]
     cases = [(code, start, target) for start, target in hold_cases()]
     cases += [(other, level, level) for other in codes[1:] for level in LEVELS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        holds = pool.map(lambda case: blocks.hold_run(header, netlist, case[0], case[1], case[2], folder), cases)
-        ron = pool.submit(blocks.on_resistance, header, netlist, code, folder, RON_LEVELS)
-        c_hold = pool.submit(blocks.hold_capacitance, header, netlist, code, folder)
-        offset = pool.submit(blocks.buffer_offset, header, netlist, folder, OFFSET_LEVELS)
-        slew = pool.submit(blocks.buffer_slew, header, netlist, folder)
+        holds = pool.map(lambda case: blocks.hold_run(header, netlist, (case[0], offset), case[1], case[2], folder), cases)
+        ron = pool.submit(blocks.on_resistance, header, netlist, (code, offset), folder, RON_LEVELS)
+        c_hold = pool.submit(blocks.hold_capacitance, header, netlist, (code, offset), folder)
+        offsets = pool.submit(blocks.buffer_offset, header, netlist, offset, folder, OFFSET_LEVELS)
+        slew = pool.submit(blocks.buffer_slew, header, netlist, offset, folder)
         parameters = fit(dict(zip(cases, holds)), codes)
-        parameters.update(ron=ron.result(), c_hold=c_hold.result(), offset=offset.result(), **slew.result())
+        parameters.update(ron=ron.result(), c_hold=c_hold.result(), offset=offsets.result(), **slew.result())
     return parameters
 
 
@@ -72,15 +73,18 @@ def main():
     header_path, netlist, folder = environment()
     header = header_path.read_text()
     jobs = int(os.environ.get("THRENSA_JOBS", "2"))
-    code, _ = trim_at_test(header, netlist, folder)
+    trimmed = trim_at_test(header, netlist, folder)
+    code = trimmed.code
 
-    parameters = block_parameters(header, netlist, folder, [code], jobs)
+    parameters = block_parameters(header, netlist, folder, [code], trimmed.offset, jobs)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        transistors = list(pool.map(lambda point: write_point(header, netlist, code, folder, point), POINTS))
+        transistors = list(pool.map(lambda point: write_point(header, netlist, trimmed.codes, folder, point), POINTS))
 
     path = folder / "model_parameters.txt"
-    model.write_params(path, parameters, f"column model parameters from block runs in {folder}, trim code {code}")
+    model.write_params(path, parameters, f"column model parameters from block runs in {folder}, trim code {code}, "
+                                         f"offset code {trimmed.offset}")
     vvp = model.compile(folder)
+    print(f"offset_code = {trimmed.offset}")
     print(f"trim_code = {code}")
     for (direction, start, level), measured in zip(POINTS, transistors):
         predicted = model.rpv(vvp, path, start, level, code)

@@ -24,12 +24,13 @@ def corner_sweep(corner, jobs):
     folder = WORK / name
     header = corners.header(corner)
     netlist = corners.netlist(folder)
-    code, _ = trim_at_test(header, netlist, folder)
+    trimmed = trim_at_test(header, netlist, folder)
+    code = trimmed.code
     codes = [code] + [other for other in range(trim.TOP + 1) if other != code]
-    parameters = block_parameters(header, netlist, folder, codes, jobs)
+    parameters = block_parameters(header, netlist, folder, codes, trimmed.offset, jobs)
     path = folder / "model_parameters.txt"
     model.write_params(path, parameters, f"column model parameters from block runs in {folder}, corner {name}, "
-                                         f"trim code {code} and pedestals at every code")
+                                         f"trim code {code} and pedestals at every code, offset code {trimmed.offset}")
     image = model.compile(folder)
 
     cases = [(direction, start, chosen) for direction, start in DIRECTIONS.items() for chosen in range(trim.TOP + 1)]
@@ -37,7 +38,7 @@ def corner_sweep(corner, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         sweeps = pool.map(lambda case: model.sweep(image, path, case[1], column.LOW, column.HIGH, SPACING, case[2]),
                           cases)
-        writes = pool.map(lambda point: write_point(header, netlist, code, folder, point), between)
+        writes = pool.map(lambda point: write_point(header, netlist, trimmed.codes, folder, point), between)
         rows = [[name, chosen, code, direction, f"{video:.2f}", f"{value:.5f}"]
                 for (direction, _, chosen), points in zip(cases, sweeps) for video, value in points]
         checks = []

@@ -15,6 +15,7 @@ MAKERS = {
     "trim.csv": "make trim",
     "codes.csv": "make codes",
     "model_sweep.csv": "make model-sweep",
+    "offset_samples.csv": "make offset-samples",
 }
 MODEL_CODES = (0, 4, 8, 12, 15)
 SIZE = (6, 3.5)
@@ -257,7 +258,7 @@ def loop_plot():
 
 def turnoff_plot():
     plt = pyplot()
-    result = figures.turnoff(figures.typical())
+    result = figures.turnoff(corners.typical())
     label = "extracted core" if result["source"] == corners.EXTRACTED_NOTE else "schematic"
     nanoseconds = [1e9 * t for t in result["time"]]
     level = result["hold"][0]
@@ -336,6 +337,30 @@ def model_codes_plot():
     save(figure, "model_codes")
 
 
+def offset_plot():
+    plt = pyplot()
+    table = record("offset_samples.csv", ("sample", "video_v", "offset_untrimmed_mv", "offset_trimmed_mv"))
+    bound = 2.6
+    figure, (before, after) = plt.subplots(1, 2, figsize=SIZE, dpi=100, sharex=True)
+    for index, level in enumerate(in_order(table, "video_v")):
+        chosen = [row for row in table if row["video_v"] == level]
+        samples = [int(row["sample"]) for row in chosen]
+        for axes, column in ((before, "offset_untrimmed_mv"), (after, "offset_trimmed_mv")):
+            axes.plot(samples, [number(row, column, "offset_samples.csv") for row in chosen], "os^"[index % 3],
+                      markersize=3, color=f"C{index}", linestyle="none", label=f"{float(level):g} V")
+    after.axhspan(-bound, bound, color="0.92", zorder=0, label=f"within {bound:g} mV")
+    before.set_title("offset code 16", fontsize=8)
+    after.set_title("after trim at test", fontsize=8)
+    before.set_ylabel("line less video in track (mV)")
+    for axes in (before, after):
+        axes.set_xlabel("mismatch sample")
+        axes.axhline(0, color="0.5", linewidth=0.6)
+        axes.grid(alpha=0.3)
+    after.legend(fontsize=6)
+    figure.suptitle(f"Column offset at tt, {source('offset_samples.csv')} ({run_name('offset_samples.csv')})", fontsize=8)
+    save(figure, "offset")
+
+
 PLOTS = {
     "rpv": (rpv_plot, ("write.csv",)),
     "trim": (trim_plot, ("trim.csv",)),
@@ -345,6 +370,7 @@ PLOTS = {
     "turnoff": (turnoff_plot, ()),
     "model": (model_plot, ("model_sweep.csv", "write.csv")),
     "model_codes": (model_codes_plot, ("model_sweep.csv",)),
+    "offset": (offset_plot, ("offset_samples.csv",)),
 }
 
 

@@ -12,8 +12,11 @@ WORK = corners.ROOT / "runs" / "work" / "trim"
 
 def trim_corner(corner):
     folder = WORK / corner["name"]
-    code, trimmed, untrimmed, steps = trim_and_hold(corners.header(corner), corners.netlist(folder), folder)
-    return code, untrimmed, trimmed, steps
+    return trim_and_hold(corners.header(corner), corners.netlist(folder), folder)
+
+
+def steps(errors):
+    return " ".join(f"{code}:{1e3 * value:.4f}" for code, value in errors.items())
 
 
 def main(argv=None):
@@ -25,11 +28,14 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(trim_corner, chosen))
 
-    rows = [[corner["name"], corner["process"], corner["vdd"], corner["temp"], code, f"{1e3 * untrimmed:.4f}", f"{1e3 * trimmed:.4f}",
-             " ".join(f"{step}:{1e3 * value:.4f}" for step, value in steps.items())]
-            for corner, (code, untrimmed, trimmed, steps) in zip(chosen, results)]
+    rows = [[corner["name"], corner["process"], corner["vdd"], corner["temp"], trimmed.offset,
+             f"{1e3 * values['offset_untrimmed']:.4f}", f"{1e3 * values['offset']:.4f}", trimmed.code,
+             f"{1e3 * values['pedestal_untrimmed']:.4f}", f"{1e3 * values['pedestal']:.4f}", steps(trimmed.offsets),
+             steps(trimmed.pedestals)]
+            for corner, (trimmed, values) in zip(chosen, results)]
     corners.write_record("trim.csv", "thrensa/trim_corners.py (make trim)", f"{time.time() - started:.0f} s with {args.jobs} corners at once",
-                         ["corner", "process", "vdd", "temp", "code", "pedestal_untrimmed_mv", "pedestal_trimmed_mv", "test_pedestals_mv"], rows)
+                         ["corner", "process", "vdd", "temp", "offset_code", "offset_untrimmed_mv", "offset_trimmed_mv", "code",
+                          "pedestal_untrimmed_mv", "pedestal_trimmed_mv", "test_offsets_mv", "test_pedestals_mv"], rows)
 
 
 if __name__ == "__main__":

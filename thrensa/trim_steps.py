@@ -19,7 +19,8 @@ def main():
     test = column.test_header(header_path.read_text())
     codes = range(trim.TOP + 1)
     with ThreadPoolExecutor(max_workers=int(os.environ.get("THRENSA_JOBS", "2"))) as pool:
-        pedestals = list(pool.map(lambda code: column.pedestal(test, netlist, code, folder, f"step_code{code:02d}"), codes))
+        pedestals = list(pool.map(lambda code: column.pedestal(test, netlist, (code, trim.OFFSET_MID), folder,
+                                                               f"step_code{code:02d}"), codes))
     for code, value in zip(codes, pedestals):
         print(f"* test pedestal at code {code}: {1e3 * value:.4f} mV")
     for code, value in zip(codes[1:], steps(pedestals)):

@@ -11,19 +11,20 @@ DIRECTIONS = {"plus": column.LOW, "minus": column.HIGH}  # the level the hold no
 POINTS = [(direction, start, level) for direction, start in DIRECTIONS.items() for level in LEVELS]
 
 
-def write_point(header, netlist, code, folder, point):
+def write_point(header, netlist, codes, folder, point):
     """RPV of one write, (direction, start level, video level), in a run folder of its own."""
     direction, start, level = point
-    return column.rpv(header, netlist, code, level, start, folder, f"write_{direction}_{level:g}".replace(".", "p"))
+    return column.rpv(header, netlist, codes, level, start, folder, f"write_{direction}_{level:g}".replace(".", "p"))
 
 
 def main():
     header_path, netlist, folder = environment()
     header = header_path.read_text()
-    code, _ = trim_at_test(header, netlist, folder)
+    trimmed = trim_at_test(header, netlist, folder)
     with ThreadPoolExecutor(max_workers=int(os.environ.get("THRENSA_JOBS", "2"))) as pool:
-        results = list(pool.map(lambda point: write_point(header, netlist, code, folder, point), POINTS))
-    print(f"trim_code = {code}")
+        results = list(pool.map(lambda point: write_point(header, netlist, trimmed.codes, folder, point), POINTS))
+    print(f"offset_code = {trimmed.offset}")
+    print(f"trim_code = {trimmed.code}")
     for (direction, _, level), value in zip(POINTS, results):
         print(f"* {direction} write at {level:g} V")
         print(f"rpv_pct = {value:.5f}")

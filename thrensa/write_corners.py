@@ -19,7 +19,7 @@ def main(argv=None):
     setups = corners.setups(WORK)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        codes = dict(zip(setups, pool.map(lambda name: trim_at_test(*setups[name])[0], setups)))
+        codes = dict(zip(setups, pool.map(lambda name: trim_at_test(*setups[name]).codes, setups)))
         points = [(name, point) for name in setups for point in POINTS]
 
         def write(pair):
@@ -29,9 +29,9 @@ def main(argv=None):
 
         results = list(pool.map(write, points))
 
-    rows = [[name, codes[name], direction, level, f"{value:.4f}"] for (name, (direction, _, level)), value in zip(points, results)]
+    rows = [[name, *codes[name], direction, level, f"{value:.4f}"] for (name, (direction, _, level)), value in zip(points, results)]
     corners.write_record("write.csv", "thrensa/write_corners.py (make sweep)", f"{time.time() - started:.0f} s with {args.jobs} runs at once",
-                         ["corner", "code", "direction", "video_v", "rpv_pct"], rows)
+                         ["corner", "code", "offset_code", "direction", "video_v", "rpv_pct"], rows)
 
 
 if __name__ == "__main__":
