@@ -1,16 +1,13 @@
 .subckt core a b trim0 trim1 trim2 trim3 video hold vdd vss
 
 * LAST STAGE
-* Sized for a 1 to 2 um NMOS and a 2 to 5 um PMOS switch (1.58 um and 3.94 um at code 8 now).
-* L = 1 keeps the edges near 0.3 ns on the drawn core with its wiring. The
-* SMPB pull-up is 2.5 times the SMP pull-down, so the SMP fall and the SMPB rise cross together.
+* SMPB pull-up at 2.5 times the SMP pull-down, so that the SMP fall and SMPB rise cross together
 XMN1 smp a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP1 smp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN2 smpb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP2 smpb b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * CROSS-COUPLED KEEPERS
-* About a quarter of the last stage, so the drivers always win.
 XMN3 smpb smp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP3 smpb smp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN4 smp smpb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -42,8 +42,8 @@ Pins
    * - trim0 to trim3
      - input
      - 0 / vdd, static
-     - trim code, trim0 the least significant bit; code 8 is the design point of the width
-       relation, and the drawn core trims to code 4 or 5
+     - trim code, with trim0 as the least significant bit. Code 8 is the design point of the
+       width relation, and the drawn core trims to code 4 or 5.
    * - ibias
      - input
      - 10 uA into the pin
@@ -140,12 +140,12 @@ it, and the hold node dips by about 1.7 mV while the NMOS still conducts, then s
 Production trim
 ---------------
 
-The part is trimmed once, at test: video at 1.65 V, 5.0 V and 27 C. The line is read in track
-(``track`` high) and again after the turn-off edge, and the difference is the pedestal. Four
-steps set the code from the top bit down, keeping a bit while the pedestal stays negative, since
-a negative pedestal calls for a wider PMOS. The code above (below, at 15) is then measured too,
-and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65 to
-0.75 mV at tt on the extracted core (row ``trim_step``).
+The part is trimmed once at test, with the video at 1.65 V, 5.0 V and 27 C. The line is read in
+track (``track`` high) and again after the turn-off edge, and the difference is the pedestal.
+Four steps set the code from the top bit down, keeping a bit while the pedestal stays negative,
+since a negative pedestal calls for a wider PMOS. The code above (below, at 15) is then measured
+too, and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65
+to 0.75 mV at tt on the extracted core (row ``trim_step``).
 
 .. list-table:: Trim at every corner (``make trim``, run of 2026-12-24, extracted core)
    :header-rows: 1
@@ -156,28 +156,28 @@ and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedesta
      - Pedestal after trim (mV)
    * - tt (5.0 V, 27 C)
      - 4
-     - 2.60
-     - −0.27
+     - 2.600
+     - −0.275
    * - ss_cold (4.5 V, −20 C)
      - 4
-     - 2.25
-     - 0.15
+     - 2.250
+     - 0.146
    * - ff_hot (5.5 V, 85 C)
      - 4
-     - 3.22
-     - −0.69
+     - 3.215
+     - −0.686
    * - sf_hot (4.5 V, 85 C)
      - 5
-     - 2.67
-     - 0.77
+     - 2.669
+     - 0.767
    * - fs_hot (4.5 V, 85 C)
      - 4
-     - 3.55
-     - 0.75
+     - 3.551
+     - 0.748
 
 The code is found at 5.0 V and 27 C and then held at the corner's own supply and temperature,
 so the trimmed pedestal is not zero at the corners. It stays inside ±2 mV. On the extracted
-core the pedestal at code 8 is 2.2 to 3.6 mV, mostly video-to-hold coupling of the switch row
+core the pedestal at code 8 is 2.25 to 3.55 mV, mostly video-to-hold coupling of the switch row
 (1.44 fF) seen when the trim run moves the video after turn-off, so the trim settles four codes
 below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 
@@ -185,9 +185,9 @@ below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 
 .. image:: figures/codes.png
 
-The second figure is from ``make codes`` (``runs/codes.csv``, run of 2026-12-24, extracted
-core): the pedestal at 1.65 V at test conditions for each of the 16 codes, with each corner's
-process. It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
+The second figure shows the pedestal at 1.65 V under test conditions for each of the 16 codes,
+with each corner's process (``make codes``, ``runs/codes.csv``, run of 2026-12-24, extracted
+core). It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
 code 15, in steps of 0.57 to 0.93 mV.
 
 Characteristics
@@ -292,14 +292,14 @@ Characteristics
      - ff_hot
      - model
 
-Stretch rows are printed by the sign-off and gate nothing. The mismatch rows are in the
-Mismatch section below. In the column's rows only the core is extracted, and the other blocks
-are schematics. The core alone, driven by the sampling buffer, gives an SMP fall of 0.31 to 0.40 ns in the core's
-own sign-off. The pixel write sweep at every corner (``make sweep``, run of 2026-12-24,
-extracted core) gives RPV from 99.71 % (ff_hot, minus write at 0.8 V) to 100.14 % (sf_hot,
-plus write at 1.65 V). Plus writes read higher than minus writes by 0.07 to 0.19 points, which is
-the charge that the buffer's input pair draws from the isolated hold node while it is still
-slewing.
+Stretch rows are printed by the sign-off and gate nothing. The mismatch rows are in the Mismatch
+section below. In the column's rows only the core is extracted, and the other blocks are
+schematics. The core alone, driven by the sampling buffer, gives an SMP fall of 0.31 to 0.40 ns
+in the core's own sign-off. The pixel write sweep at every corner (``make sweep``, run of
+2026-12-24, extracted core) gives RPV from 99.71 % (ff_hot, minus write at 0.8 V) to 100.14 %
+(sf_hot, plus write at 1.65 V). Plus writes read higher than minus writes by 0.07 to 0.19
+points, which is the charge that the buffer's input pair draws from the isolated hold node while
+it is still slewing.
 
 .. image:: figures/rpv.png
 
@@ -352,8 +352,8 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-24 (``runs/crossings.csv``, extracted core, 147 s with three
-benches at once) meets every row.
+2026-12-24 (``runs/crossings.csv``, extracted core, 147 s with three benches at once) meets
+every row.
 
 .. list-table:: Worst over the seven crossings
    :header-rows: 1
@@ -521,13 +521,13 @@ compile it with the chip's testbench, and pass the parameter file of the wanted 
 The parameters come from block runs that the model bench makes at each corner on the column's
 own netlists (extracted core, other blocks as schematics):
 
-- core and output buffer, driven by their own sampling path into the 20 pF line, at every write
-  level from itself and at each write with a step. The switch opens while the buffer slews, as
-  in a pixel write. These give the pedestal, the turn-off term, the kick, the feedthrough and
-  the pulse timing;
-- the core in track at DC, with 1 uA drawn from the hold node, for R_on, and the isolated hold
-  node at 10 MHz for C_H;
-- the output buffer alone, with its bias cell and the line, for its offset at DC, its slew
+- The core and output buffer, driven by their own sampling path into the 20 pF line, at every
+  write level from itself and at each write with a step. The switch opens while the buffer
+  slews, as in a pixel write. These give the pedestal, the turn-off term, the kick, the
+  feedthrough and the pulse timing.
+- The core in track at DC, with 1 uA drawn from the hold node, for R_on, and the isolated hold
+  node at 10 MHz for C_H.
+- The output buffer alone, with its bias cell and the line, for its offset at DC, its slew
   rates (20 to 80 % of a 2 V step) and its pole (10 to 90 % of a 20 mV step).
 
 The bench first trims the column at test and passes the code to the block runs and to the
@@ -646,7 +646,7 @@ The hold runs are taken at the write bench's five video levels, so at those poin
 checks how the error is split and how the buffer's part is modelled. Between the levels the
 model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-24, 1024 s,
 extracted core) also compares it with transistor writes at 1.0, 1.45, 1.9 and 2.5 V, both
-directions and every corner. There the model is within −0.010 to +0.005 points of the
+directions and every corner. There the model is within −0.0099 to +0.0044 points of the
 transistors.
 
 .. image:: figures/model.png
@@ -690,4 +690,5 @@ Limitations
 - The model has no mismatch, no noise and no supply dependence within a corner, and its buffer
   is one pole with a slew limit, so the line's overshoot at the driven end is not modelled.
 - With the kit's mismatch models, the buffer's random offset (σ 9.4 mV) is not trimmed and
-  takes RPV outside 99 to 101 % in most samples at 0.8 V.
+  takes RPV outside 99 to 101 % in 4 of 10 samples at tt, worst at 0.8 V (sign-off run of CI,
+  2026-12-24, extracted core).

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and the fix. Figures are from the schematic, in
-runs of 2026-12-24, unless a note says otherwise.
+These notes keep each design failure met so far, with its cause and its fix. Figures are from
+the schematic in runs of 2026-12-24 unless a note names another run.
 
 Output buffer
 -------------
@@ -17,8 +17,10 @@ Impact ionization in the second-stage load
 
 Input charge kick on the hold node
    With a 4/1 input pair the inp device re-formed its channel from the isolated 1 pF hold node as
-   the tail rose during a positive slew, a kick of +2.97 mV at tt against a 3 mV target. A 3/1 pair
-   brings it to +2.46 mV (+3.08 mV at ff_hot) and keeps the gain above 78.9 dB.
+   the tail rose during a positive slew, which gave a kick of +2.97 mV at tt against a 3 mV
+   target. A 3/1 pair keeps the gain above 78.9 dB, and its kick after a 2 V plus step is
+   +2.46 mV at tt and +3.09 mV at ff_hot in the model bench's block runs (sign-off run of CI,
+   2026-12-24).
 
 Compensation capacitor plate size
    A single 44.7 um MIM plate for the Miller capacitor breaks the kit's KLayout rule capm.6, which
@@ -31,16 +33,17 @@ Tail headroom at the top of the input range
    0.11 mV, so the tail was left as it is.
 
 Random offset reaches RPV untrimmed
-   With the kit's mismatch models at tt, RPV after trim leaves 99 to 101 % in 4 of 10 samples
-   (98.26 to 103.47 %, extracted core, sign-off run of CI on 2026-12-24, and 7 of 10 in an
-   earlier run on the schematic core). Each sample's error is nearly one constant over the
-   video range, the buffer's offset, because the trim reads the line after turn-off less the
-   line in track, and the offset cancels in that difference. The offset bench gives σ 9.4 mV over 20 samples. The kit's
-   threshold coefficients are 12 mV·um for the g5v0d10v5 PMOS (marked as an estimate in the
-   kit) and 8.2 mV·um for the NMOS. The 3/1 input pair then gives 9.8 mV, and the 8/2 mirror
-   gives 2.9 mV, which counts 1.7 times at the input since the mirror runs at gm/I_D = 8.1 /V
-   against the pair's 4.7 /V. Together that is about 11 mV, or 1.4 % at 0.8 V, where the budget
-   without mismatch already takes 7.5 of the 8 mV.
+   With the kit's mismatch models at tt, RPV after trim leaves 99 to 101 % in 4 of 10 samples,
+   from 98.26 to 103.47 % (extracted core, sign-off run of CI, 2026-12-24). An earlier run on
+   the schematic core gave 7 of 10. Each sample's error is nearly constant over the video range.
+   It is the buffer's offset, which the trim does not correct because it reads the line after
+   turn-off less the line in track, and the offset cancels in that difference. The offset bench
+   gives σ 9.4 mV over 20 samples in the same run. The kit's threshold coefficients are 12 mV·um
+   for the g5v0d10v5 PMOS (marked as an estimate in the kit) and 8.2 mV·um for the NMOS. The 3/1
+   input pair then gives 9.8 mV, and the 8/2 mirror gives 2.9 mV, which counts 1.7 times at the
+   input since the mirror runs at gm/I_D = 8.1 /V against the pair's 4.7 /V. Together that is
+   about 11 mV, or 1.4 % at 0.8 V, where the budget without mismatch already takes 7.5 of the
+   8 mV.
 
    Area buys little here. Four times the area halves σ, but the pair's gate charge is drawn from
    the isolated hold node, so the input kick (2.46 mV at 3 um²) grows to about 10 mV, the hold
@@ -59,7 +62,8 @@ Pulse width followed the supply
    still fell by about 10 %/V at ss_cold. The 8/2 PMOS current source had 3 to 4 V across it, and
    its current rose by 13 %/V through its output resistance. The ramp source and the trip-point
    load are now 16/4, and the supply sensitivity is −3.6 %/V. The longest pulse is then no longer
-   at the highest supply, and the high-capacitance case at 5.5 V ends SMP's fall at 81.3 ns.
+   at the highest supply. The high-capacitance case at 5.5 V ends SMP's fall at 81.7 ns (ss_cold,
+   extracted core, sign-off run of CI, 2026-12-24).
 
 Long-channel keepers slowed the edge
    Weak cross-coupled inverters drawn at L = 4 to 8 um loaded SMP and SMPB with their gate area,
@@ -67,11 +71,12 @@ Long-channel keepers slowed the edge
    215 ps. Short-channel keepers at about a quarter of the last stage's drive fixed it.
 
 Slow first-cut last stage spread the skew
-   A last stage at L = 2 um (0.7 to 1.0 ns fall) gave −62 ps at sf_hot and +44 ps at fs_hot
-   (``runs/edges_before_sizing.txt``), and stronger keepers pushed it to −175 ps, because the skew
-   spread between the skewed corners grows with the fall time. The last stage is now at
-   L = 1 um, with a fall of 0.23 to 0.31 ns and a skew within 20 ps. Note that in these runs the
-   keepers do not reduce skew, and act as load.
+   A last stage at L = 2 um gave a fall of 0.76 to 0.94 ns and a skew of −62 ps at sf_hot and
+   +44 ps at fs_hot (``runs/edges_before_sizing.txt``). Stronger keepers pushed it to −175 ps,
+   because the skew spread between the skewed corners grows with the fall time. The last stage
+   is now at L = 1 um. On the extracted core it falls in 0.30 to 0.39 ns, and the skew stays
+   within ±29.4 ps, its worst at sf_hot (sign-off run of CI, 2026-12-24). Note that in these
+   runs the keepers do not reduce skew and act as load.
 
 Finger drivers out of step with SMPB
    At L = 0.5 um the eight-unit finger's gate turned off 300 to 600 ps ahead of SMPB, and with a
@@ -86,14 +91,15 @@ The switch PMOS conducts at 1.65 V
    The plan took the PMOS as at or below threshold at 1.65 V. With the kit's models it is 0.10 V
    (ss_cold) to 0.51 V (fs_hot) above threshold (``runs/switch_thresholds.csv``), so the 1.65 V
    balance is NMOS channel charge against PMOS overlap and some PMOS channel charge. The width
-   relation is fitted by simulation, so the sizing holds, but fs_hot has the largest untrimmed
-   pedestal (+1.1 mV), which the trim takes out.
+   relation is fitted by simulation, so the sizing holds. fs_hot has the largest pedestal at
+   code 8, +1.05 mV in the search's trim check (``runs/search.csv``), and the trim takes it
+   out.
 
 The narrowest NMOS is set by the fingers, not by settling
    Eight minimum-width units at code 8 plus a base PMOS that can be drawn need W_p of at least
    3.78 um, which the width relation maps to W_n of at least 1.53 um. The 1 kohm source and the
    1 pF hold node settle to under 1 uV within t_w at that width, so the search sits at this floor
-   plus the drawn-width tolerance.
+   plus the drawn-width tolerance (``runs/search.csv``).
 
 The lowest RPV falls as W_n grows
    The lowest RPV over the cases is the 0.8 V write, set by injection, and it falls as W_n grows,
@@ -179,9 +185,9 @@ Video feedthrough moved the trim code
    left and the trim takes it out at 1.65 V. By this estimate the rest shows in RPV as about
    +0.15 points at 0.8 V and −0.16 points at 2.8 V, where the next pixel moves the video by 2 V.
    The worst write of the sign-off run of CI (ff_hot, minus write to 0.8 V at code 4, 99.71 %),
-   rerun from its own deck with the waveforms saved, shows it. The hold node steps to 795.8 mV at turn-off, rises 3.2 mV to 798.9 mV when the
-   video moves to 2.8 V, then falls 1.1 mV to 797.7 mV while the buffer slews down, and the
-   line settles at 797.6 mV 0.42 us after SMP falls.
+   rerun from its own deck with the waveforms saved, shows it. The hold node steps to 795.8 mV
+   at turn-off, rises to 798.9 mV when the video moves to 2.8 V, then falls to 797.7 mV while
+   the buffer slews down, and the line settles at 797.6 mV 0.42 us after SMP falls.
 
 SMP and SMPB coupling
    SMP couples 0.084 fF to the hold net and SMPB 0.035 fF, since the NMOS gate is 2.7 times as
@@ -191,8 +197,8 @@ SMP and SMPB coupling
 Fall time on the extracted core
    The extracted SMP fall is 0.30 ns at tt and 0.39 ns at fs_hot in the edges testbench, so
    ε_f = 0.30 and (1+ε_f)·t_f = 0.39 ns against the 1.7 ns aimed at (sign-off run of CI,
-   2026-12-24). The core alone, driven by
-   the sampling buffer (bench ``core_edges``), gives 0.31 to 0.40 ns. In that bench at fs_hot
+   2026-12-24). The core alone, driven by the sampling buffer (bench ``core_edges``), gives
+   0.31 to 0.40 ns in the core's own sign-off of that run. In that bench at fs_hot
    (code 8, video held at 1.65 V) SMP first rises 0.26 V above the supply as its input edge
    couples through, then falls from 90 % to 10 % between 101.94 and 102.34 ns. SMPB crosses
    50 % together with SMP and g3 30 ps later. The hold node dips by 1.7 mV while the NMOS
@@ -223,7 +229,7 @@ The model's worst write at ff_hot
    SMP is above 50 % from 2.7013 to 2.7627 us, and SMPB crosses 50 % at the same instant. The
    hold node has reached 800.0 mV by the end of the pulse, and 5 ns after turn-off it is at
    795.8 mV, which is the model's pedestal of −4.18 mV. When the video moves to 2.8 V at 2.80 us
-   the hold node rises 3.1 mV to 798.9 mV. The line swings around these few millivolts, from
+   the hold node rises to 798.9 mV. The line swings around these few millivolts, from
    804.5 mV just after turn-off to 789.4 mV at 2.87 us, and is within 0.3 mV of its final level
    from 3.5 us on. After that the hold node creeps up by 0.14 mV to 799.11 mV at the read, and
    the line follows 0.21 mV below it, as the buffer-alone offset run gives (−0.20 mV). The model
@@ -246,7 +252,8 @@ Bias
 ----
 
 Three legs in place of two
-   The plan gave the bias cell 20 uA. A vbn taken straight from the pin's diode would carry the
-   pin's noise into every NMOS mirror, so the pin diode feeds a PMOS diode (vbp), which feeds a
-   separate NMOS diode (vbn). This costs a third 10 uA leg, 0.05 mW, and the column draws 0.75 mW
-   at tt against the 1.2 mW limit.
+   The bias cell has three 10 uA legs. XMN1 mirrors the pin diode into a PMOS diode (vbp), and
+   XMP2 mirrors vbp into a separate NMOS diode (vbn). So vbn is a copy of the pin current through
+   two mirrors, and noise on the pin reaches vbn as well. The third leg costs 0.05 mW, and the
+   column draws 0.76 mW at tt against the 1.2 mW limit (schematic, sign-off run of CI,
+   2026-12-24).

@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by readers who had only the
-requirements and the plan, and each finding was fixed in the plan. A second reading of the plan
-and the specification added one more case (S1). The table keeps the failing case, its severity,
-the fix, and the test or run that covers it now.
-Findings 2 and 8 were checked against the circuit as built: the switch PMOS turned out to be
-above threshold at 1.65 V at every corner, and the keepers do not reduce skew in the runs made
-(see the design notes).
+The plan was reviewed before any circuit was designed, from the requirements, the plan and
+the kit's model cards alone. The figures of the failing cases were worked out by hand, and
+nothing was simulated in the review. Each finding was fixed in the plan. A second reading of the
+plan and the specification added one more case (S1). The table keeps the failing case, its
+severity, the fix, and the test or run that covers it now.
+
+Findings 2 and 8 were later checked against the circuit as built. The switch PMOS is above
+threshold at 1.65 V at every corner (``runs/switch_thresholds.csv``), and in the edges runs the
+keepers do not reduce skew (design notes, section "Sampling pulse and edges").
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +33,12 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
        1.65 V null is NMOS channel charge against PMOS overlap charge, and plus writes to 2.8 V
        carry PMOS channel charge.
      - high
-     - W_n at the least that settling allows, W_p from the overlap balance, the 2.8 V column of
-       the error budget carries the PMOS channel charge.
-     - ``make thresholds`` (``runs/switch_thresholds.csv``); row ``rpv`` at 0.8 and 2.8 V
+     - W_n at the narrowest width that leaves a drawable base PMOS at code 8 (1.53 um), plus
+       the drawn-width tolerance. Settling leaves under 1 uV at that width, so it does not set
+       W_n. W_p follows from the width relation, and the 2.8 V column of the error budget
+       carries the PMOS channel charge.
+     - ``make thresholds`` (``runs/switch_thresholds.csv``); ``runs/search.csv``; row ``rpv``
+       at 0.8 and 2.8 V
    * - 3
      - With the video held still after the interval, an NMOS gate drawn on SMPB never isolates
        the hold node, yet trim reads 0 mV and write reads 100.00 %.
@@ -47,9 +52,9 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
      - high
      - Hold-node error as a table over video, start level and code from block runs opened while
        the buffer slews; input pair sized for a kick of at most 3 mV at tt.
-     - Row ``model_agreement`` at every corner, both directions: the model bench's hold runs
-       give a turn-off term and a kick for each step; ``tests/test_model.py`` (a mirrored step
-       axis fails)
+     - Row ``model_agreement`` at every corner, both directions, where the model bench's hold
+       runs give a turn-off term and a kick for each step; ``tests/test_model.py`` (a mirrored
+       step axis fails)
    * - 5
      - One ``ibias`` pin feeding two diodes gives each block about 5 uA, doubling t_w past the
        interval and halving the buffer current.
@@ -63,7 +68,8 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
      - medium
      - Trim once at the corner's process with 5.0 V and 27 C, then measure at the corner's own
        supply and temperature.
-     - Benches ``trim`` and ``write`` (``trim_at_test``); rows ``pedestal`` and ``rpv`` at every corner
+     - Benches ``trim`` and ``write`` (``trim_at_test``); rows ``pedestal`` and ``rpv`` at
+       every corner
    * - 7
      - The model and the column can trim to codes one apart, up to 0.25 points at 0.8 V.
      - medium
@@ -72,16 +78,19 @@ above threshold at 1.65 V at every corner, and the keepers do not reduce skew in
        model use that code
    * - 8
      - The last stage's SMP fall (NMOS) and SMPB rise (PMOS) drift apart at sf_hot and fs_hot,
-       70 to 190 ps from that stage alone.
+       by 70 to 190 ps from that stage alone in the review's hand estimate. The edges bench on
+       the first-cut last stage (schematic) gave −62 ps at sf_hot and +44 ps at fs_hot, and
+       −19 ps and +50 ps at 5.5 V.
      - medium
      - Last stage at most 100 ps and the chains at most 50 ps, with weak cross-coupled inverters
        between SMP and SMPB.
-     - Row ``smp_skew``; ``runs/edges_before_sizing.txt`` (sf_hot and fs_hot before the last stage was sized)
+     - Row ``smp_skew``; ``runs/edges_before_sizing.txt`` (sf_hot and fs_hot before the last
+       stage was sized)
    * - 9
-     - t_f planned at exactly 2 ns/(1+e_f) leaves no margin for extracted wiring on SMP.
+     - t_f planned at exactly 2 ns/(1+ε_f) leaves no margin for extracted wiring on SMP.
      - medium
-     - Aim at (1+e_f)·t_f of at most 1.7 ns, with e_f from extracted edge runs.
-     - Row ``smp_fall`` on the extracted core; e_f and (1+e_f)·t_f = 0.39 ns in the design notes
+     - Aim at (1+ε_f)·t_f of at most 1.7 ns, with ε_f from extracted edge runs.
+     - Row ``smp_fall`` on the extracted core; ε_f and (1+ε_f)·t_f = 0.39 ns in the design notes
    * - 10
      - The 0.8 V budget was written at nominal C_H and vdd, and reaches 8.6 mV at ff_hot. The
        search bound B did not match the table.
@@ -120,8 +129,8 @@ it. Each was made before the core was drawn.
      - Covered by
    * - R1
      - The search chose t_r = 6 ns, the top of its grid, and t_f = 1.31 ns, its bound and not a
-       searched variable, while the sampling path makes 0.88 ns and 0.23 ns at tt. The switch
-       was sized for edges that are never built.
+       searched variable, while the sampling path made 0.88 ns and 0.23 ns at tt (schematic,
+       before the core was drawn). The switch was sized for edges that are never built.
      - medium
      - The search runs the edges bench on the built path first and brackets W_n on a grid of
        t_r and t_f that starts at the built edges, t_f included. It keeps the built edges while
@@ -145,8 +154,9 @@ it. Each was made before the core was drawn.
      - No row sampled mismatch where matching matters beyond the pedestal, so the skew of SMP and
        SMPB, the buffer's random offset and its effect on RPV were never shown.
      - medium
-     - Fixed-seed mismatch rows at tt, which gate nothing. The buffer offset (sigma 9.4 mV) takes
-       RPV out of 99 to 101 % in 7 of 10 samples, listed in ``signoff/pending``.
+     - Fixed-seed mismatch rows at tt, which gate nothing. The buffer offset (σ 9.4 mV) takes
+       RPV out of 99 to 101 % in 4 of 10 samples (98.26 to 103.47 %, extracted core, sign-off
+       run of CI on 2026-12-24). The row is listed in ``signoff/pending``.
      - Stretch rows ``smp_skew_mismatch``, ``rpv_mismatch``, ``buffer_offset``
    * - R5
      - On a fresh machine ``make test`` failed without pytest and numpy, and ``make write``
@@ -177,7 +187,8 @@ the netlists and the kit's Magic tech file. Nothing was simulated in that readin
      - high
      - A circuit fault inside the core patches ``layout/core.py`` and the schematic together, so
        LVS still matches, with ``build = "make layout"``.
-     - ``signoff run signoff/thrensa.toml --only faults``: ``nmos_gate_on_smpb`` fails ``pedestal``
+     - ``nmos_gate_on_smpb`` fails ``pedestal`` in
+       ``signoff run signoff/thrensa.toml --only faults``
    * - 13
      - A halved hold capacitor as the model's fault fails no row, since the model's parameters
        come from the same netlist and the trim recentres 1.65 V.
@@ -196,7 +207,7 @@ the netlists and the kit's Magic tech file. Nothing was simulated in that readin
        extracted core from ``signoff extract``, and each record's first line names its netlist.
      - ``tests/test_search.py`` (wire loads inside the core, missing file and failed extraction
        fail); ``make trim`` gives the sign-off trim bench's codes and pedestals at every corner
-       (tt: code 4 and −0.275 mV in both, 2026-12-24)
+       (code 4 and −0.275 mV in both at tt, 2026-12-24)
    * - 15
      - An enabled finger line swings 5 V, so 0.1 fF of coupling to the hold net adds one LSB to
        that finger's weight. With 1 fF on g3 the 7 to 8 step turns negative, the trim settles on
@@ -207,3 +218,144 @@ the netlists and the kit's Magic tech file. Nothing was simulated in that readin
        conditions between 0.2 and 1.0 mV.
      - Row ``trim_step`` at every corner on the extracted core; hold-net coupling in the design
        notes
+
+Column offset
+-------------
+
+A third reading took the plan's first answer to the buffer's random offset, a 13 times larger
+input pair and a long mirror at high overdrive, against the built output buffer. It was worked
+by hand from the netlists and the kit's model cards, and nothing was simulated in it. The plan
+now trims the offset at test instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At ff_hot, writing 2.8 V from 0.8 V and back, the buffer is still slewing at turn-off
+       with its pair fully steered. The inp device then takes its channel charge from the
+       isolated hold node when it turns back on. That charge is 1.9 fC with today's 3 um² and
+       25 fC at 39 um², about 23 mV at tt, against a whole error budget of 28 mV at 2.8 V and
+       8 mV at 0.8 V. The kick grows with W·L while σ falls only as 1/√(W·L).
+     - high
+     - The pair keeps its size. The offset is trimmed at test by a 5-bit trim of the mirror
+       ratio on static pins, which reads the line against the video in track before the switch
+       trim.
+     - Row ``rpv`` at every corner; the trimmed-offset row at 0.8, 1.65 and 2.8 V over 20
+       samples (bench ``offset_trim``)
+   * - 17
+     - A mirror at 0.6 V of overdrive either pulls the second stage along (g_m2 0.33 mS, second
+       pole at 2.6 MHz against a 2.4 MHz unity-gain frequency, phase margin about 50°) or does
+       not. In the second case XMX has 0.88 V across it against 1.33 V on XMM at ff_hot, which
+       gives about 1.5 mV of systematic offset, and XMX is in triode at 0.8 V of overdrive.
+     - high
+     - The mirror keeps the second stage's overdrive. Every code of the trim must keep XMX's
+       V_DS − V_dsat at 0.2 V or more at ff_hot and the phase margin at 60° or more at every
+       corner.
+     - The loop bench at offset codes 0 and 31 at every corner (row ``phase_margin_trim``);
+       ``runs/buffer_codes.csv`` (XMX V_DS − V_dsat at every code and corner,
+       ``make buffer-codes``)
+   * - 18
+     - The kit draws PMOS mismatch through the oxide thickness, so δ|V_T| would grow with
+       √(Φ_s + V_SB). With the pair's well on vdd, V_SB is about 1.6 V at a 1.65 V video and
+       2.3 V at 0.8 V, so σ at 0.8 V would be about 1.12 times the 1.65 V figure. A trim set at
+       1.65 V would then leave 12 % of each offset at 0.8 V (3.4 mV at 3σ), where the RPV
+       window is 8 mV. A 20-sample σ also has a standard error of about 16 %.
+     - medium, not borne out
+     - None needed, since the simulated offset does not depend on the level. The pair's well
+       stays on vdd, and the trimmed-offset row still runs at all three levels.
+     - The offset bench at 0.8, 1.65 and 2.8 V over the 20 samples of tt (a run made while
+       designing, schematic buffer) gives σ 9.39 mV at each level, and no sample moves by more
+       than 0.2 mV between levels
+   * - 19
+     - At ff_hot, writing 0.8 V from 2.8 V, the line falls about 1.5 V after the hold node is
+       isolated. Each fF between inp and the line, out or inn moves the hold node by about
+       1.6 mV with the sign of the injection. A cross-quad crosses its inp and inn straps, and
+       at about 0.04 fF/um a parallel run of 10 um exceeds the 0.3 fF that the budget leaves.
+       The wire from the core's hold port to the buffer is in neither layout.
+     - medium
+     - A vss shield runs between the inp strap and inn, out and x. The extracted coupling of
+       inp to line, out, x and video is reported and must stay within 0.1 fF for each. The hold
+       wire between the blocks keeps an estimated load.
+     - Open. The extracted coupling printed by the drawn buffer's run and row ``rpv`` on the
+       extracted buffer come with the drawn buffer, which is not drawn yet.
+   * - 20
+     - The patch of the planted fault ``mirror_output_half_width`` takes XMM, XMX and XMD as
+       its context lines. A changed mirror makes the patch fail to apply, and a check that
+       cannot run fails CI.
+     - low
+     - The patch is regenerated against the new netlist, with ``build = "make layout"`` once
+       the buffer is drawn.
+     - ``signoff run signoff/thrensa.toml --only faults``
+
+Finding 16 was also checked at tt on the writes at code 4, with the pair at 12/4 um (16 times
+the area) in place of 3/1 um, in a run made while designing (extracted core, schematic buffer).
+The minus write at 0.8 V moved by −15.9 mV and the plus write at 2.8 V by +29.0 mV, and both
+break RPV. The plus write at 0.8 V and the minus write at 2.8 V moved by under 1 mV.
+
+Double sampling
+---------------
+
+A fourth reading took a first plan for double sampling as a mode, which doubled the ramp
+capacitance and carried today's write stimulus into a three-column bench, against the built
+pulse shaper, core and write stimulus. It was worked by hand from a linear RC estimate, and
+nothing was simulated in it. In double mode each column's switch opens one interval T early,
+while the video still holds the previous column's level, and the pulse spans 2T. Below, v is a
+column's target, a its previous level (the previous column's video) and b the neighbour's
+previous level. Double sampling is not built yet, so every finding is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - At ff_hot with v = 1.65 V and a = b = 0.8 V, the column sees its own level only from T to
+       turn-off, 1.96 × 61.4 − 100 ≈ 20 ns. From T its hold node settles together with the
+       neighbour's through the 1 kohm source (τ ≈ 3.2 ns). The residual is −1.6 to −2.1 mV, or
+       −2.3 to −2.8 mV with the trimmed pedestal, outside ±2 mV, and −3.3 to −4.2 mV at ff,
+       5.5 V, −20 C with low C. The 0.8 V budget reaches 9.8 mV against 8 mV.
+     - high
+     - A second ramp MIM, switched in by the mode, is sized so that SMP's 50 % fall comes at
+       least T + 30 ns after the strobe at the shortest corner (about 2.25 times t_w) and its
+       fall ends by 196 ns at the longest.
+     - Open. A row on the 50 % fall at every corner and at ff, 5.5 V, low C at both
+       temperatures, and the double-mode pedestal row on the three-column bench.
+   * - 22
+     - Today's write stimulus moves the video to the far end after each interval, so b is at the
+       far end from a. At 1.65 V this nearly cancels the residual (+0.3 mV in place of
+       −2.1 mV), and the case of finding 21 would pass.
+     - high
+     - Write cases with b = a for every target, and with a = v and b at the far end.
+     - Open. The double-mode RPV and pedestal rows.
+   * - 23
+     - The search's deck has one hold node and the target on the bus from t = 0. With a 2T
+       period it tracks the column's own video for the whole pulse and records margin that does
+       not exist. With a period of T it rejects the built pulse of 141 ns.
+     - medium
+     - The search's double-mode deck steps the video from a to v at T, adds the neighbour's
+       switch and hold from T, and takes the built t_w.
+     - Open. The double-mode search record against the edges bench.
+   * - 24
+     - A model that starts from the previous column's level with τ = (1 kohm + R_on)·C_H gives
+       0.1 mV at ff_hot and 0.8 V, where the transistors give 2.4 mV. That is 0.28 points
+       against the 0.2-point agreement.
+     - high
+     - The model settles both hold nodes together from T, with amplitude (a + b − 2v)/2 and
+       window t_r + t_w − T.
+     - Open. The model's agreement in double mode at every corner.
+   * - 25
+     - A fall-end row at 198 ns is 2 ns looser than the pulse budget, which ends the pulse at
+       2T(1 − ε_T) = 196 ns.
+     - low
+     - The row is set at 196 ns.
+     - Open. The double-mode fall-end row.

@@ -1,5 +1,3 @@
-"""Draws the Thrensa core (last stage, keepers, finger NANDs, switch, hold capacitor) into build/gds/core.gds."""
-
 import re
 import sys
 from pathlib import Path

@@ -26,8 +26,8 @@ All figures come from the sign-off run of CI on 2026-12-24 (`bash .ci/run` on a 
 mismatch unless stated. The core is simulated as extracted from its layout (Magic, capacitance
 only), and the other blocks as schematics. The model rows compare the real-number model in
 `model/column.sv`, with its parameters from block runs at the same corner, with the transistor
-writes. Both configurations end SIGNOFF PASS: the core's (DRC clean in the KLayout deck and
-Magic's rules, LVS match) and the column's. The stretch row on RPV with mismatch is missed and
+writes. The core's configuration (DRC clean in the KLayout deck and Magic's rules, LVS match)
+and the column's both end SIGNOFF PASS. The stretch row on RPV with mismatch is missed and
 listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source |
@@ -55,14 +55,13 @@ listed in `signoff/pending`.
 The sign-off tool labels every row of the column's configuration as met "on the schematic".
 The core that it simulates is Magic's extraction all the same (the run's `netlists/core.spice`),
 so the Source column above is taken from the run folders. This stands in `signoff/pending`.
-The open items are listed in `signoff/pending`, which CI prints. The datasheet is
-`doc/datasheet.rst`.
+The open items are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
 The tools are the SKY130A kit under `PDK_ROOT`, ngspice 45, Icarus Verilog (12 or 13) for the
-model, Python 3.11 (matplotlib for `make plots`), and the sign-off tool `signoff`, which this project needs and does not ship. Only
-a run whose last line reads SIGNOFF PASS is signed off.
+model, Python 3.11 (matplotlib for `make plots`), and the sign-off tool `signoff`, which this
+project needs and does not ship. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the pixel write at the typical corner (trim at test, then the ten writes). It needs nothing
 but the tools above, on a clean clone:
