@@ -220,7 +220,7 @@ What the hold node carries at tt
    hold run from 1.65 V to itself, rerun from its own deck with the hold node and SMP saved,
    shows the hold node at 1648.05 mV after track falls and 1648.07 mV 5 ns after the strobe's
    SMP fall. It rises 1.55 mV within 1 ns when the video steps to 2.8 V, then creeps to
-   1649.69 mV over the next 1.4 us. The cause of that last 0.11 mV was not looked into.
+   1649.69 mV over the next 1.4 us. The cause of that last 0.07 mV was not looked into.
 
 The model's worst write at ff_hot
    The model bench's largest difference in the sign-off run of CI (2026-12-24) is at ff_hot, on
