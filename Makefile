@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thrensa.toml
 
-.PHONY: all layout picture test search trim sweep crossings thresholds codes plots signoff write model-sweep clean
+.PHONY: all layout picture test search trim sweep crossings thresholds codes buffer-codes plots signoff write model-sweep clean
 
 all: test
 
@@ -33,6 +33,9 @@ crossings:
 
 codes:
 	$(PYTHON) -m thrensa.codes
+
+buffer-codes:
+	$(PYTHON) -m thrensa.buffer_codes
 
 model-sweep:
 	$(PYTHON) -m thrensa.model_sweep

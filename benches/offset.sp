@@ -1,5 +1,6 @@
-output buffer input-referred offset in unity gain, 20 pF line, 1.65 V input
+output buffer input-referred offset in unity gain, 20 pF line, input at the level parameter (1.65 V)
 .param vdd=5
+.param level=1.65
 
 * SUPPLY AND BIAS, RAMPED FROM ZERO
 VDD vdd 0 pwl(0 0 1u {vdd})
@@ -7,7 +8,7 @@ IREF vdd ibias pwl(0 0 1u 10u)
 Xbias ibias vbn vbp vdd 0 bias
 
 * BUFFER
-VIN inp 0 1.65
+VIN inp 0 {level}
 * OFFSET TRIM AT MID-SCALE
 Roffset0 offset0 0 10k
 Roffset1 offset1 0 10k

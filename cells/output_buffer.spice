@@ -2,14 +2,123 @@
 
 * INPUT PAIR
 * Small gate area because the inp device draws its channel charge from the isolated hold node while the
-* buffer slews. vbn is not used.
+* buffer slews.
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; two bias units, 20 uA
 XMA mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMB x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * MIRROR LOAD
-XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Narrower than XMD's density alone gives, because at code 16 the balance sinks take 16 units (about
+* 1.9 uA) from XMM, and x must then sit at the mirror's level.
+XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+
+* OFFSET TRIM
+* A current DAC into the first stage. Bit k switches 2^k unit sinks onto x, and 16 balance units sink
+* from the mirror node, so code c leaves c - 16 units of imbalance and a higher code raises the line.
+* The units draw a fixed current from vbn, so every step is the same and has one sign. A trim of the
+* mirror ratio was simulated first, and its step fell from 2.5 to 1.9 mV across the codes because the
+* switched units also scale the ratio's denominator.
+* Units are NMOS sinks. PMOS sources from vbp would see about 4.5 V into x, where the kit's PMOS drain
+* current rises steeply with voltage, and they cut the first stage's gain by 6 dB at ff_hot.
+* Units are 0.42/17.5 um for about 115 nA (2.4 mV at tt), close to the models' 20 um length limit.
+* Each switch sits at its unit's drain and drops under 1 mV.
+* The lines below are typed out by cells/output_buffer_trim.py.
+* OFFSET TRIM UNITS
+XTU0_00 up0_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU0_00 x offset0 up0_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU1_00 up1_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU1_00 x offset1 up1_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU1_01 up1_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU1_01 x offset1 up1_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU2_00 up2_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2_00 x offset2 up2_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU2_01 up2_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2_01 x offset2 up2_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU2_02 up2_02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2_02 x offset2 up2_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU2_03 up2_03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2_03 x offset2 up2_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_00 up3_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_00 x offset3 up3_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_01 up3_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_01 x offset3 up3_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_02 up3_02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_02 x offset3 up3_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_03 up3_03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_03 x offset3 up3_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_04 up3_04 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_04 x offset3 up3_04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_05 up3_05 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_05 x offset3 up3_05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_06 up3_06 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_06 x offset3 up3_06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU3_07 up3_07 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3_07 x offset3 up3_07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_00 up4_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_00 x offset4 up4_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_01 up4_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_01 x offset4 up4_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_02 up4_02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_02 x offset4 up4_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_03 up4_03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_03 x offset4 up4_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_04 up4_04 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_04 x offset4 up4_04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_05 up4_05 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_05 x offset4 up4_05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_06 up4_06 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_06 x offset4 up4_06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_07 up4_07 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_07 x offset4 up4_07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_08 up4_08 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_08 x offset4 up4_08 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_09 up4_09 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_09 x offset4 up4_09 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_10 up4_10 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_10 x offset4 up4_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_11 up4_11 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_11 x offset4 up4_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_12 up4_12 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_12 x offset4 up4_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_13 up4_13 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_13 x offset4 up4_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_14 up4_14 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_14 x offset4 up4_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTU4_15 up4_15 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU4_15 x offset4 up4_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF00 fixed00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF00 mirror vdd fixed00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF01 fixed01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF01 mirror vdd fixed01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF02 fixed02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF02 mirror vdd fixed02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF03 fixed03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF03 mirror vdd fixed03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF04 fixed04 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF04 mirror vdd fixed04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF05 fixed05 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF05 mirror vdd fixed05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF06 fixed06 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF06 mirror vdd fixed06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF07 fixed07 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF07 mirror vdd fixed07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF08 fixed08 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF08 mirror vdd fixed08 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF09 fixed09 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF09 mirror vdd fixed09 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF10 fixed10 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF10 mirror vdd fixed10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF11 fixed11 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF11 mirror vdd fixed11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF12 fixed12 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF12 mirror vdd fixed12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF13 fixed13 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF13 mirror vdd fixed13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF14 fixed14 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF14 mirror vdd fixed14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTF15 fixed15 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF15 mirror vdd fixed15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
 XMD out x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; mirror density, no systematic offset
