@@ -110,10 +110,10 @@ def main(argv=None):
     rows = [[corner["name"], corner["process"], corner["vdd"], corner["temp"], code,
              *("" if values[field] is None else f"{values[field]:.4f}" for field in HEADER[5:])]
             for (corner, code), values in zip(points, results)]
-    corners.write_record("buffer_codes.csv", "thrensa/buffer_codes.py (make buffer-codes)",
-                         f"{time.time() - started:.0f} s with {args.jobs} runs at once, buffer in unity gain into 20 pF "
-                         f"at {LEVEL} V, every code at each corner's supply and temperature, unit columns for the first unit "
-                         f"of the highest bit set (none at code 0)", HEADER, rows)
+    note = (f"{time.time() - started:.0f} s with {args.jobs} runs at once, output buffer schematic in unity gain "
+            f"into 20 pF at {LEVEL} V, every code at each corner's supply and temperature, unit columns for the "
+            f"first unit of the highest bit set (none at code 0)")
+    corners.write_record("buffer_codes.csv", "thrensa/buffer_codes.py (make buffer-codes)", note, HEADER, rows)
 
 
 if __name__ == "__main__":
