@@ -14,16 +14,14 @@ XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=2 ad=1.914 as=1.9
 XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * OFFSET TRIM
-* A current DAC into the first stage. Bit k switches 2^k unit sinks onto x, and 16 balance units sink
-* from the mirror node, so code c leaves c - 16 units of imbalance and a higher code raises the line.
-* The units draw a fixed current from vbn, so every step is the same and has one sign. A trim of the
-* mirror ratio was simulated first, and its step fell from 2.5 to 1.9 mV across the codes because the
-* switched units also scale the ratio's denominator.
-* Units are NMOS sinks. PMOS sources from vbp would see about 4.5 V into x, where the kit's PMOS drain
-* current rises steeply with voltage, and they cut the first stage's gain by 6 dB at ff_hot.
-* Units are 0.42/17.5 um for about 115 nA (2.4 mV at tt), close to the models' 20 um length limit.
-* Each switch sits at its unit's drain and drops under 1 mV.
-* The lines below are typed out by cells/output_buffer_trim.py.
+* Current DAC into the first stage. Bit k switches 2^k unit sinks onto x and 16 balance units sink from
+* the mirror node, so code c leaves c - 16 units of imbalance and a higher code raises the line.
+* A fixed unit current keeps the steps equal. A mirror-ratio trim was tried first, and its step fell
+* from 2.5 to 1.9 mV across the codes because the switched units also scale the ratio's denominator.
+* NMOS sinks, because PMOS sources into x sit at about 4.5 V, where the kit's PMOS drain current rises
+* steeply, and cost 6 dB of first-stage gain at ff_hot.
+* Units 0.42/17.5 um for about 115 nA (2.4 mV at tt), near the models' 20 um length limit. Each
+* switch sits at its unit's drain and drops under 1 mV. Typed out by cells/output_buffer_trim.py.
 * OFFSET TRIM UNITS
 XTU0_00 up0_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSU0_00 x offset0 up0_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
