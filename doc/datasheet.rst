@@ -44,6 +44,11 @@ Pins
      - 0 / vdd, static
      - trim code, with trim0 as the least significant bit. Code 8 is the design point of the
        width relation, and the drawn core trims to code 4 or 5.
+   * - offset0 to offset4
+     - input
+     - 0 / vdd, static
+     - buffer offset code, with offset0 as the least significant bit. Code 16 is mid-scale, and a
+       higher code raises the line by about 2.4 mV a step at tt.
    * - ibias
      - input
      - 10 uA into the pin
@@ -97,7 +102,8 @@ that day's layout. Each corner's writes were also checked at that corner's own e
 width, with RPV from 99.72 % (ff_hot) to 100.19 % (fs_hot).
 
 The buffer is a PMOS-input two-stage amplifier with a 4 pF Miller capacitor and a 4 kohm
-nulling resistor, with 20 uA in the first stage and 100 uA in the second.
+nulling resistor, with 20 uA in the first stage and 100 uA in the second. Its first stage holds
+a 5-bit current DAC that trims the buffer's offset (see Production trim).
 
 .. list-table:: Timing of one write, over the five corners (sign-off run of CI, 2026-12-24, extracted core)
    :header-rows: 1
@@ -140,43 +146,68 @@ it, and the hold node dips by about 1.7 mV while the NMOS still conducts, then s
 Production trim
 ---------------
 
-The part is trimmed once at test, with the video at 1.65 V, 5.0 V and 27 C. The line is read in
-track (``track`` high) and again after the turn-off edge, and the difference is the pedestal.
-Four steps set the code from the top bit down, keeping a bit while the pedestal stays negative,
-since a negative pedestal calls for a wider PMOS. The code above (below, at 15) is then measured
-too, and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65
+The part is trimmed once at test, with the video at 1.65 V, 5.0 V and 27 C. The buffer's
+offset is trimmed first and the switch second. Both codes are static pins, so a tester sets
+them from its own registers or fuses.
+
+With ``track`` high the hold node follows the video, so the line less the video is the buffer's
+offset alone. Five steps set the offset code from the top bit down, keeping a bit while the line
+reads below the video, since a higher code raises the line. The code above (below, at 31) is
+then measured too, and the code with the smaller offset is kept. The DAC steps by 2.41 mV at tt
+and by 2.04 to 3.12 mV over the corners, every step of one sign, and spans −38.6 to +36.2 mV
+about code 16 at tt (``make buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-24,
+schematic buffer). That covers ±3.5σ of the buffer's random offset, and the trim leaves at most about half a step.
+
+The switch is trimmed next, at the offset code just found. The line is read in track and again
+after the turn-off edge, and the difference is the pedestal, in which the buffer's offset
+cancels. Four steps set the code from the top bit down, keeping a bit while the pedestal stays
+negative, since a negative pedestal calls for a wider PMOS. The code above (below, at 15) is
+then measured too, and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65
 to 0.75 mV at tt on the extracted core (row ``trim_step``).
 
-.. list-table:: Trim at every corner (``make trim``, run of 2026-12-24, extracted core)
+.. list-table:: Trim at every corner (``make trim``, run of 2026-12-24, extracted core, schematic buffer)
    :header-rows: 1
 
    * - Corner
-     - Code
+     - Offset code
+     - Offset after trim (mV)
+     - Switch code
      - Pedestal at code 8 (mV)
      - Pedestal after trim (mV)
    * - tt (5.0 V, 27 C)
+     - 16
+     - −0.042
      - 4
      - 2.600
      - −0.275
    * - ss_cold (4.5 V, −20 C)
+     - 16
+     - −0.009
      - 4
      - 2.250
      - 0.146
    * - ff_hot (5.5 V, 85 C)
+     - 16
+     - −0.039
      - 4
-     - 3.215
+     - 3.214
      - −0.686
    * - sf_hot (4.5 V, 85 C)
+     - 16
+     - 0.064
      - 5
      - 2.669
      - 0.767
    * - fs_hot (4.5 V, 85 C)
+     - 16
+     - −0.188
      - 4
      - 3.551
      - 0.748
 
-The code is found at 5.0 V and 27 C and then held at the corner's own supply and temperature,
-so the trimmed pedestal is not zero at the corners. It stays inside ±2 mV. On the extracted
+Without mismatch the buffer's offset is under 0.2 mV at every corner, so the offset trim keeps
+code 16. The codes are found at 5.0 V and 27 C and then held at the corner's own supply and
+temperature, so the trimmed pedestal is not zero at the corners. It stays inside ±2 mV. On the extracted
 core the pedestal at code 8 is 2.25 to 3.55 mV, mostly video-to-hold coupling of the switch row
 (1.44 fF) seen when the trim run moves the video after turn-off, so the trim settles four codes
 below the design point. Codes 0 to 3 still reach −3.1 mV at tt.

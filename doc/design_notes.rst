@@ -32,27 +32,66 @@ Tail headroom at the top of the input range
    stay saturated, and its current falls to about 17.7 uA. The offset only moves from 0.03 mV to
    0.11 mV, so the tail was left as it is.
 
-Random offset reaches RPV untrimmed
-   With the kit's mismatch models at tt, RPV after trim leaves 99 to 101 % in 4 of 10 samples,
-   from 98.26 to 103.47 % (extracted core, sign-off run of CI, 2026-12-24). An earlier run on
-   the schematic core gave 7 of 10. Each sample's error is nearly constant over the video range.
-   It is the buffer's offset, which the trim does not correct because it reads the line after
+Random offset reached RPV untrimmed
+   With the kit's mismatch models at tt, RPV after trim left 99 to 101 % in 4 of 10 samples,
+   from 98.26 to 103.47 % (extracted core, sign-off run of CI of the first 2026-12-24 landing,
+   before the offset trim). Each sample's error was nearly constant over the video range. It was
+   the buffer's offset, which the switch trim does not correct because it reads the line after
    turn-off less the line in track, and the offset cancels in that difference. The offset bench
-   gives σ 9.4 mV over 20 samples in the same run. The kit's threshold coefficients are 12 mV·um
-   for the g5v0d10v5 PMOS (marked as an estimate in the kit) and 8.2 mV·um for the NMOS. The 3/1
-   input pair then gives 9.8 mV, and the 8/2 mirror gives 2.9 mV, which counts 1.7 times at the
-   input since the mirror runs at gm/I_D = 8.1 /V against the pair's 4.7 /V. Together that is
-   about 11 mV, or 1.4 % at 0.8 V, where the budget without mismatch already takes 7.5 of the
-   8 mV.
+   gave σ 9.4 mV over 20 samples. The kit's threshold coefficients are 12 mV·um for the g5v0d10v5
+   PMOS (marked as an estimate in the kit) and 8.2 mV·um for the NMOS. The 3/1 input pair then
+   gives 9.8 mV, and the 8/2 mirror 2.9 mV, which counts 1.7 times at the input since the mirror
+   runs at gm/I_D = 8.1 /V against the pair's 4.7 /V. Together that is about 11 mV, or 1.4 % at
+   0.8 V.
 
-   Area buys little here. Four times the area halves σ, but the pair's gate charge is drawn from
-   the isolated hold node, so the input kick (2.46 mV at 3 um²) grows to about 10 mV, the hold
-   node gains the pair's gate capacitance, and the larger mirror lowers the first stage's second
-   pole. The mirror's share can be cut without touching the hold node by drawing it longer at a
-   larger overdrive, which leaves about 10 mV from the pair. Meeting 99 to 101 % in every
-   sample needs the offset inside the trim: a trim read of the line against the video at test,
-   with a few offset-trim bits on the mirror, or an auto-zeroed first stage. The specification
-   holds RPV without mismatch, so the row rpv_mismatch is stretch and the choice is open.
+   Area buys little here, because the inp device takes its channel charge from the isolated hold
+   node while the buffer slews. A 12/4 um pair in place of the 3/1 um one moved the minus write
+   at 0.8 V by −15.9 mV and the plus write at 2.8 V by +29.0 mV at tt. The pair therefore keeps
+   its size and the offset is trimmed at test, before the switch (next note).
+
+Offset trim
+   A 5-bit current DAC works into the first stage. Bit k switches 2^k unit sinks onto x through a
+   0.42/0.5 um switch at each unit's drain, and 16 balance units, whose switches are held on, sink
+   from the mirror node. Code c then leaves c − 16 units of imbalance, and a higher code raises
+   the line. The units are 0.42/17.5 um NMOS on vbn, about 115 nA each. XMM and XMX went from 8 to
+   6.6 um, because the balance units take about 1.9 uA from XMM and the mirror must stay at
+   XMD's density. At code 16 the offset is −0.04 mV at tt, against −0.05 mV before.
+
+   The step is 2.41 mV at tt and every step has one sign at every corner, from 2.04 mV (ss_cold)
+   to 3.12 mV (ff_hot). Code 0 is 38.6 mV below code 16 and code 31 is 36.2 mV above it at tt.
+   XMX keeps at least 0.69 V of V_DS − V_dsat at every code and corner (sf_hot is the least), and
+   the least margin of a unit on x is 0.58 V (``make buffer-codes``, ``runs/buffer_codes.csv``,
+   2026-12-24, schematic buffer). The phase margin at codes 0 and 31 is 75.5 to 85.4° over the
+   corners, within 0.2° of code 16's (loop bench, ``signoff sim`` at each corner, 2026-12-24).
+
+Mirror-ratio trim gave unequal steps
+   The first trim switched unit copies of XMM in beside XMX. Its step fell from 2.52 to 1.88 mV
+   across the codes, because every unit switched in also adds to the ratio's denominator. A DAC
+   of fixed unit currents gives equal steps.
+
+PMOS trim sources cost gain
+   PMOS unit sources from vbp into x sat at about 4.5 V from source to drain, where the kit's
+   PMOS drain current rises steeply with voltage (152 nA at the terminal against 115 nA in the
+   channel at ff_hot). They cut the DC gain from 87.4 to 81.5 dB at ff_hot. NMOS sinks sit at
+   about 1 V and cost nothing.
+
+Trim unit length past the model range
+   A 26 um PMOS unit gave "could not find a valid modelname", because the kit's g5v0d10v5 models
+   stop at L = 20.2 um. The units are drawn at 17.5 um.
+
+Loop break lost under the Sparse solver
+   With 1 F loop-break capacitors, the Sparse 1.3 solver lost one buffer's loop gain above a few
+   kHz (a false 0 dB crossing at 30 kHz, once at code 31 at ff_hot and once on the lumped load at
+   fs_hot), where KLU gave a clean curve. The break capacitors are now 1 mF, which is still a
+   short at 0.1 Hz, and the margins are unchanged to the printed digits.
+
+Offset across the video range
+   At code 16 no mismatch sample at tt moves by more than 0.17 mV from its 1.65 V offset at 0.8
+   or 2.8 V (offset bench at three levels, 20 samples, 2026-12-24), so a trim set at 1.65 V
+   holds over the range. At the end codes the offset moves by up to 0.29 mV between 0.8 and
+   2.8 V without mismatch. The pair's gm falls by about 0.8 % at 2.8 V, where XMT has only
+   0.66 V across it, and the DAC's fixed current then counts for slightly more. A longer XMT
+   would mend it but adds to the pair's kick, so it was left.
 
 Sampling pulse and edges
 ------------------------
@@ -82,7 +121,13 @@ Finger drivers out of step with SMPB
    At L = 0.5 um the eight-unit finger's gate turned off 300 to 600 ps ahead of SMPB, and with a
    strict 1:2:4:8 ratio at minimum width the one-unit finger turned off up to 325 ps late, since
    its wire load dominates its gate. Each NAND is now sized to its finger's gate plus its wire, at
-   L = 1 um, and every enabled finger switches within 33 ps of SMPB.
+   L = 1 um. The edges bench had timed only g3, at code 8, while the trimmed part sits at code
+   4 or 5 with g0 and g2 enabled. It now runs a second, separate sampling path at code 7 in the
+   same deck and times g0, g1 and g2 against that path's SMPB. Every enabled finger switches
+   within −22 to +56 ps of SMPB over the five corners, with g2 the latest (+56 ps at fs_hot) and
+   g0 the earliest (−22 ps at ff_hot), and within −19 to +44 ps over 20 mismatch samples at tt
+   (extracted core, ``signoff sim`` of the edges bench, 2026-12-24). The row ``finger_skew``
+   holds every finger within ±150 ps at every corner.
 
 Switch
 ------
@@ -196,14 +241,20 @@ SMP and SMPB coupling
 
 Fall time on the extracted core
    The extracted SMP fall is 0.30 ns at tt and 0.39 ns at fs_hot in the edges testbench, so
-   ε_f = 0.30 and (1+ε_f)·t_f = 0.39 ns against the 1.7 ns aimed at (sign-off run of CI,
-   2026-12-24). The core alone, driven by the sampling buffer (bench ``core_edges``), gives
-   0.31 to 0.40 ns in the core's own sign-off of that run. In that bench at fs_hot
-   (code 8, video held at 1.65 V) SMP first rises 0.26 V above the supply as its input edge
-   couples through, then falls from 90 % to 10 % between 101.94 and 102.34 ns. SMPB crosses
-   50 % together with SMP and g3 30 ps later. The hold node dips by 1.7 mV while the NMOS
-   still conducts, then steps to +1.69 mV as the PMOS devices turn off, and stays within 13 uV
-   of that from 103 ns on.
+   ε_f = 0.30 and (1+ε_f)·t_f = 0.39 ns against the 1.7 ns aimed at (sign-off run of CI of the
+   first 2026-12-24 landing). The core alone, driven by the sampling buffer (bench
+   ``core_edges``), gives 0.31 to 0.40 ns in the core's own sign-off.
+
+Core-alone bench started from a floating hold node
+   The core_edges bench had no load on the hold node, so its operating point left the node
+   floating at about 4.2 V, and any hold-node figure read from it started with the switch
+   charging the node down from there. The bench now loads the hold node with the output buffer,
+   its bias cell and the line ladder, and starts the node at 1.65 V. Its SMP fall and skew are
+   unchanged to five digits. Rerun at fs_hot with the hold node saved (code 8, video at
+   1.65 V, 2026-12-24), SMP first rises 0.26 V above the supply as its input edge couples
+   through, then falls from 90 % to 10 % between 101.94 and 102.34 ns, and SMPB crosses 50 %
+   at the same instant. The hold node dips by 1.69 mV while the NMOS still conducts, then steps
+   to +1.67 mV as the PMOS devices turn off, and stays within 15 uV of +1.68 mV from 103 ns on.
 
 Column model
 ------------
@@ -257,3 +308,21 @@ Three legs in place of two
    two mirrors, and noise on the pin reaches vbn as well. The third leg costs 0.05 mW, and the
    column draws 0.76 mW at tt against the 1.2 mW limit (schematic, sign-off run of CI,
    2026-12-24).
+
+Noise
+-----
+
+Line noise is an estimate
+   ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+   column's noise comes from ``.noise`` of the output buffer with its bias cell, in unity gain
+   into the line ladder (bench ``noise``), plus the kT/C of the hold capacitor sampled at
+   turn-off and carried to the line at unity gain. The buffer's noise is read at the line's far
+   end from 1 Hz to 1 GHz, and the top decade holds under 0.01 % of the power. At the near end
+   the integral does not converge, because the output stage's noise runs on above 1 GHz into the
+   small capacitance ahead of the first lumped section. At tt the buffer gives 129.7 uV rms and
+   kT/C 64.4 uV, 144.8 uV in all, and at ss_cold 134.5 uV (``signoff sim`` of the noise bench,
+   2026-12-24, schematic). The buffer's flicker noise dominates: XMX and XMM give about 74 uV
+   each and the input pair about 45 uV each. The nulling resistor gives 15.9 uV, so the kit's
+   poly resistor does make noise, and the bench stops if it reads none. The bench selects the
+   Sparse 1.3 solver, since KLU breaks ``.noise``, and no device's contribution is negative.
+

@@ -243,9 +243,9 @@ now trims the offset at test instead.
        25 fC at 39 um², about 23 mV at tt, against a whole error budget of 28 mV at 2.8 V and
        8 mV at 0.8 V. The kick grows with W·L while σ falls only as 1/√(W·L).
      - high
-     - The pair keeps its size. The offset is trimmed at test by a 5-bit trim of the mirror
-       ratio on static pins, which reads the line against the video in track before the switch
-       trim.
+     - The pair keeps its size. The offset is trimmed at test by a 5-bit current DAC into the
+       first stage on static pins, which reads the line against the video in track before the
+       switch trim.
      - Row ``rpv`` at every corner; the trimmed-offset row at 0.8, 1.65 and 2.8 V over 20
        samples (bench ``offset_trim``)
    * - 17
@@ -280,7 +280,7 @@ now trims the offset at test instead.
        The wire from the core's hold port to the buffer is in neither layout.
      - medium
      - A vss shield runs between the inp strap and inn, out and x. The extracted coupling of
-       inp to line, out, x and video is reported and must stay within 0.1 fF for each. The hold
+       inp to line, out, x and video is reported and must stay within 0.1 fF in all. The hold
        wire between the blocks keeps an estimated load.
      - Open. The extracted coupling printed by the drawn buffer's run and row ``rpv`` on the
        extracted buffer come with the drawn buffer, which is not drawn yet.

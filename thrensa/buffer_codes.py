@@ -4,12 +4,11 @@ import argparse
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import corners, ngspice
+from . import corners, ngspice, trim
 
 WORK = corners.ROOT / "runs" / "work" / "buffer_codes"
 LEVEL = 1.65
-BITS = 5
-CODES = range(2 ** BITS)
+CODES = range(trim.OFFSET_TOP + 1)
 DEVICE = "@m.xbuffer.{}.msky130_fd_pr__nfet_g5v0d10v5"
 XMX = DEVICE.format("xmx")
 WANTED = ("offset_mv", "xmx_vds", "xmx_vdsat")
@@ -21,7 +20,7 @@ HEADER = ["corner", "process", "vdd_v", "temp_c", "code", "offset_mv", "xmx_vds_
 def pins(code):
     if code not in CODES:
         raise ValueError(f"offset code {code} is outside 0 to {CODES[-1]}")
-    return [f"Roffset{bit} offset{bit} {'vdd' if code >> bit & 1 else '0'} 10k" for bit in range(BITS)]
+    return [f"Roffset{bit} offset{bit} {'vdd' if code >> bit & 1 else '0'} 10k" for bit in range(trim.OFFSET_BITS)]
 
 
 def unit(code):

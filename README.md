@@ -5,8 +5,9 @@ g5v0d10v5 devices at 5.0 V ±10 %, from −20 to 85 C. A CMOS transmission gate 
 bus onto a 1 pF MIM hold capacitor during the column's 100 ns video interval, once per 2.5 us
 line, and a unity-gain two-stage buffer drives the 20 pF column line. The switch PMOS is sized
 against the NMOS so that their injected charges cancel at 1.65 V, and its width is trimmed in
-production by four binary PMOS fingers. The main figure is RPV, the held line voltage over the
-video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every corner.
+production by four binary PMOS fingers. The buffer's random offset is trimmed at test too, before
+the switch, by a 5-bit current DAC in its first stage. The main figure is RPV, the held line
+voltage over the video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every corner.
 
 ```
  clk ──► pulse_shaper ──smp_pre──► sampling_buffer ──a,b──► ┌──────────── core ────────────┐
@@ -16,8 +17,19 @@ video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every corner.
  trim[3:0] ───────────────────────────────────────────────► │        └──► hold (1 pF MIM)  │
  video ───────────────────────────────────────────────────► └──────────────┬───────────────┘
                                                   output_buffer (PMOS pair, two-stage
-                                                  Miller, unity gain) ──► line
+ offset[4:0] ───────────────────────────────────► Miller, unity gain, offset DAC) ──► line
 ```
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 5.0 V ±10 %, 0 V | the one supply |
+| video | input | 0.8 to 2.8 V | video bus, driven from about 1 kohm |
+| clk | input | 0 / vdd | column strobe, 100 ns wide, once a line |
+| track | input | 0 / vdd | holds the switch on, for production trim only |
+| trim0 to trim3 | input | 0 / vdd, static | switch trim code, trim0 the least significant bit |
+| offset0 to offset4 | input | 0 / vdd, static | buffer offset code, offset0 the least significant bit, 16 at mid-scale |
+| ibias | input | 10 uA into the pin | bias reference |
+| line | output | 0.8 to 2.8 V | column line, 20 pF |
 
 ## Results
 
@@ -83,11 +95,13 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make search` | edges of the built sampling path, width relation and bracketing search of W_n, t_r and t_f, writes `runs/search.csv` |
-| `make trim` | production trim at every corner, writes `runs/trim.csv` |
+| `make trim` | production trim at every corner, offset code then switch code, writes `runs/trim.csv` |
 | `make sweep` | pixel writes at every corner after trim, writes `runs/write.csv` |
 | `make thresholds` | operating point of the switch devices, writes `runs/switch_thresholds.csv` |
 | `make crossings` | edges, step, loop and trim benches at the seven crossings that the corners leave out, writes `runs/crossings.csv` |
 | `make codes` | pedestal at 1.65 V under test conditions at every code and corner, writes `runs/codes.csv` |
+| `make buffer-codes` | the output buffer's offset and XMX's headroom at every offset code and corner, writes `runs/buffer_codes.csv` |
+| `make offset-samples` | the column's offset at 0.8, 1.65 and 2.8 V before and after trim at test, over 20 fixed-seed mismatch samples at tt, writes `runs/offset_samples.csv` |
 | `make model-sweep` | the column model at every corner and code, video in 10 mV steps, with its parameters from block runs, writes `runs/model_sweep.csv`; transistor writes between the model's table levels go into `runs/model_between.csv` (about 17 minutes on 8 cores) |
 | `make plots` | datasheet plots in `doc/figures/` from the records, and the step, loop and turn-off runs it makes itself |
 | `make layout` | draws the core with `layout/core.py` into `build/gds/core.gds` |
@@ -106,7 +120,7 @@ with them.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the `column` top level |
-| `benches/` | ngspice decks for the edges, step, loop, offset and power benches |
+| `benches/` | ngspice decks for the edges, step, loop, offset, noise and power benches |
 | `model/` | the real-number SystemVerilog model of the column and its testbench |
 | `thrensa/` | the search, production trim, the trim, write and model benches, block runs, records and plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
