@@ -156,7 +156,8 @@ reads below the video, since a higher code raises the line. The code above (belo
 then measured too, and the code with the smaller offset is kept. The DAC steps by 2.41 mV at tt
 and by 2.04 to 3.12 mV over the corners, every step of one sign, and spans −38.6 to +36.2 mV
 about code 16 at tt (``make buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-24,
-schematic buffer). That covers ±3.5σ of the buffer's random offset, and the trim leaves at most about half a step.
+schematic buffer). That covers ±3.5σ of the buffer's random offset, and the trim leaves at
+most about half a step.
 
 The switch is trimmed next, at the offset code just found. The line is read in track and again
 after the turn-off edge, and the difference is the pedestal, in which the buffer's offset
@@ -217,8 +218,8 @@ below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 .. image:: figures/codes.png
 
 The second figure shows the pedestal at 1.65 V under test conditions for each of the 16 codes,
-with each corner's process (``make codes``, ``runs/codes.csv``, run of 2026-12-24, extracted
-core). It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
+with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv``, run of
+2026-12-24, extracted core). It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
 code 15, in steps of 0.57 to 0.93 mV.
 
 Characteristics
@@ -338,10 +339,11 @@ Mismatch
 --------
 
 The specification holds RPV without mismatch. A column's random offset still shows on a panel
-as a vertical line, so three stretch rows run the kit's mismatch models at tt with fixed seeds
-(sample n takes seed n). They gate nothing.
+as a vertical line, so rows of the project's own run the kit's mismatch models at tt with fixed
+seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
+are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI, 2026-12-24)
+.. list-table:: Mismatch at tt (sign-off run of CI, @@CIDATE@@)
    :header-rows: 1
 
    * - Figure
@@ -350,30 +352,49 @@ as a vertical line, so three stretch rows run the kit's mismatch models at tt wi
      - Netlist
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
      - 20
-     - −14.6 to −8.3 ps, σ 1.8 ps
+     - @@SKEW@@
      - extracted core
    * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
      - 20
-     - −0.31 to −0.22 mV
+     - @@PED@@
      - extracted core
-   * - Output buffer input-referred offset at 1.65 V (row buffer_offset)
+   * - Output buffer input-referred offset at 1.65 V, code 16 (row buffer_offset)
      - 20
-     - σ 9.4 mV
-     - schematic
-   * - RPV after trim (row rpv_mismatch, 99 to 101 %)
+     - @@BUFOFF@@
+     - schematic buffer
+   * - Line less video in track at 1.65 V, offset code 16 (row offset_untrimmed_mismatch)
+     - 20
+     - @@UNTRIM@@
+     - extracted core, schematic buffer
+   * - Offset code chosen at test (row offset_code_mismatch)
+     - 20
+     - @@CODES@@
+     - extracted core, schematic buffer
+   * - Line less video in track at 0.8, 1.65 and 2.8 V after both trims (row offset_trimmed, ±2.6 mV)
+     - 20
+     - @@TRIMMED@@
+     - extracted core, schematic buffer
+   * - RPV after both trims (row rpv_mismatch, 99 to 101 %)
      - 10
-     - 98.26 to 103.47 %, 4 of 10 samples outside
-     - extracted core
+     - @@RPVMM@@
+     - extracted core, schematic buffer
 
-The offset is taken from the offset bench, which holds the buffer in unity gain with its bias
-cell and a 20 pF line at a 1.65 V input. Without mismatch it is −0.05 mV.
+The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
+1.65 V input. Without mismatch it is −0.04 mV at code 16. The trimmed-offset bench runs both
+trims at test on each sample and then reads the line against the video in track at the ends and
+the middle of the range. The limit of ±2.6 mV is a third of one 8-bit grey step of the 2 V
+range (7.8 mV), so 3σ of what the trim leaves stays under one step at every level.
 
-The trim reads the pedestal as the line after turn-off less the line in track, so the buffer's
-offset cancels in it and every sample keeps code 4. The offset therefore reaches RPV whole. In
-the write runs each sample's error is nearly one constant over the video range, from −15.7 to
-+29.4 mV (σ 12 mV over these 10 samples), and the worst sample reads 103.47 % at 0.8 V. The
-kit's threshold coefficients give σ ≈ 11 mV for the buffer, and a 20-sample σ is itself only
-known to about ±16 %. The cause and the options are in the design notes.
+.. image:: figures/offset.png
+
+The figure is made by ``make plots`` from ``make offset-samples`` (``runs/offset_samples.csv``,
+run of 2026-12-24, tt, seeds 1 to 20, extracted core, schematic buffer), which repeats the
+trimmed-offset bench's steps on the same seeds and gives the same figures. Before trim the
+offset spans −12.5 to +28.1 mV (σ 9.9 mV), and no sample moves by more than 0.24 mV from its
+1.65 V offset at 0.8 or 2.8 V. After trim it spans −1.08 to +1.21 mV (σ 0.58 to 0.67 mV at each
+level), no sample moves by more than 0.31 mV from its 1.65 V offset, and the offset codes run
+from 4 to 21. The switch trim keeps code 4 in every sample, because its differential
+read does not see the offset.
 
 Crossings
 ---------
@@ -383,8 +404,8 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-24 (``runs/crossings.csv``, extracted core, 147 s with three benches at once) meets
-every row.
+2026-12-24 (``runs/crossings.csv``, extracted core, schematic buffer, 115 s with eight benches
+at once) meets every row.
 
 .. list-table:: Worst over the seven crossings
    :header-rows: 1
@@ -397,6 +418,10 @@ every row.
      - ±150 ps
      - −38.5 ps
      - sf at 4.5 V, −20 C
+   * - Finger gate against SMPB, codes 7 and 8
+     - ±150 ps
+     - +65.6 ps
+     - ss at 4.5 V, 85 C
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
      - 0.41 ns
@@ -411,16 +436,22 @@ every row.
      - ff at 5.5 V, −20 C
    * - Buffer error 2 us after a step
      - ≤ 5 mV
-     - 0.001 mV
-     - ff at 4.5 V, 85 C
+     - 0.0001 mV
+     - ss at 4.5 V, 85 C
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
-     - 77.2°
+     - 77.0°
+     - ff at 4.5 V, 85 C
+   * - Buffer phase margin at offset codes 0 and 31
+     - ≥ 55°
+     - 78.5°
      - ff at 4.5 V, 85 C
 
-On that extracted core the pedestal at code 8 is 2.2 to 3.2 mV and the trim picks code 4 or 5
-at every crossing. The same run on the schematic core with estimated wire loads also meets
-every row, with codes 7 to 9 and a skew within −19.3 to +16.0 ps.
+On that extracted core the pedestal at code 8 is 2.2 to 3.2 mV, the trim picks switch code 4
+or 5 and offset code 16 at every crossing, and the trimmed offset is within 0.11 mV. An
+earlier run of the same target on the schematic core with estimated wire loads, before the core
+was drawn and before the offset trim, also met every row, with codes 7 to 9 and a skew within
+−19.3 to +16.0 ps.
 
 Block figures
 -------------

@@ -87,8 +87,9 @@ Loop break lost under the Sparse solver
 
 Offset across the video range
    At code 16 no mismatch sample at tt moves by more than 0.17 mV from its 1.65 V offset at 0.8
-   or 2.8 V (offset bench at three levels, 20 samples, 2026-12-24), so a trim set at 1.65 V
-   holds over the range. At the end codes the offset moves by up to 0.29 mV between 0.8 and
+   or 2.8 V on the buffer alone (offset bench at three levels, 20 samples, 2026-12-24), and by
+   more than 0.24 mV in the column read in track (``runs/offset_samples.csv``). After trim no
+   sample moves by more than 0.31 mV, so a trim set at 1.65 V holds over the range. At the end codes the offset moves by up to 0.29 mV between 0.8 and
    2.8 V without mismatch. The pair's gm falls by about 0.8 % at 2.8 V, where XMT has only
    0.66 V across it, and the DAC's fixed current then counts for slightly more. A longer XMT
    would mend it but adds to the pair's kick, so it was left.

@@ -270,8 +270,10 @@ now trims the offset at test instead.
      - None needed, since the simulated offset does not depend on the level. The pair's well
        stays on vdd, and the trimmed-offset row still runs at all three levels.
      - The offset bench at 0.8, 1.65 and 2.8 V over the 20 samples of tt (a run made while
-       designing, schematic buffer) gives σ 9.39 mV at each level, and no sample moves by more
-       than 0.2 mV between levels
+       designing, schematic buffer before the trim) gave σ 9.39 mV at each level, and no sample
+       moved by more than 0.2 mV between levels. With the trim, ``runs/offset_samples.csv``
+       gives at most 0.24 mV from the 1.65 V offset at code 16 and 0.31 mV after trim, and row
+       ``offset_trimmed`` reads all three levels
    * - 19
      - At ff_hot, writing 0.8 V from 2.8 V, the line falls about 1.5 V after the hold node is
        isolated. Each fF between inp and the line, out or inn moves the hold node by about
