@@ -751,6 +751,12 @@ Limitations
   it takes the kick of a step at any code from the trimmed code's runs.
 - The model has no mismatch, no noise and no supply dependence within a corner, and its buffer
   is one pole with a slew limit, so the line's overshoot at the driven end is not modelled.
-- With the kit's mismatch models, the buffer's random offset (σ 9.4 mV) is not trimmed and
-  takes RPV outside 99 to 101 % in 4 of 10 samples at tt, worst at 0.8 V (sign-off run of CI,
-  2026-12-24, extracted core).
+- The offset trim is set at 5.0 V and 27 C, and its mismatch rows run at tt alone. The DAC's
+  unit current is a copy of the reference, while the pair's gm follows mobility, so a sample's
+  trimmed offset moves away from zero at the other corners by about 0.4 mV for each code it
+  sits from mid-scale. A sample whose offset at code 16 is +28 mV (codes 4 and 5) read
+  −5.0 mV at ff_hot and +5.0 mV at ss_cold at 1.65 V in a run made while designing (see the
+  design notes).
+- The output buffer is not drawn yet, so its rows are on its schematic.
+- The column's noise is an estimate from ``.noise`` of the buffer and the kT/C of the hold
+  node, not a transient or periodic analysis.

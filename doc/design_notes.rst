@@ -85,6 +85,21 @@ Loop break lost under the Sparse solver
    fs_hot), where KLU gave a clean curve. The break capacitors are now 1 mF, which is still a
    short at 0.1 Hz, and the margins are unchanged to the printed digits.
 
+Trimmed offset drifts away from the test condition
+   The DAC's unit current is a copy of the 10 uA reference, while the pair's gm follows the
+   mobility, so one step moves with temperature and process (2.41 mV at tt, 2.04 mV at ss_cold,
+   3.12 mV at ff_hot). The trim cancels a sample's offset at 5.0 V and 27 C, and the further its
+   code sits from 16, the more the step's change shows at the other corners. In a run made while
+   designing, tt seeds 9, 4 and 17 were drawn with each corner's mismatch models, trimmed at
+   5.0 V and 27 C with that corner's process, and read in track at the corner itself (schematic
+   buffer, extracted core, 2026-12-24). Seed 9, trimmed to code 3 to 5, reads −5.0 mV at ff_hot,
+   +5.0 mV at ss_cold, −3.6 mV at sf_hot and −4.7 mV at fs_hot at 1.65 V, against under 1 mV at
+   test. Seed 17 (code 20) reads +3.5 and −2.2 mV at ff_hot and ss_cold, and seed 4 (codes 14
+   and 15) stays within 2.2 mV. That is about 0.4 mV a code, and 5 mV for a sample near 3σ,
+   still under one 8-bit grey step (7.8 mV) but not under the ±2.6 mV that the tt row holds. A
+   unit current that follows the pair's gm, such as a constant-gm reference for the DAC alone,
+   would take out most of it. It is not built, and the mismatch rows stay at tt, as planned.
+
 Offset across the video range
    At code 16 no mismatch sample at tt moves by more than 0.17 mV from its 1.65 V offset at 0.8
    or 2.8 V on the buffer alone (offset bench at three levels, 20 samples, 2026-12-24), and by
