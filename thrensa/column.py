@@ -20,6 +20,9 @@ VIDEO_GAP = 10e-9             # video moves this long after track falls, once th
 HOLD_READ = 1.0e-6            # line read this long after track falls
 WINDOW = 20e-9                # averaging window of a line read
 OFFSET_DWELL = 1.5e-6         # track at one video level until the line has settled to a few uV
+# Largest time step of a column transient. Against 0.2 ns, the ten writes at tt and ff_hot moved
+# by at most 0.00025 points and the 1.65 V pedestal by 1 uV, in a third of the time.
+STEP = "1n"
 LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
                for section in range(10)]
 
@@ -51,7 +54,7 @@ def _video_steps(steps):
     return _pwl(points)
 
 
-def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step="0.2n"):
+def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step=STEP):
     code, offset = codes
     pins = {"trim": trim.bits(code), "offset": trim.bits(offset, trim.OFFSET_BITS)}
     sources = [f"V{name}{bit} {name}{bit}_source 0 {{vdd*{name}bit{bit}}}\nR{name}{bit} {name}{bit}_source {name}{bit} 1k"
