@@ -7,7 +7,7 @@ XMN video smp hold vss sky130_fd_pr__nfet_g5v0d10v5 w=1.58 l=0.5 ad=0.458 as=0.4
 XMP video smpb hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
 
 * trim fingers, minimum-width unit repeated 1, 2, 4 and 8 times
-* 0.57 to 0.93 mV a unit at 1.65 V over the corners (runs/codes.csv, extracted core)
+* 0.57 to 0.94 mV a unit at 1.65 V over the corners (runs/codes.csv, extracted core)
 XU0 video g0 hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1 video g1 hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2 video g1 hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

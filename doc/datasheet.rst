@@ -185,14 +185,14 @@ to 0.75 mV at tt on the extracted core (row ``trim_step``).
      - 16
      - −0.009
      - 4
-     - 2.250
-     - 0.146
+     - 2.251
+     - 0.145
    * - ff_hot (5.5 V, 85 C)
      - 16
      - −0.039
      - 4
      - 3.214
-     - −0.686
+     - −0.687
    * - sf_hot (4.5 V, 85 C)
      - 16
      - 0.064
@@ -203,7 +203,7 @@ to 0.75 mV at tt on the extracted core (row ``trim_step``).
      - 16
      - −0.188
      - 4
-     - 3.551
+     - 3.552
      - 0.748
 
 Without mismatch the buffer's offset is under 0.2 mV at every corner, so the offset trim keeps
@@ -220,7 +220,7 @@ below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 The second figure shows the pedestal at 1.65 V under test conditions for each of the 16 codes,
 with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv``, run of
 2026-12-24, extracted core). It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
-code 15, in steps of 0.57 to 0.93 mV.
+code 15, in steps of 0.57 to 0.94 mV.
 
 Characteristics
 ---------------
@@ -404,7 +404,7 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-24 (``runs/crossings.csv``, extracted core, schematic buffer, 115 s with eight benches
+2026-12-24 (``runs/crossings.csv``, extracted core, schematic buffer, 56 s with eight benches
 at once) meets every row.
 
 .. list-table:: Worst over the seven crossings

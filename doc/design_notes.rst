@@ -335,10 +335,11 @@ Line noise is an estimate
    turn-off and carried to the line at unity gain. The buffer's noise is read at the line's far
    end from 1 Hz to 1 GHz, and the top decade holds under 0.01 % of the power. At the near end
    the integral does not converge, because the output stage's noise runs on above 1 GHz into the
-   small capacitance ahead of the first lumped section. At tt the buffer gives 129.7 uV rms and
-   kT/C 64.4 uV, 144.8 uV in all, and at ss_cold 134.5 uV (``signoff sim`` of the noise bench,
-   2026-12-24, schematic). The buffer's flicker noise dominates: XMX and XMM give about 74 uV
-   each and the input pair about 45 uV each. The nulling resistor gives 15.9 uV, so the kit's
-   poly resistor does make noise, and the bench stops if it reads none. The bench selects the
+   small capacitance ahead of the first lumped section. At tt the buffer gives 124.2 uV rms and
+   kT/C 64.4 uV, 139.9 uV in all, and at ss_cold 117.1, 55.8 and 129.7 uV (sign-off run of CI,
+   2026-12-24, schematic buffer). The flicker noise of the mirror and the input pair dominates.
+   Before the offset trim was added, with the 8/2 mirror, XMX and XMM gave about 74 uV each and
+   the pair about 45 uV each, 144.8 uV in all at tt. The nulling resistor gives 15.9 uV, so the
+   kit's poly resistor does make noise, and the bench stops if it reads none. The bench selects the
    Sparse 1.3 solver, since KLU breaks ``.noise``, and no device's contribution is negative.
 
