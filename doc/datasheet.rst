@@ -12,6 +12,8 @@ extraction. The other blocks are simulated as schematics. A real-number SystemVe
 the column (``model/column.sv``) takes its parameters from block runs and is held to the
 transistors at every corner. Each table names its run and whether its figures come from the
 model, the schematic or the extracted core, and figures are without mismatch unless stated.
+The sign-off run of CI that the tables name is ``bash .ci/run`` on a clean clone of commit
+cc91102 on 2026-12-24, which ended SIGNOFF PASS for both configurations.
 
 Pins
 ----
@@ -124,7 +126,7 @@ a 5-bit current DAC that trims the buffer's offset (see Production trim).
      - from the strobe to 100 ns after it
      - the next pixel's level may follow
    * - Line within 5 mV of its level after a 2 V step
-     - 0.48 to 0.93 us
+     - 0.50 to 0.93 us
      - step bench, schematic buffer
    * - Line period
      - 2.5 us
@@ -240,12 +242,12 @@ Characteristics
      - extracted core
    * - RPV after trim, 0.8 to 2.8 V, both feeding directions
      - 99 to 101 %
-     - 99.71 %
+     - 99.73 %
      - ff_hot
      - extracted core
    * - RPV after trim within 100 ± 0.5 % (stretch)
      - 99.5 to 100.5 %
-     - 99.71 %
+     - 99.73 %
      - ff_hot
      - extracted core
    * - Pedestal after trim at 1.65 V
@@ -263,9 +265,14 @@ Characteristics
      - 0.39 ns
      - fs_hot
      - extracted core
+   * - Finger gate rise against SMPB rise, codes 7 and 8 (project row)
+     - ±150 ps
+     - +56.4 ps (g2)
+     - fs_hot
+     - extracted core
    * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes
      - 0.2 to 1.0 mV
-     - 0.93 mV (least 0.57 mV)
+     - 0.94 mV (least 0.57 mV)
      - ff_hot
      - extracted core
    * - SMP fall end after the strobe
@@ -288,15 +295,25 @@ Characteristics
      - 2.25 to 3.55 mV
      - ss_cold to fs_hot
      - extracted core
-   * - Trim code (stretch, reported)
+   * - Switch trim code (stretch, reported)
      - none
      - 4, 5 at sf_hot
      - every corner
      - extracted core
+   * - Offset code (stretch, reported)
+     - none
+     - 16
+     - every corner
+     - extracted core, schematic buffer
+   * - Line less video in track at 1.65 V after the offset trim (stretch, reported)
+     - none
+     - −0.19 to +0.06 mV
+     - fs_hot, sf_hot
+     - extracted core, schematic buffer
    * - Buffer error 2 us after a 0.8 to 2.8 V step into 20 pF
      - ≤ 5 mV
      - 0.0001 mV
-     - tt
+     - ss_cold
      - schematic
    * - Line within 5 mV after a 0.8 to 2.8 V step and back (stretch)
      - ≤ 2 us
@@ -305,32 +322,42 @@ Characteristics
      - schematic
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
-     - 73.6°
+     - 73.3°
+     - ff_hot
+     - schematic
+   * - Buffer phase margin at offset codes 0 and 31 (project row)
+     - ≥ 55°
+     - 75.5°
      - ff_hot
      - schematic
    * - Power at 5.0 V, one sample a line, bias reference included
      - ≤ 1.2 mW
-     - 0.76 mW
+     - 0.75 mW
+     - tt
+     - schematic
+   * - Line noise, rms, estimate from .noise plus kT/C (stretch, reported)
+     - none
+     - 139.9 uV (129.7 uV at ss_cold)
      - tt
      - schematic
    * - Model RPV less transistor RPV, ten writes a corner
      - ±0.2 points
-     - −0.010 points
+     - −0.0095 points
      - ff_hot
      - model against extracted core
    * - Model RPV after trim, 0.8 to 2.8 V, both directions (project row)
      - 99 to 101 %
-     - 99.70 %
+     - 99.72 %
      - ff_hot
      - model
 
 Stretch rows are printed by the sign-off and gate nothing. The mismatch rows are in the Mismatch
 section below. In the column's rows only the core is extracted, and the other blocks are
-schematics. The core alone, driven by the sampling buffer, gives an SMP fall of 0.31 to 0.40 ns
+schematics. The core alone, driven by the sampling buffer, gives an SMP fall of 0.30 to 0.40 ns
 in the core's own sign-off. The pixel write sweep at every corner (``make sweep``, run of
-2026-12-24, extracted core) gives RPV from 99.71 % (ff_hot, minus write at 0.8 V) to 100.14 %
-(sf_hot, plus write at 1.65 V). Plus writes read higher than minus writes by 0.07 to 0.19
-points, which is the charge that the buffer's input pair draws from the isolated hold node while
+2026-12-24, extracted core, schematic buffer) gives RPV from 99.73 % (ff_hot, minus write at
+0.8 V) to 100.15 % (sf_hot, plus write at 1.65 V). Plus writes read higher than minus writes by
+0.07 to 0.19 points, which is the charge that the buffer's input pair draws from the isolated hold node while
 it is still slewing.
 
 .. image:: figures/rpv.png
@@ -343,7 +370,7 @@ as a vertical line, so rows of the project's own run the kit's mismatch models a
 seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
 are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI, @@CIDATE@@)
+.. list-table:: Mismatch at tt (sign-off run of CI, 2026-12-24)
    :header-rows: 1
 
    * - Figure
@@ -352,31 +379,31 @@ are printed.
      - Netlist
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
      - 20
-     - @@SKEW@@
+     - −14.5 to −8.2 ps
      - extracted core
    * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
      - 20
-     - @@PED@@
+     - −0.31 to −0.22 mV
      - extracted core
    * - Output buffer input-referred offset at 1.65 V, code 16 (row buffer_offset)
      - 20
-     - @@BUFOFF@@
+     - σ 9.35 mV
      - schematic buffer
    * - Line less video in track at 1.65 V, offset code 16 (row offset_untrimmed_mismatch)
      - 20
-     - @@UNTRIM@@
+     - σ 9.91 mV, −12.5 to +28.1 mV
      - extracted core, schematic buffer
    * - Offset code chosen at test (row offset_code_mismatch)
      - 20
-     - @@CODES@@
+     - 4 to 21
      - extracted core, schematic buffer
    * - Line less video in track at 0.8, 1.65 and 2.8 V after both trims (row offset_trimmed, ±2.6 mV)
      - 20
-     - @@TRIMMED@@
+     - −1.08 to +1.21 mV in all 60 readings
      - extracted core, schematic buffer
    * - RPV after both trims (row rpv_mismatch, 99 to 101 %)
      - 10
-     - @@RPVMM@@
+     - 99.71 to 100.14 %, every sample inside
      - extracted core, schematic buffer
 
 The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
@@ -457,10 +484,9 @@ Block figures
 -------------
 
 The pulse figures come from the edges bench on the extracted core, and the settle times from
-the step bench (``signoff sim``, 2026-12-24). The loop figures come from the loop bench
-(``signoff sim``, 2026-12-24, schematic). The slew, kick, feedthrough, R_on and C_H figures come
-from the model bench's block runs in the sign-off run of CI (2026-12-24), with the core
-extracted and the buffer as a schematic.
+the step bench, the loop figures from the loop bench (schematic buffer), and the slew, kick,
+feedthrough, R_on and C_H figures from the model bench's block runs, all in the sign-off run of
+CI, with the core extracted and the buffer as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -481,44 +507,66 @@ extracted and the buffer as a schematic.
      - 0.99
      - 1.02
      - 0.98
-     - 1.18
+     - 1.19
      - 1.22
    * - SMP fall, 90 to 10 % (ns), edges bench
      - 0.30
      - 0.30
-     - 0.32
+     - 0.31
      - 0.37
      - 0.39
+   * - Finger gates g3 (code 8) and g0, g1, g2 (code 7) against SMPB (ps), edges bench
+     - +18.5, −15.4, +3.8, +39.2
+     - +18.1, −9.5, +15.7, +46.3
+     - +19.6, −22.7, −11.3, +32.9
+     - +23.5, −19.0, +10.3, +51.2
+     - +32.2, −11.6, +17.5, +56.4
    * - Line within 5 mV after the step, up / down (us), step bench
-     - 0.85 / 0.59
-     - 0.75 / 0.69
-     - 0.85 / 0.48
-     - 0.92 / 0.62
-     - 0.93 / 0.60
+     - 0.85 / 0.61
+     - 0.75 / 0.71
+     - 0.85 / 0.50
+     - 0.92 / 0.64
+     - 0.93 / 0.62
    * - Buffer unity-gain frequency (MHz), loop bench, line ladder
-     - 1.77
+     - 1.76
      - 1.72
      - 1.81
      - 1.55
      - 1.57
    * - Buffer DC gain at 1.65 V (dB), loop bench
-     - 90.1
-     - 92.0
-     - 87.4
-     - 88.3
-     - 88.0
+     - 90.3
+     - 92.2
+     - 87.7
+     - 88.5
+     - 88.1
+   * - Phase margin at offset codes 0 / 31 (deg), loop bench, line ladder
+     - 80.7 / 80.6
+     - 85.4 / 85.3
+     - 75.7 / 75.5
+     - 79.0 / 78.9
+     - 78.6 / 78.4
    * - Buffer slew up / down (V/us), model bench
-     - 3.9 / 5.2
-     - 3.9 / 4.6
-     - 3.9 / 6.0
-     - 3.8 / 5.1
-     - 3.7 / 5.1
+     - 3.9 / 4.8
+     - 3.9 / 4.2
+     - 3.9 / 5.4
+     - 3.8 / 4.6
+     - 3.7 / 4.7
    * - Buffer input kick after a 2 V step, plus / minus (mV), model bench
      - 2.46 / −0.98
-     - 1.89 / −0.78
-     - 3.09 / −1.26
-     - 2.57 / −1.11
-     - 2.62 / −1.11
+     - 1.89 / −0.77
+     - 3.09 / −1.24
+     - 2.57 / −1.10
+     - 2.62 / −1.10
+   * - Line noise, rms: buffer / kT/C / total (uV), noise bench
+     - 124.2 / 64.4 / 139.9
+     - 117.1 / 55.8 / 129.7
+     - not run
+     - not run
+     - not run
+
+The noise figures are an estimate: ngspice has no periodic noise analysis, so the buffer's
+noise comes from ``.noise`` at the line's far end from 1 Hz to 1 GHz and the hold node's from
+its kT/C, sampled at turn-off and carried to the line at unity gain.
 
 .. image:: figures/step.png
 
@@ -527,8 +575,8 @@ extracted and the buffer as a schematic.
 Both figures are made by ``make plots`` (run of 2026-12-24) from the step and loop benches'
 circuits at the five corners, with the buffer as a schematic. The driven end of the line
 overshoots the rising step by 0.01 to 0.29 V before it settles. The loop bench's line-ladder
-case crosses unity gain at 1.55 to 1.81 MHz with 75.8 to 85.6° of margin. The phase-margin row
-takes the worse of that case and a lumped 20 pF load, 73.6° at ff_hot.
+case crosses unity gain at 1.55 to 1.81 MHz with 75.6 to 85.4° of margin. The phase-margin row
+takes the worse of that case and a lumped 20 pF load, 73.3° at ff_hot.
 
 Column model
 ------------
@@ -592,8 +640,8 @@ own netlists (extracted core, other blocks as schematics):
 - The output buffer alone, with its bias cell and the line, for its offset at DC, its slew
   rates (20 to 80 % of a 2 V step) and its pole (10 to 90 % of a 20 mV step).
 
-The bench first trims the column at test and passes the code to the block runs and to the
-model. It then runs the ten transistor writes of the write bench itself and prints
+The bench first trims the column at test and passes both codes to the block runs and to the
+model, so the buffer's offset in the model is the one at the trimmed offset code. It then runs the ten transistor writes of the write bench itself and prints
 ``rpv_delta_pts``, the model's RPV less the transistors', for each of them.
 
 .. list-table:: Model against transistors (sign-off run of CI, 2026-12-24, extracted core, ten writes a corner)
@@ -607,22 +655,22 @@ model. It then runs the ten transistor writes of the write bench itself and prin
    * - tt
      - 4
      - 99.83 to 100.08
-     - 99.82 to 100.08
+     - 99.83 to 100.08
      - −0.008 to −0.000
    * - ss_cold
      - 4
      - 99.89 to 100.09
      - 99.89 to 100.09
-     - −0.007 to −0.001
+     - −0.006 to −0.001
    * - ff_hot
      - 4
-     - 99.71 to 100.07
-     - 99.70 to 100.06
-     - −0.010 to −0.001
+     - 99.73 to 100.07
+     - 99.72 to 100.07
+     - −0.009 to −0.001
    * - sf_hot
      - 5
-     - 99.90 to 100.14
-     - 99.90 to 100.14
+     - 99.90 to 100.15
+     - 99.90 to 100.15
      - −0.006 to −0.001
    * - fs_hot
      - 4
@@ -633,8 +681,9 @@ model. It then runs the ten transistor writes of the write bench itself and prin
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
 row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
 ``mirror_output_half_width`` draws the buffer's mirror output at half width. It gives the buffer
-an offset of about −150 mV, which the block runs hand to the model, and the model's RPV row
-fails, as the sign-off run shows.
+an offset of about −120 mV at code 16, of which the offset trim takes out at most about 40 to
+60 mV. The block runs hand what remains to the model, and the model's RPV row fails, as the
+sign-off run shows.
 
 .. list-table:: Model parameters from the block runs of the same run
    :header-rows: 1
@@ -659,8 +708,8 @@ fails, as the sign-off run shows.
      - 1.70 / 1.99 / 3.10
    * - Pedestal at 0.8 / 1.65 / 2.8 V, trimmed code (mV)
      - −3.19 / −1.93 / +0.95
-     - −2.34 / −1.32 / +1.35
-     - −4.18 / −2.57 / +0.64
+     - −2.35 / −1.32 / +1.35
+     - −4.18 / −2.56 / +0.64
      - −2.20 / −0.88 / +2.35
      - −2.47 / −0.90 / +2.11
    * - Feedthrough (mV/V)
@@ -671,28 +720,28 @@ fails, as the sign-off run shows.
      - 1.42
    * - Kick after a 2 V step, plus / minus (mV)
      - 2.46 / −0.98
-     - 1.89 / −0.78
-     - 3.09 / −1.26
-     - 2.57 / −1.11
-     - 2.62 / −1.11
+     - 1.89 / −0.77
+     - 3.09 / −1.24
+     - 2.57 / −1.10
+     - 2.62 / −1.10
    * - Buffer offset at 0.8 / 1.6 / 2.8 V (mV)
-     - −0.07 / −0.05 / −0.02
-     - −0.03 / +0.01 / +0.11
-     - −0.20 / −0.16 / −0.11
-     - −0.11 / −0.08 / +0.10
-     - −0.29 / −0.20 / −0.09
+     - −0.06 / −0.04 / −0.01
+     - −0.06 / −0.01 / +0.13
+     - −0.06 / −0.04 / −0.00
+     - +0.04 / +0.06 / +0.26
+     - −0.29 / −0.19 / −0.07
    * - Slew up / down (V/us)
-     - 3.9 / 5.2
-     - 3.9 / 4.6
-     - 3.9 / 6.0
-     - 3.8 / 5.1
-     - 3.7 / 5.1
+     - 3.9 / 4.8
+     - 3.9 / 4.2
+     - 3.9 / 5.4
+     - 3.8 / 4.6
+     - 3.7 / 4.7
    * - Line pole τ (ns)
-     - 77
+     - 76
      - 85
      - 69
      - 85
-     - 84
+     - 83
    * - t_w (ns)
      - 72.1
      - 83.7
@@ -702,22 +751,22 @@ fails, as the sign-off run shows.
 
 The pedestal in this table is read on the hold node 5 ns after SMP falls, before the video
 moves. The trim reads the line after the video has moved 1.15 V, so at 1.65 V it nulls this
-pedestal together with the feedthrough. The turn-off term is within −52 to +65 uV at every corner.
+pedestal together with the feedthrough. The turn-off term is within −52 to +63 uV at every corner.
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the
-model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-24, 1024 s,
-extracted core) also compares it with transistor writes at 1.0, 1.45, 1.9 and 2.5 V, both
-directions and every corner. There the model is within −0.0099 to +0.0044 points of the
-transistors.
+model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-24, 1068 s,
+extracted core, schematic buffer) also compares it with transistor writes at 1.0, 1.45, 1.9 and
+2.5 V, both directions and every corner. There the model is within −0.0098 to +0.0044 points
+of the transistors.
 
 .. image:: figures/model.png
 
 The model figure shows the model's RPV from ``make model-sweep`` (``runs/model_sweep.csv``, run
 of 2026-12-24, video in 10 mV steps, parameters from block runs at each corner) at the trimmed
 code, with the write bench's transistor points from ``make sweep`` (``runs/write.csv``,
-extracted core). Over the whole range the model gives 99.70 % (ff_hot, minus write at 0.8 V) to
-100.15 % (sf_hot, plus write just below 1.8 V). The step at 1.8 V is the next pixel's level
+extracted core). Over the whole range the model gives 99.72 % (ff_hot, minus write at 0.8 V) to
+100.16 % (sf_hot, plus write just below 1.8 V). The step at 1.8 V is the next pixel's level
 jumping from 2.8 to 0.8 V, which the feedthrough carries onto the held level.
 
 .. image:: figures/model_codes.png

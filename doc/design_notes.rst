@@ -64,6 +64,17 @@ Offset trim
    2026-12-24, schematic buffer). The phase margin at codes 0 and 31 is 75.5 to 85.4° over the
    corners, within 0.2° of code 16's (loop bench, ``signoff sim`` at each corner, 2026-12-24).
 
+The worst write with the offset trim
+   The worst write of the sign-off run of CI at commit cc91102 is the minus write to 0.8 V at
+   ff_hot (switch code 4, offset code 16, RPV 99.73 %). Rerun from its own deck with the hold
+   node, SMP, SMPB, line and video saved, SMP is above 50 % from 2.701 to 2.762 us and SMPB
+   crosses with it. The hold node reaches 800.0 mV and is at 795.8 mV 5 ns after turn-off. It
+   rises to 798.8 mV when the video moves to 2.8 V at 2.80 us, then falls to 797.7 mV while the
+   buffer slews down. The line falls from 2.54 V, undershoots to 793.1 mV at 3.29 us, is within
+   0.5 mV of its final level from 3.5 us on, and reads 797.8 mV at the end of the line, 0.07 mV
+   below the hold node, as the buffer's offset at code 16 gives. This is the waveform of the
+   first landing's worst write to within 0.1 mV, so the trim DAC leaves the write as it was.
+
 Mirror-ratio trim gave unequal steps
    The first trim switched unit copies of XMM in beside XMX. Its step fell from 2.52 to 1.88 mV
    across the codes, because every unit switched in also adds to the ratio's denominator. A DAC
@@ -259,7 +270,8 @@ Fall time on the extracted core
    The extracted SMP fall is 0.30 ns at tt and 0.39 ns at fs_hot in the edges testbench, so
    ε_f = 0.30 and (1+ε_f)·t_f = 0.39 ns against the 1.7 ns aimed at (sign-off run of CI of the
    first 2026-12-24 landing). The core alone, driven by the sampling buffer (bench
-   ``core_edges``), gives 0.31 to 0.40 ns in the core's own sign-off.
+   ``core_edges``), gives 0.30 to 0.40 ns in the core's own sign-off (sign-off run of CI at
+   commit cc91102).
 
 Core-alone bench started from a floating hold node
    The core_edges bench had no load on the hold node, so its operating point left the node
@@ -322,7 +334,7 @@ Three legs in place of two
    The bias cell has three 10 uA legs. XMN1 mirrors the pin diode into a PMOS diode (vbp), and
    XMP2 mirrors vbp into a separate NMOS diode (vbn). So vbn is a copy of the pin current through
    two mirrors, and noise on the pin reaches vbn as well. The third leg costs 0.05 mW, and the
-   column draws 0.76 mW at tt against the 1.2 mW limit (schematic, sign-off run of CI,
+   column draws 0.75 mW at tt against the 1.2 mW limit (schematic, sign-off run of CI,
    2026-12-24).
 
 Noise

@@ -154,10 +154,12 @@ it. Each was made before the core was drawn.
      - No row sampled mismatch where matching matters beyond the pedestal, so the skew of SMP and
        SMPB, the buffer's random offset and its effect on RPV were never shown.
      - medium
-     - Fixed-seed mismatch rows at tt, which gate nothing. The buffer offset (σ 9.4 mV) takes
-       RPV out of 99 to 101 % in 4 of 10 samples (98.26 to 103.47 %, extracted core, sign-off
-       run of CI on 2026-12-24). The row is listed in ``signoff/pending``.
-     - Stretch rows ``smp_skew_mismatch``, ``rpv_mismatch``, ``buffer_offset``
+     - Fixed-seed mismatch rows at tt. The buffer offset (σ 9.4 mV) took RPV out of 99 to
+       101 % in 4 of 10 samples (98.26 to 103.47 %, extracted core, sign-off run of CI of the
+       first 2026-12-24 landing). With the offset trimmed at test, the 10 samples read 99.71 to
+       100.14 % (sign-off run of CI at commit cc91102), and ``rpv_mismatch`` now gates.
+     - Rows ``rpv_mismatch`` and ``offset_trimmed``; stretch rows ``smp_skew_mismatch`` and
+       ``buffer_offset``
    * - R5
      - On a fresh machine ``make test`` failed without pytest and numpy, and ``make write``
        needed steps the README did not give.
@@ -246,8 +248,9 @@ now trims the offset at test instead.
      - The pair keeps its size. The offset is trimmed at test by a 5-bit current DAC into the
        first stage on static pins, which reads the line against the video in track before the
        switch trim.
-     - Row ``rpv`` at every corner; the trimmed-offset row at 0.8, 1.65 and 2.8 V over 20
-       samples (bench ``offset_trim``)
+     - Row ``rpv`` at every corner (99.73 to 100.15 %); row ``offset_trimmed`` at 0.8, 1.65
+       and 2.8 V over 20 samples (−1.08 to +1.21 mV, bench ``offset_trim``), both in the sign-off
+       run of CI at commit cc91102
    * - 17
      - A mirror at 0.6 V of overdrive either pulls the second stage along (g_m2 0.33 mS, second
        pole at 2.6 MHz against a 2.4 MHz unity-gain frequency, phase margin about 50°) or does
@@ -257,9 +260,9 @@ now trims the offset at test instead.
      - The mirror keeps the second stage's overdrive. Every code of the trim must keep XMX's
        V_DS − V_dsat at 0.2 V or more at ff_hot and the phase margin at 60° or more at every
        corner.
-     - The loop bench at offset codes 0 and 31 at every corner (row ``phase_margin_trim``);
-       ``runs/buffer_codes.csv`` (XMX V_DS − V_dsat at every code and corner,
-       ``make buffer-codes``)
+     - The loop bench at offset codes 0 and 31 at every corner (row ``phase_margin_trim``,
+       75.5° at worst); ``runs/buffer_codes.csv`` (XMX V_DS − V_dsat at every code and corner,
+       ``make buffer-codes``, 0.69 V at worst)
    * - 18
      - The kit draws PMOS mismatch through the oxide thickness, so δ|V_T| would grow with
        √(Φ_s + V_SB). With the pair's well on vdd, V_SB is about 1.6 V at a 1.65 V video and
