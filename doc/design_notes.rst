@@ -73,7 +73,7 @@ The worst write with the offset trim
    buffer slews down. The line falls from 2.54 V, undershoots to 793.1 mV at 3.29 us, is within
    0.5 mV of its final level from 3.5 us on, and reads 797.8 mV at the end of the line, 0.07 mV
    below the hold node, as the buffer's offset at code 16 gives. This is the waveform of the
-   first landing's worst write to within 0.1 mV, so the trim DAC leaves the write as it was.
+   first landing's worst write to within 0.2 mV, so the trim DAC leaves the write as it was.
 
 Mirror-ratio trim gave unequal steps
    The first trim switched unit copies of XMM in beside XMX. Its step fell from 2.52 to 1.88 mV
