@@ -1,14 +1,34 @@
-PYTHON ?= python3
+# A distribution's python3 refuses pip installs into itself (PEP 668), so the project's packages
+# go into a virtual environment under build/.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/ready
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thrensa.toml
 
-.PHONY: all layout picture test search trim sweep crossings thresholds codes buffer-codes plots signoff write model-sweep offset-samples clean
+.PHONY: all venv layout picture test search trim sweep crossings thresholds codes buffer-codes plots signoff write model-sweep offset-samples clean
 
 all: test
 
-test:
-	$(PYTHON) -m pip install -q pytest numpy
+venv: $(READY)
+
+# Debian ships ensurepip apart, in python3-venv, and a venv made without it has no pip.
+$(READY):
+	python3 -m venv $(VENV) || { rm -rf $(VENV) && apt-get update -q && apt-get install -y -q python3-venv && python3 -m venv $(VENV); }
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	touch $@
+
+test: $(READY)
 	$(PYTHON) -m pytest -q tests
+
+# Without the tools' Python the layout scripts take klayout from PyPI into the virtual environment.
+ifeq ($(PYTHON_EXE),)
+layout picture: $(VENV)/klayout
+
+$(VENV)/klayout: $(READY)
+	$(PYTHON) -m pip install -q --disable-pip-version-check klayout
+	touch $@
+endif
 
 layout:
 	$(LAYOUT_PYTHON) layout/core.py
@@ -16,34 +36,35 @@ layout:
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
 
-search:
+search: $(READY)
 	$(PYTHON) -m thrensa.search
 
-thresholds:
+thresholds: $(READY)
 	$(PYTHON) -m thrensa.thresholds
 
-trim:
+trim: $(READY)
 	$(PYTHON) -m thrensa.trim_corners
 
-sweep:
+sweep: $(READY)
 	$(PYTHON) -m thrensa.write_corners
 
-crossings:
+crossings: $(READY)
 	$(PYTHON) -m thrensa.crossings
 
-codes:
+codes: $(READY)
 	$(PYTHON) -m thrensa.codes
 
-buffer-codes:
+buffer-codes: $(READY)
 	$(PYTHON) -m thrensa.buffer_codes
 
-model-sweep:
+model-sweep: $(READY)
 	$(PYTHON) -m thrensa.model_sweep
 
-offset-samples:
+offset-samples: $(READY)
 	$(PYTHON) -m thrensa.offset_samples
 
-plots:
+plots: $(READY)
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) -m thrensa.plots
 
 write: layout

@@ -13,11 +13,17 @@ module column_tb;
   logic clk = 0, track = 0;
   logic [3:0] trim;
   integer code, points, point;
+  bit next_far;
 
   column dut (.video(video), .clk(clk), .track(track), .trim(trim), .line(line));
 
   function automatic real far_end(input real volts);
     return volts < 1.8 ? 2.8 : 0.8;
+  endfunction
+
+  // The next column's level after the target's interval: the far end, or the target itself.
+  function automatic real next_level(input real volts);
+    return next_far ? far_end(volts) : volts;
   endfunction
 
   function automatic real plusarg_number(input string name);
@@ -30,7 +36,7 @@ module column_tb;
 
   // STIMULUS
   // Each point takes two lines: the first writes the start level and the second the target,
-  // which is read at the end of its line. After the first point the start level goes on the
+  // which is read at the end of its line. The bus then holds the next level given by +next. After the first point the start level goes on the
   // video bus as soon as the previous point has been read, 20 ns before its strobe. Reads fall
   // midway between the model's time steps, so they never race its update.
   initial begin
@@ -39,6 +45,10 @@ module column_tb;
     low = plusarg_number("low");
     high = plusarg_number("high");
     spacing = plusarg_number("spacing");
+    if (!$value$plusargs("next=%s", text)) $fatal(1, "no +next=far or +next=target");
+    if (text == "far") next_far = 1;
+    else if (text == "target") next_far = 0;
+    else $fatal(1, "+next=%s is neither far nor target", text);
     if (!$value$plusargs("code=%s", text)) $fatal(1, "no +code=N");
     if ($sscanf(text, "%d%s", code, rest) != 1 || code < 0 || code > 15) $fatal(1, "+code=%s is not a trim code", text);
     if (spacing <= 0 || high < low) $fatal(1, "+low, +high and +spacing give no points");
@@ -51,7 +61,7 @@ module column_tb;
       video <= start;
       #(base + FIRST + INTERVAL - $realtime) video <= far_end(start);
       #(base + FIRST + LINE - $realtime) video <= target;
-      #(base + FIRST + LINE + INTERVAL - $realtime) video <= far_end(target);
+      #(base + FIRST + LINE + INTERVAL - $realtime) video <= next_level(target);
       #(base + FIRST + 2 * LINE - 2 * WINDOW + 0.25 - $realtime);
       sum = 0;
       repeat (40) begin

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from thrensa import model, ngspice
-from thrensa.column import far_end
+from thrensa.column import far_end, next_level
 
 CASES = Path(__file__).parent / "cases"
 TOLERANCE = 1e-3  # percent of RPV
@@ -47,7 +47,7 @@ def with_changes(**changes):
     return params
 
 
-def reference(params, start, target, code):
+def reference(params, start, target, code, following="far"):
     """RPV from the model's equations for a settled two-line write, hold starting at 0 V."""
     def curve(rows, column=1):
         rows = sorted(rows)
@@ -60,12 +60,12 @@ def reference(params, start, target, code):
 
     hold = 0.0
     previous = start
-    for level in (start, target):
+    for level, after in ((start, far_end(start)), (target, next_level(target, following))):
         hold += feedthrough * (level - previous)
         step = level - hold
         hold = level + pedestal(level) + turnoff(step) + kick(step)
-        hold += feedthrough * (far_end(level) - level)
-        previous = far_end(level)
+        hold += feedthrough * (after - level)
+        previous = after
     return 100 * (hold + offset(hold)) / target
 
 
@@ -102,6 +102,24 @@ def test_feedthrough_of_the_next_pixel(vvp, tmp_path):
     # 1.2 V is followed by 2.8 V, 2.2 V by 0.8 V
     assert agrees(model.rpv(vvp, path, 0.8, 1.2, 4), 100 * (1.2 + 1.4e-3 * 1.6) / 1.2)
     assert agrees(model.rpv(vvp, path, 2.8, 2.2, 4), 100 * (2.2 - 1.4e-3 * 1.4) / 2.2)
+
+
+def test_next_level_at_the_target_leaves_no_feedthrough(vvp, tmp_path):
+    path = write(tmp_path, with_changes(feedthrough=1.4e-3))
+    assert agrees(model.rpv(vvp, path, 0.8, 1.2, 4, "target"), 100.0)
+    assert agrees(model.rpv(vvp, path, 2.8, 2.2, 4, "target"), 100.0)
+    # the far end moves the two writes in opposite directions
+    assert model.rpv(vvp, path, 0.8, 1.2, 4, "far") > 100.15
+    assert model.rpv(vvp, path, 2.8, 2.2, 4, "far") < 99.95
+
+
+def test_both_next_levels_match_the_equations(vvp, tmp_path):
+    written = write(tmp_path, EXAMPLE)
+    for following in ("far", "target"):
+        for start, target in ((0.8, 2.2), (2.8, 0.8), (2.8, 1.65)):
+            expected = reference(EXAMPLE, start, target, 4, following)
+            assert agrees(model.rpv(vvp, written, start, target, 4, following), expected)
+    assert not agrees(reference(EXAMPLE, 2.8, 0.8, 4, "far"), reference(EXAMPLE, 2.8, 0.8, 4, "target"))
 
 
 def test_short_sample_settles_with_the_source_and_switch_resistance(vvp, tmp_path):
@@ -164,14 +182,25 @@ def test_code_without_pedestal_rows_raises(vvp, tmp_path):
 
 def test_vvp_exits_nonzero_on_fatal(vvp, tmp_path):
     path = write(tmp_path, IDEAL)
-    sweep = ["+low=1.65", "+high=1.65", "+spacing=1"]
+    sweep = ["+low=1.65", "+high=1.65", "+spacing=1", "+next=far"]
     for arguments in ([f"+params={tmp_path / 'absent.txt'}", "+start=0.8", *sweep, "+code=4"],
                       [f"+params={path}", *sweep, "+code=4"],
-                      [f"+params={path}", "+start=0.8", "+low=1.6x", "+high=1.65", "+spacing=1", "+code=4"],
-                      [f"+params={path}", "+start=0.8", "+low=1.65", "+high=0.8", "+spacing=1", "+code=4"]):
+                      [f"+params={path}", "+start=0.8", "+low=1.6x", "+high=1.65", "+spacing=1", "+next=far", "+code=4"],
+                      [f"+params={path}", "+start=0.8", "+low=1.65", "+high=0.8", "+spacing=1", "+next=far", "+code=4"]):
         done = subprocess.run(["vvp", "-n", str(vvp), *arguments], capture_output=True, text=True, timeout=60)
         assert done.returncode != 0
         assert "rpv_pct" not in done.stdout
+
+
+def test_next_level_must_be_named(vvp, tmp_path):
+    path = write(tmp_path, IDEAL)
+    base = [f"+params={path}", "+start=0.8", "+low=1.65", "+high=1.65", "+spacing=1", "+code=4"]
+    for extra in ([], ["+next=near"]):
+        done = subprocess.run(["vvp", "-n", str(vvp), *base, *extra], capture_output=True, text=True, timeout=60)
+        assert done.returncode != 0
+        assert "rpv_pct" not in done.stdout
+    with pytest.raises(ValueError, match="next level"):
+        model.rpv(vvp, path, 0.8, 1.65, 4, "near")
 
 
 def test_unknown_parameter_name_is_refused(tmp_path):

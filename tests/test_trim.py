@@ -165,6 +165,24 @@ def test_offset_deck_reads_each_level_in_track():
         assert f".meas tran line_{index} avg v(line0) from={end - 40e-9:.6g} to={end - 20e-9:.6g}" in deck
 
 
+def test_next_level_is_the_far_end_or_the_target():
+    assert column.next_level(0.8, "far") == 2.8
+    assert column.next_level(2.2, "far") == 0.8
+    assert column.next_level(1.2, "target") == 1.2
+    with pytest.raises(ValueError):
+        column.next_level(1.2, "near")
+
+
+@pytest.mark.parametrize("following, video", [
+    ("far", "PWL(0 2.8 3e-07 2.8 3.01e-07 0.8 2.7e-06 0.8 2.701e-06 1.2 2.8e-06 1.2 2.801e-06 2.8)"),
+    ("target", "PWL(0 2.8 3e-07 2.8 3.01e-07 0.8 2.7e-06 0.8 2.701e-06 1.2)"),
+])
+def test_write_deck_puts_the_next_level_on_the_bus(following, video):
+    deck = column.write_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (4, 16), 1.2, 2.8, following)
+    assert f"Vvideo video_source 0 {video}\n" in deck
+    assert f"next level at {column.NEXT_LEVELS[following]}" in deck
+
+
 # TRIM STEPS
 def test_steps_follow_code_order():
     pedestals = [-3e-3 + 0.6e-3 * code + (0.2e-3 if code % 2 else 0.0) for code in range(16)]

@@ -28,8 +28,23 @@ LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{secti
 
 
 def far_end(volts):
-    """The end of the video range that the next pixel moves to: the one farther from this sample."""
+    """The end of the video range farther from this sample."""
     return HIGH if volts < (LOW + HIGH) / 2 else LOW
+
+
+# The next column's pixel on the bus after turn-off: the far end moves the bus by the most, and a
+# level equal to the target (a horizontal edge in the picture) leaves the injection uncovered by
+# feedthrough, which is the worse case where the two have opposite signs.
+NEXT_LEVELS = {"far": "the far end", "target": "the target"}
+
+
+def next_level(volts, following):
+    """The video level after this sample's interval, for the next column."""
+    if following == "far":
+        return far_end(volts)
+    if following == "target":
+        return volts
+    raise ValueError(f"unknown next level '{following}': give one of {', '.join(NEXT_LEVELS)}")
 
 
 def test_header(header):
@@ -112,19 +127,25 @@ def pedestal(header, netlist, codes, folder, name):
     return figures["line_held"][-1] - figures["line_track"][-1]
 
 
-def write_deck(header, netlist, codes, target, start):
-    """Two lines: the first writes the start level, the second the target, read at the end of the line."""
+def write_deck(header, netlist, codes, target, start, following="far"):
+    """Two lines: the first writes the start level, the second the target, read at the end of the line.
+
+    After the target's interval the bus takes the next column's level, given by following.
+    """
     second = FIRST + LINE
-    video = _video_steps([(0, start), (FIRST + INTERVAL, far_end(start)), (second, target), (second + INTERVAL, far_end(target))])
+    steps = [(0, start), (FIRST + INTERVAL, far_end(start)), (second, target)]
+    if next_level(target, following) != target:
+        steps.append((second + INTERVAL, next_level(target, following)))
+    video = _video_steps(steps)
     clk = f"PULSE(0 {{vdd}} {FIRST:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
     read = second + LINE - 2 * WINDOW
-    return _deck(f"pixel write, {target:g} V from {start:g} V, codes {codes[0]} and {codes[1]}", header, netlist, codes, video, "0", clk,
-                 read + WINDOW, [_read("line_end", read)])
+    title = f"pixel write, {target:g} V from {start:g} V, next level at {NEXT_LEVELS[following]}, codes {codes[0]} and {codes[1]}"
+    return _deck(title, header, netlist, codes, video, "0", clk, read + WINDOW, [_read("line_end", read)])
 
 
-def rpv(header, netlist, codes, target, start, folder, name):
+def rpv(header, netlist, codes, target, start, folder, name, following="far"):
     """RPV in percent: the settled line over the video voltage."""
-    figures = ngspice.run(write_deck(header, netlist, codes, target, start), Path(folder) / name, name, ("line_end",))
+    figures = ngspice.run(write_deck(header, netlist, codes, target, start, following), Path(folder) / name, name, ("line_end",))
     return 100 * figures["line_end"][-1] / target
 
 

@@ -3,7 +3,7 @@
 import subprocess
 from pathlib import Path
 
-from . import ngspice
+from . import column, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "column.sv", ROOT / "model" / "column_tb.sv"]
@@ -48,11 +48,16 @@ def write_params(path, params, comment):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(vvp, params_path, start, low, high, spacing, code, probe=None, timeout=600):
-    """Figures printed by model writes from one start level to each video level from low to high; any failure raises."""
-    what = f"model writes from {start:g} V to {low:g} to {high:g} V, code {code}"
+def run(vvp, params_path, start, low, high, spacing, code, probe=None, timeout=600, following="far"):
+    """Figures printed by model writes from one start level to each video level from low to high; any failure raises.
+
+    After each target's interval the bus holds the next level: the far end, or the target itself.
+    """
+    if following not in column.NEXT_LEVELS:
+        raise ValueError(f"unknown next level '{following}'")
+    what = f"model writes from {start:g} V to {low:g} to {high:g} V, next level at {column.NEXT_LEVELS[following]}, code {code}"
     command = ["vvp", "-n", str(vvp), f"+params={params_path}", f"+start={_number(start)}", f"+low={_number(low)}",
-               f"+high={_number(high)}", f"+spacing={_number(spacing)}", f"+code={int(code)}"]
+               f"+high={_number(high)}", f"+spacing={_number(spacing)}", f"+code={int(code)}", f"+next={following}"]
     wanted = ["video_v", "rpv_pct", "line_v"]
     if probe is not None:
         command.append(f"+probe={_number(probe)}")
@@ -73,12 +78,12 @@ def run(vvp, params_path, start, low, high, spacing, code, probe=None, timeout=6
     return figures
 
 
-def rpv(vvp, params_path, start, target, code):
+def rpv(vvp, params_path, start, target, code, following="far"):
     """RPV in percent of one model write."""
-    return run(vvp, params_path, start, target, target, 1.0, code)["rpv_pct"][-1]
+    return run(vvp, params_path, start, target, target, 1.0, code, following=following)["rpv_pct"][-1]
 
 
-def sweep(vvp, params_path, start, low, high, spacing, code):
+def sweep(vvp, params_path, start, low, high, spacing, code, following="far"):
     """(video, RPV in percent) of model writes from one start level to every video level from low to high."""
-    figures = run(vvp, params_path, start, low, high, spacing, code)
+    figures = run(vvp, params_path, start, low, high, spacing, code, following=following)
     return list(zip(figures["video_v"], figures["rpv_pct"]))

@@ -6,7 +6,7 @@ from statistics import mean
 
 from . import blocks, column, model, ngspice
 from .trim_bench import environment, trim_at_test
-from .write_bench import LEVELS, POINTS, write_point
+from .write_bench import LEVELS, POINTS, describe, write_point
 
 RON_LEVELS = [round(0.8 + 0.2 * index, 3) for index in range(11)]
 OFFSET_LEVELS = [round(0.6 + 0.1 * index, 3) for index in range(25)]
@@ -15,7 +15,7 @@ OFFSET_LEVELS = [round(0.6 + 0.1 * index, 3) for index in range(25)]
 def hold_cases():
     """The hold runs as (start, target): every level from itself, then each write with a step."""
     steady = [(level, level) for level in LEVELS]
-    return steady + [(start, level) for _, start, level in POINTS if start != level]
+    return steady + list(dict.fromkeys((start, level) for _, start, level, _ in POINTS if start != level))
 
 
 def fit(runs, codes):
@@ -86,9 +86,10 @@ def main():
     vvp = model.compile(folder)
     print(f"offset_code = {trimmed.offset}")
     print(f"trim_code = {code}")
-    for (direction, start, level), measured in zip(POINTS, transistors):
-        predicted = model.rpv(vvp, path, start, level, code)
-        print(f"* {direction} write at {level:g} V: transistors {measured:.5f} %, model {predicted:.5f} %")
+    for point, measured in zip(POINTS, transistors):
+        _, start, level, following = point
+        predicted = model.rpv(vvp, path, start, level, code, following)
+        print(f"* {describe(point)}: transistors {measured:.5f} %, model {predicted:.5f} %")
         print(f"transistor_rpv_pct = {measured:.5f}")
         print(f"rpv_pct = {predicted:.5f}")
         print(f"rpv_delta_pts = {predicted - measured:.5f}")

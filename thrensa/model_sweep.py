@@ -33,18 +33,21 @@ def corner_sweep(corner, jobs):
                                          f"trim code {code} and pedestals at every code, offset code {trimmed.offset}")
     image = model.compile(folder)
 
-    cases = [(direction, start, chosen) for direction, start in DIRECTIONS.items() for chosen in range(trim.TOP + 1)]
-    between = [(direction, start, level) for direction, start in DIRECTIONS.items() for level in BETWEEN]
+    cases = [(direction, start, chosen, following) for direction, start in DIRECTIONS.items()
+             for chosen in range(trim.TOP + 1) for following in column.NEXT_LEVELS]
+    between = [(direction, start, level, following) for direction, start in DIRECTIONS.items() for level in BETWEEN
+               for following in column.NEXT_LEVELS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        sweeps = pool.map(lambda case: model.sweep(image, path, case[1], column.LOW, column.HIGH, SPACING, case[2]),
+        sweeps = pool.map(lambda case: model.sweep(image, path, case[1], column.LOW, column.HIGH, SPACING, case[2], case[3]),
                           cases)
         writes = pool.map(lambda point: write_point(header, netlist, trimmed.codes, folder, point), between)
-        rows = [[name, chosen, code, direction, f"{video:.2f}", f"{value:.5f}"]
-                for (direction, _, chosen), points in zip(cases, sweeps) for video, value in points]
+        rows = [[name, chosen, code, direction, following, f"{video:.2f}", f"{value:.5f}"]
+                for (direction, _, chosen, following), points in zip(cases, sweeps) for video, value in points]
         checks = []
-        for (direction, start, level), measured in zip(between, writes):
-            predicted = model.rpv(image, path, start, level, code)
-            checks.append([name, code, direction, level, f"{measured:.5f}", f"{predicted:.5f}", f"{predicted - measured:.5f}"])
+        for (direction, start, level, following), measured in zip(between, writes):
+            predicted = model.rpv(image, path, start, level, code, following)
+            checks.append([name, code, direction, following, level, f"{measured:.5f}", f"{predicted:.5f}",
+                           f"{predicted - measured:.5f}"])
     return rows, checks
 
 
@@ -61,11 +64,12 @@ def main(argv=None):
         print(f"{corner['name']}: {len(sweep)} model points, {time.time() - started:.0f} s", flush=True)
     note = f"{time.time() - started:.0f} s with {args.jobs} simulations at once, model parameters from block runs"
     corners.write_record("model_between.csv", "thrensa/model_sweep.py (make model-sweep)", note,
-                         ["corner", "code", "direction", "video_v", "transistor_rpv_pct", "model_rpv_pct", "delta_pts"],
+                         ["corner", "code", "direction", "next_level", "video_v", "transistor_rpv_pct", "model_rpv_pct",
+                          "delta_pts"],
                          checks)
     corners.write_record("model_sweep.csv", "thrensa/model_sweep.py (make model-sweep)",
                          note + f", video in {SPACING * 1e3:g} mV steps", ["corner", "code", "trimmed_code", "direction",
-                                                                           "video_v", "rpv_pct"], rows)
+                                                                           "next_level", "video_v", "rpv_pct"], rows)
 
 
 if __name__ == "__main__":

@@ -8,13 +8,20 @@ from .trim_bench import environment, trim_at_test
 
 LEVELS = (0.8, 1.2, 1.65, 2.2, 2.8)
 DIRECTIONS = {"plus": column.LOW, "minus": column.HIGH}  # the level the hold node starts from
-POINTS = [(direction, start, level) for direction, start in DIRECTIONS.items() for level in LEVELS]
+POINTS = [(direction, start, level, following) for direction, start in DIRECTIONS.items() for level in LEVELS
+          for following in column.NEXT_LEVELS]
 
 
 def write_point(header, netlist, codes, folder, point):
-    """RPV of one write, (direction, start level, video level), in a run folder of its own."""
-    direction, start, level = point
-    return column.rpv(header, netlist, codes, level, start, folder, f"write_{direction}_{level:g}".replace(".", "p"))
+    """RPV of one write, (direction, start level, video level, next level), in a run folder of its own."""
+    direction, start, level, following = point
+    name = f"write_{direction}_{level:g}_next_{following}".replace(".", "p")
+    return column.rpv(header, netlist, codes, level, start, folder, name, following)
+
+
+def describe(point):
+    direction, _, level, following = point
+    return f"{direction} write at {level:g} V, next level at {column.NEXT_LEVELS[following]}"
 
 
 def main():
@@ -25,8 +32,8 @@ def main():
         results = list(pool.map(lambda point: write_point(header, netlist, trimmed.codes, folder, point), POINTS))
     print(f"offset_code = {trimmed.offset}")
     print(f"trim_code = {trimmed.code}")
-    for (direction, _, level), value in zip(POINTS, results):
-        print(f"* {direction} write at {level:g} V")
+    for point, value in zip(POINTS, results):
+        print(f"* {describe(point)}")
         print(f"rpv_pct = {value:.5f}")
 
 

@@ -29,9 +29,10 @@ def main(argv=None):
 
         results = list(pool.map(write, points))
 
-    rows = [[name, *codes[name], direction, level, f"{value:.4f}"] for (name, (direction, _, level)), value in zip(points, results)]
+    rows = [[name, *codes[name], direction, level, following, f"{value:.4f}"]
+            for (name, (direction, _, level, following)), value in zip(points, results)]
     corners.write_record("write.csv", "thrensa/write_corners.py (make sweep)", f"{time.time() - started:.0f} s with {args.jobs} runs at once",
-                         ["corner", "code", "offset_code", "direction", "video_v", "rpv_pct"], rows)
+                         ["corner", "code", "offset_code", "direction", "video_v", "next_level", "rpv_pct"], rows)
 
 
 if __name__ == "__main__":
