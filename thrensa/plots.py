@@ -6,6 +6,7 @@ import sys
 import tomllib
 
 from . import corners, figures, ngspice
+from .column import NEXT_LEVELS
 from .corners import ROOT
 
 FIGURES = ROOT / "doc" / "figures"
@@ -107,11 +108,11 @@ def trimmed_code(table, corner):
     return int(codes.pop())
 
 
-def model_at_trim(table, corner):
-    """Model RPV against video at the corner's trimmed code, by direction."""
+def model_at_trim(table, corner, following="far"):
+    """Model RPV against video at the corner's trimmed code, by direction, with the next level given."""
     code = trimmed_code(table, corner)
     return code, {direction: series(table, "video_v", "rpv_pct", "model_sweep.csv", corner=corner, code=code,
-                                    direction=direction)
+                                    direction=direction, next_level=following)
                   for direction in in_order([row for row in table if row["corner"] == corner], "direction")}
 
 
@@ -123,7 +124,7 @@ def nearest_level(table, target):
 def model_by_code(table, corner, direction, level):
     """Model RPV at one video level against every code."""
     chosen = [row for row in table if row["corner"] == corner and row["direction"] == direction
-              and number(row, "video_v", "model_sweep.csv") == level]
+              and row["next_level"] == "far" and number(row, "video_v", "model_sweep.csv") == level]
     points = sorted((int(row["code"]), number(row, "rpv_pct", "model_sweep.csv")) for row in chosen)
     if [code for code, _ in points] != list(range(16)):
         raise ValueError(f"runs/model_sweep.csv: {corner} {direction} at {level:g} V does not hold each of the codes 0 to 15 once")
@@ -150,19 +151,25 @@ def save(figure, name):
 
 def rpv_plot():
     plt = pyplot()
-    table = rows("write.csv")
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in in_order(table):
-        for direction, style in (("plus", "-o"), ("minus", "--s")):
-            points = [(float(row["video_v"]), float(row["rpv_pct"])) for row in table
-                      if row["corner"] == corner and row["direction"] == direction]
-            axes.plot(*zip(*points), style, markersize=3, label=f"{corner} {direction}")
-    axes.axhspan(99, 101, color="0.92", zorder=0)
-    axes.set_xlabel("video (V)")
-    axes.set_ylabel("RPV (%)")
-    axes.set_title(f"RPV after trim, {source('write.csv')} (make sweep)")
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
+    table = record("write.csv", ("corner", "direction", "next_level", "video_v", "rpv_pct"))
+    low, high = limits("rpv")
+    tight = limits("rpv_tight")
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.8), dpi=100, sharey=True)
+    for axes, following in zip(panels, NEXT_LEVELS):
+        for index, corner in enumerate(in_order(table)):
+            for direction, style in (("plus", "-o"), ("minus", "--s")):
+                points = series(table, "video_v", "rpv_pct", "write.csv", corner=corner, direction=direction,
+                                next_level=following)
+                axes.plot(*zip(*points), style, color=f"C{index}", markersize=3, linewidth=1,
+                          label=f"{corner} {direction}")
+        axes.axhspan(low, high, color="0.94", zorder=0)
+        axes.axhspan(*tight, color="0.86", zorder=0)
+        axes.set_title(f"next level at {NEXT_LEVELS[following]}", fontsize=8)
+        axes.set_xlabel("video (V)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("RPV (%)")
+    panels[1].legend(fontsize=6, ncol=2)
+    figure.suptitle(f"RPV after trim, {source('write.csv')} ({run_name('write.csv')})", fontsize=8)
     save(figure, "rpv")
 
 
@@ -281,45 +288,53 @@ def model_plot():
     plt = pyplot()
     from matplotlib.lines import Line2D
 
-    model = record("model_sweep.csv", ("corner", "code", "trimmed_code", "direction", "video_v", "rpv_pct"))
-    transistors = record("write.csv", ("corner", "code", "direction", "video_v", "rpv_pct"))
+    model = record("model_sweep.csv", ("corner", "code", "trimmed_code", "direction", "next_level", "video_v", "rpv_pct"))
+    transistors = record("write.csv", ("corner", "code", "direction", "next_level", "video_v", "rpv_pct"))
     low, high = limits("rpv")
-    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    axes.axhspan(low, high, color="0.92", zorder=0)
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.8), dpi=100, sharey=True)
     styles = {"plus": ("-", "o"), "minus": ("--", "s")}
     keys = []
-    for index, corner in enumerate(in_order(model)):
-        color = f"C{index}"
-        code, curves = model_at_trim(model, corner)
-        for direction, points in curves.items():
-            axes.plot(*zip(*points), styles[direction][0], color=color, linewidth=1)
-            measured = series(transistors, "video_v", "rpv_pct", "write.csv", corner=corner, direction=direction)
-            axes.plot(*zip(*measured), styles[direction][1], color=color, markersize=3, fillstyle="none")
-        measured_codes = sorted({row["code"] for row in transistors if row["corner"] == corner})
-        keys.append(Line2D([], [], color=color, label=f"{corner}, code {code} (transistors {'/'.join(measured_codes)})"))
+    for axes, following in zip(panels, NEXT_LEVELS):
+        axes.axhspan(low, high, color="0.92", zorder=0)
+        axes.set_title(f"next level at {NEXT_LEVELS[following]}", fontsize=8)
+        for index, corner in enumerate(in_order(model)):
+            color = f"C{index}"
+            code, curves = model_at_trim(model, corner, following)
+            for direction, points in curves.items():
+                axes.plot(*zip(*points), styles[direction][0], color=color, linewidth=1)
+                measured = series(transistors, "video_v", "rpv_pct", "write.csv", corner=corner, direction=direction,
+                                  next_level=following)
+                axes.plot(*zip(*measured), styles[direction][1], color=color, markersize=3, fillstyle="none")
+            if following == "far":
+                measured_codes = sorted({row["code"] for row in transistors if row["corner"] == corner})
+                keys.append(Line2D([], [], color=color,
+                                   label=f"{corner}, code {code} (transistors {'/'.join(measured_codes)})"))
+    axes = panels[1]
+    panels[0].set_ylabel("RPV (%)")
     keys += [Line2D([], [], color="0.3", linestyle="-", label="model, plus"),
              Line2D([], [], color="0.3", linestyle="--", label="model, minus"),
              Line2D([], [], color="0.3", marker="o", linestyle="none", fillstyle="none", label="transistors, plus"),
              Line2D([], [], color="0.3", marker="s", linestyle="none", fillstyle="none", label="transistors, minus")]
-    axes.legend(handles=keys, fontsize=6, ncol=2)
-    axes.set_xlabel("video (V)")
-    axes.set_ylabel("RPV (%)")
-    axes.set_title(f"RPV at the trimmed code, model ({run_name('model_sweep.csv')})\n"
-                   f"against the {source('write.csv')} ({run_name('write.csv')})", fontsize=8)
-    axes.grid(alpha=0.3)
+    axes.legend(handles=keys, fontsize=6, ncol=1)
+    for axes in panels:
+        axes.set_xlabel("video (V)")
+        axes.grid(alpha=0.3)
+    figure.suptitle(f"RPV at the trimmed code, model ({run_name('model_sweep.csv')}) "
+                    f"against the {source('write.csv')} ({run_name('write.csv')})", fontsize=8)
     save(figure, "model")
 
 
 def model_codes_plot():
     plt = pyplot()
-    model = record("model_sweep.csv", ("corner", "code", "trimmed_code", "direction", "video_v", "rpv_pct"))
+    model = record("model_sweep.csv", ("corner", "code", "trimmed_code", "direction", "next_level", "video_v", "rpv_pct"))
     trimmed = trimmed_code(model, "tt")
     level = nearest_level(model, 1.65)
     styles = {"plus": "-", "minus": "--"}
     figure, (by_video, by_code) = plt.subplots(1, 2, figsize=SIZE, dpi=100)
     for index, code in enumerate(MODEL_CODES):
         for direction in styles:
-            points = series(model, "video_v", "rpv_pct", "model_sweep.csv", corner="tt", code=code, direction=direction)
+            points = series(model, "video_v", "rpv_pct", "model_sweep.csv", corner="tt", code=code, direction=direction,
+                            next_level="far")
             by_video.plot(*zip(*points), styles[direction], color=f"C{index}", linewidth=1,
                           label=f"code {code}" if direction == "plus" else None)
     for direction, marker in (("plus", "-o"), ("minus", "--s")):
@@ -333,7 +348,7 @@ def model_codes_plot():
     by_code.legend(fontsize=6)
     for axes in (by_video, by_code):
         axes.grid(alpha=0.3)
-    figure.suptitle(f"Model RPV by trim code at tt ({run_name('model_sweep.csv')})", fontsize=8)
+    figure.suptitle(f"Model RPV by trim code at tt, next level at the far end ({run_name('model_sweep.csv')})", fontsize=8)
     save(figure, "model_codes")
 
 
