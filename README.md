@@ -85,9 +85,15 @@ but the tools above, on a clean clone:
 
     make write
 
-Run the tests. The target first installs pytest and numpy with `python3 -m pip`:
+Run the tests:
 
     make test
+
+The Python packages (pytest and numpy, with matplotlib for `make plots` and klayout where
+`PYTHON_EXE` is not set) go into a virtual environment in `build/venv`, made with `python3 -m venv`,
+because a distribution's `python3` refuses `pip install` into itself (PEP 668). Where the venv
+module has no ensurepip, as on Debian without its `python3-venv` package, the target installs
+that package with apt first.
 
 The search, trim and sweep runs simulate the core as drawn once `layout/core.py` exists. Each
 such run then draws and extracts the core once (`make layout`, then
@@ -113,7 +119,7 @@ Other targets:
 | `make picture` | `doc/figures/core.png` from the drawn core |
 | `make signoff` | the whole sign-off run of the column, as CI makes it |
 
-CI (`.ci/run`) installs Icarus Verilog if it is missing and its Python packages, runs `make test`, draws the core (`make layout`),
+CI (`.ci/run`) installs Icarus Verilog if it is missing and its Python packages into `build/venv`, runs `make test`, draws the core (`make layout`),
 then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-24 it took 652 s on 8
 cores, from a clean clone with an empty HOME (commit cc91102).
 
