@@ -101,7 +101,7 @@ class Drawing:
             self.contacts("mcon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.19, 0.04)
             self.box("m1", x - 0.115, y1 - 0.02, x + 0.115, y2 + 0.02)
 
-    def mos(self, kind, x, y, width, gates, contacted=None, extend=(0.13, 0.13)):
+    def mos(self, kind, x, y, width, gates, contacted=None, extend=(0.13, 0.13), metal=True):
         """Diffusion at (x, y) of the given width with one vertical poly gate per length in gates.
 
         Returns the x centres of the source and drain columns and the (left, right) edges of each gate.
@@ -119,7 +119,7 @@ class Drawing:
             self.box("poly", left, y - extend[0], end, y + width + extend[1])
         for index, column in enumerate(columns):
             if contacted is None or contacted[index]:
-                self.source_drain(column, y, y + width)
+                self.source_drain(column, y, y + width, metal)
         return columns, edges
 
     def tap(self, kind, x1, y1, x2, y2, metal=True):
@@ -165,6 +165,10 @@ VIDEO_Y = -0.65
 HOLD_Y = 1.9
 LINES = {"g3": -3.2, "g2": -3.9, "g1": -4.6, "g0": -5.3, "smpb": -6.0, "smp": -6.7}
 NMOS_X = 18.8
+LIFT = 0.3                    # source and drain contacts lifted to met1 out of the diffusion
+N_RING_TOP = 1.1
+SHIELD_Y = 0.21
+P_RING_TOP = 1.9
 
 
 def switch(drawing):
@@ -175,7 +179,7 @@ def switch(drawing):
 
     def row(x, y, width, names, nets):
         columns, edges = drawing.mos("p", x, y, width, [SIZE.get(name, (0, unit_l))[1] for name in names],
-                                     extend=(y - GATE_Y + 0.25, 0.13))
+                                     extend=(y - GATE_Y + 0.25, 0.13), metal=False)
         for column, net in zip(columns, nets):
             (holds if net == "hold" else videos).append((column, y, y + width))
         for name, (left, right) in zip(names, edges):
@@ -189,24 +193,46 @@ def switch(drawing):
 
     # n-well, its ring on vdd
     drawing.box("psdm", -0.125, -0.2, end + 0.125, unit_w + 0.2)
-    drawing.ring("n", -0.5, -1.95, end + 0.5, 0.9)
-    drawing.box("nwell", -0.5 - RING - 0.33, -1.95 - RING - 0.33, end + 0.5 + RING + 0.33, 0.9 + RING + 0.33)
+    drawing.ring("n", -0.5, -1.95, end + 0.5, N_RING_TOP)
+    drawing.box("nwell", -0.5 - RING - 0.33, -1.95 - RING - 0.33, end + 0.5 + RING + 0.33, N_RING_TOP + RING + 0.33)
 
     # NMOS beside the row, in its own substrate ring
-    columns, edges = drawing.mos("n", NMOS_X, -0.3, nmos_w, [nmos_l], extend=(-0.3 - GATE_Y + 0.25, 0.13))
+    columns, edges = drawing.mos("n", NMOS_X, -0.3, nmos_w, [nmos_l], extend=(-0.3 - GATE_Y + 0.25, 0.13),
+                                 metal=False)
     videos.append((columns[0], -0.3, -0.3 + nmos_w))
     holds.append((columns[1], -0.3, -0.3 + nmos_w))
     gates.append(("MN", sum(edges[0]) / 2))
     ring_right = columns[1] + SD / 2 + 0.5
-    drawing.ring("p", NMOS_X - 0.5, -1.95, ring_right, 1.75)
+    drawing.ring("p", NMOS_X - 0.5, -1.95, ring_right, P_RING_TOP)
 
     # hold and video straps, on opposite sides of the row
+    # Over the diffusion the contacts are strapped on li alone, and each climbs to met1 only past the
+    # diffusion edge on its own side, so that no met1 of hold faces met1 of video across a gate.
     for column, bottom, top in holds:
-        drawing.wire("m1", [(column, top), (column, HOLD_Y)], 0.23)
+        drawing.box("li", column - 0.085, top, column + 0.085, top + LIFT + 0.085)
+        drawing.square("mcon", column, top + LIFT, 0.17)
+        drawing.box("m1", column - 0.115, top + LIFT - 0.145, column + 0.115, HOLD_Y)
     for column, bottom, top in videos:
-        drawing.wire("m1", [(column, bottom), (column, VIDEO_Y)], 0.23)
+        drawing.box("li", column - 0.085, bottom, column + 0.085, bottom - LIFT - 0.085)
+        drawing.square("mcon", column, bottom - LIFT, 0.17)
+        drawing.box("m1", column - 0.115, bottom - LIFT + 0.145, column + 0.115, VIDEO_Y)
     drawing.wire("m1", [(min(c for c, _, _ in holds), HOLD_Y), (max(c for c, _, _ in holds), HOLD_Y)])
     drawing.wire("m1", [(min(c for c, _, _ in videos), VIDEO_Y), (max(c for c, _, _ in videos), VIDEO_Y)])
+
+    # vss shield between facing contacts
+    # A li strip over every gate parts the hold and video contacts, and a met1 line across the middle of
+    # the row ties the strips to the p ring. The met2 plate over the video side keeps the fringe of the
+    # MIM plate off the video bus, which is most of what remains.
+    contacts = sorted(holds + videos)
+    for (left, low, high), (right, other_low, other_high) in zip(contacts, contacts[1:]):
+        if right - left < 1.0:
+            middle = (left + right) / 2
+            drawing.box("li", middle - 0.085, min(low, other_low) - LIFT - 0.085, middle + 0.085,
+                        max(high, other_high) + LIFT + 0.085)
+            drawing.square("mcon", middle, SHIELD_Y, 0.17)
+    drawing.box("m1", contacts[0][0] - 0.35, SHIELD_Y - 0.225, ring_right + RING / 2, SHIELD_Y + 0.225)
+    drawing.square("mcon", NMOS_X - 0.5 - RING / 2, SHIELD_Y, 0.17)
+    drawing.box("m2", -0.3, VIDEO_Y - 0.35, ring_right + RING / 2 + 0.16, SHIELD_Y)
 
     # gates down to their lines, dummies to the ring
     for name, x in gates:
