@@ -284,6 +284,133 @@ Core-alone bench started from a floating hold node
    at the same instant. The hold node dips by 1.69 mV while the NMOS still conducts, then steps
    to +1.67 mV as the PMOS devices turn off, and stays within 15 uV of +1.68 mV from 103 ns on.
 
+Core layout: the shielded switch row
+------------------------------------
+
+The video bus moves to the next column's level right after the switch opens, and in the first
+drawing Magic extracted 1.44 fF from hold to video against the 0.1 fF that the error budget
+allows. The switch row now keeps a vss conductor between the two nets wherever they meet:
+
+- Over the diffusion every source and drain contact is strapped on li alone. A hold contact
+  climbs to met1 0.3 um above the diffusion and a video contact 0.3 um below it, so no met1 of
+  one net faces the other across a gate.
+- A li strip on vss lies over every gate, between the facing contacts, and a met1 vss line runs
+  across the middle of the row, through an mcon on each strip, to the NMOS substrate ring.
+- A met2 vss plate covers the video side of the row, from the video bus up to that line.
+
+The devices, their sizes and the placement of the units are unchanged. The n-well ring and the
+NMOS ring were moved up to leave li spacing from the lifted hold contacts, and the core's area
+is still 1306 um². The figures below are from the extracted core, ``make layout`` and
+``signoff extract signoff/core.toml core`` of 2026-12-24 (capacitance only). The table in the
+section above is of the first drawing.
+
+.. list-table:: Extracted coupling to the hold net
+   :header-rows: 1
+
+   * - Net
+     - first drawing, fF
+     - shielded row, fF
+   * - video
+     - 1.44
+     - 0.016
+   * - g0 / g1 / g2 / g3
+     - 0.029 / 0.056 / 0.119 / 0.229
+     - 0.0097 / 0.0188 / 0.0444 / 0.0794
+   * - SMP / SMPB
+     - 0.084 / 0.035
+     - 0.027 / 0.013
+   * - vdd / vss
+     - 1.53 / 7.43
+     - 1.65 / 9.71
+
+Where the 1.44 fF sat
+   We cut the met1 straps of the first drawing between the row and its two buses in a copy of
+   the GDS and extracted the pieces apart with Magic. Neighbouring hold and video contacts gave
+   0.95 fF, that is 0.042 fF across each unit's gate and 0.15 fF across the wider NMOS. The hold
+   bus with its via stack and the MIM plate gave 0.25 fF to the video bus, the hold contacts
+   0.14 fF to the video bus and the video contacts 0.09 fF to the hold bus. The kit's extraction
+   rules take sidewall and fringe coupling out to 8 um, so a bus 2.5 um away across the row
+   still counts when nothing lies between.
+
+Attempt 1, contacts on li alone
+   With the met1 straps lifted out of the diffusion, the coupling fell to 0.81 fF. The pairs
+   across the gates gave 0.017 fF a unit, 0.37 fF in all. The buses kept their 0.25 fF, and the
+   contacts gave 0.19 fF to the far bus.
+
+Attempt 2, vss li over the gates and a met1 vss line
+   The li strips took the pairs across the gates to nearly zero, and the met1 line cut the
+   coupling from bus to bus, which left 0.041 fF. Extracting again with the MIM plate
+   disconnected showed that 0.025 fF of it was the fringe of the MIM plate onto the video side
+   of the row.
+
+Attempt 3, a met2 vss plate
+   A plate over the whole row gave 0.015 fF but added 2.2 fF from hold to vss, because it lies
+   over the hold straps. Over the video side alone it gives 0.016 fF and adds 0.17 fF. The rest
+   is spread along the row, with about 0.005 fF across the NMOS gate. The hold node's wiring
+   capacitance went from 10.95 to 11.57 fF in all, and the feedthrough bench's charge probe
+   reads 1.0159 pF before and 1.0166 pF after at tt. No layout failure was met, and the kit's
+   KLayout deck, Magic's rules and LVS passed on the first drawing of the shielded row.
+
+Finger and sampling lines
+   The finger lines now couple 0.009 to 0.011 fF to the hold net for each unit they drive (about
+   0.03 fF before), so the four weights still scale alike. Most of it is each gate's poly beside
+   its own hold contact. The same holds for SMP and SMPB. Of SMP's 0.027 fF, 0.025 fF is the NMOS
+   gate, and of SMPB's 0.013 fF, 0.010 fF is the base PMOS gate, 0.016 and 0.017 fF per um of
+   width. This acts like the devices' own overlap capacitance, which the width relation and the
+   trim take up. The SMP and SMPB lines alone couple 0.0022 and 0.0026 fF, equal as a pair.
+
+Feedthrough testbench
+   The bench ``feedthrough`` samples 0.8 V with one strobe through the sampling path, with the
+   output buffer and line on the hold node, and then steps the video bus to 2.8 V at 3 us and
+   back at 4 us through the 1 kohm source, with 1 ns edges. The hold node is read 5 ns before and
+   5 ns after each edge, and the droop over those 11 ns, taken from the 100 ns ahead of the
+   edge, is subtracted. The droop is 0.065 mV/us at tt, so the correction is 0.7 uV. A 2 fC
+   charge probe at 4.5 us gives the hold node's capacitance, from which the coupling is taken.
+   Figures are from ``signoff sim signoff/thrensa.toml feedthrough --corner CORNER`` on the
+   extracted core (2026-12-24). The first drawing's row is from the same bench with the
+   previous ``layout/core.py``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drawing and corner
+        - Rise, mV
+        - Fall, mV
+        - Coupling, fF
+        - Hold node, pF
+      * - first drawing, tt
+        - +2.829
+        - −2.830
+        - 1.437
+        - 1.0159
+      * - shielded row, tt
+        - +0.0315
+        - −0.0315
+        - 0.0160
+        - 1.0166
+      * - shielded row, ff_hot
+        - +0.0356
+        - −0.0356
+        - 0.0160
+        - 0.8991
+
+Trim and edges on the shielded row
+   With the feedthrough gone, the trim at tt chooses code 7 (code 4 before), the pedestal at
+   code 8 under test conditions is +0.35 mV (+2.6 mV before) and −0.23 mV after trim. The trim
+   steps are 0.564 to 0.642 mV at tt and 0.646 to 0.809 mV at ff_hot, all positive (0.65 to
+   0.75 and 0.74 to 0.93 mV before), since the units couple less to the hold net. At tt the
+   edges bench gives an SMP skew of −11.0 ps, an SMP fall of 0.305 ns and finger skews from
+   −14.2 to +41.9 ps, and the skew stays within −14.6 to −8.2 ps over the 20 mismatch samples.
+   These are from ``signoff sim signoff/thrensa.toml BENCH --corner CORNER`` on the extracted
+   core (2026-12-24). The core's own sign-off (``signoff run signoff/core.toml``, SIGNOFF PASS)
+   gives an SMP fall of 0.304 to 0.402 ns over the corners in ``core_edges``.
+
+Planted layout faults
+   Both patches apply to the new script unchanged, since the gate table they edit did not move.
+   ``unit_on_wrong_finger`` is still refused by LVS. ``nmos_gate_on_smpb``, applied to a copy of
+   the project and run with ``signoff sim signoff/thrensa.toml trim --corner tt``, gives a
+   pedestal of 1150 mV, since the hold node follows the video's 1.15 V move after the interval.
+
 Column model
 ------------
 
