@@ -166,8 +166,8 @@ HOLD_Y = 1.9
 LINES = {"g3": -3.2, "g2": -3.9, "g1": -4.6, "g0": -5.3, "smpb": -6.0, "smp": -6.7}
 NMOS_X = 18.8
 LIFT = 0.3                    # source and drain contacts lifted to met1 out of the diffusion
-N_RING_TOP = 1.1
 SHIELD_Y = 0.21
+N_RING_TOP = 1.1
 P_RING_TOP = 1.9
 
 
@@ -222,7 +222,7 @@ def switch(drawing):
     # vss shield between facing contacts
     # A li strip over every gate parts the hold and video contacts, and a met1 line across the middle of
     # the row ties the strips to the p ring. The met2 plate over the video side keeps the fringe of the
-    # MIM plate off the video bus, which is most of what remains.
+    # MIM plate off the video bus.
     contacts = sorted(holds + videos)
     for (left, low, high), (right, other_low, other_high) in zip(contacts, contacts[1:]):
         if right - left < 1.0:
