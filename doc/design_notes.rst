@@ -405,6 +405,14 @@ Trim and edges on the shielded row
    core (2026-12-24). The core's own sign-off (``signoff run signoff/core.toml``, SIGNOFF PASS)
    gives an SMP fall of 0.304 to 0.402 ns over the corners in ``core_edges``.
 
+The worst write at ff_hot without the feedthrough
+   The write bench at ff_hot, with the next level at the far end, gives RPV from 99.605 % (minus
+   write at 0.8 V) to 100.253 % (plus write at 2.8 V), code 7, against a worst of 99.73 % on the
+   first drawing. The video's move to 2.8 V no longer offsets the injection in that direction,
+   and with 0.036 mV for 2 V of feedthrough the next level now moves RPV by less than
+   0.005 points (``signoff sim signoff/thrensa.toml write --corner ff_hot``, extracted core,
+   2026-12-24).
+
 Planted layout faults
    Both patches apply to the new script unchanged, since the gate table they edit did not move.
    ``unit_on_wrong_finger`` is still refused by LVS. ``nmos_gate_on_smpb``, applied to a copy of
