@@ -413,6 +413,17 @@ The worst write at ff_hot without the feedthrough
    0.005 points (``signoff sim signoff/thrensa.toml write --corner ff_hot``, extracted core,
    2026-12-24).
 
+The next pixel on the video bus
+   Every write case now runs twice, with the bus at the far end of the range after the target's
+   interval and with the bus left at the target, which is a horizontal edge in the picture.
+   Before, the far end alone was written, and in the worst direction its move offset the
+   injection. On the first drawing, at tt and code 4, the minus write at 0.8 V read 99.833 %
+   with the far end and 99.478 % with the target (``signoff sim signoff/thrensa.toml write
+   --corner tt``, extracted core, 2026-12-24), which misses the ±0.5 % stretch row. On the
+   shielded row at ff_hot, code 7, the same write reads 99.605 % and 99.601 %, and no write
+   moves by more than 0.005 points between the two next levels (same command at ff_hot). The
+   write record names the next level of each write, and the model writes both.
+
 Planted layout faults
    Both patches apply to the new script unchanged, since the gate table they edit did not move.
    ``unit_on_wrong_finger`` is still refused by LVS. ``nmos_gate_on_smpb``, applied to a copy of
