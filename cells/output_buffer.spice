@@ -1,122 +1,259 @@
 .subckt output_buffer inp inn out vbn vbp offset0 offset1 offset2 offset3 offset4 vdd vss
 
+* TAIL BIAS
+* The tails run at about a seventh of vbp's density and at L = 4, so that XMT stays saturated with 0.22 V
+* across it at 4.5 V, -20 C and 2.8 V video (V_dsat 0.12 V). The main and auxiliary tails and their diode
+* are one 32/4 unit, and the diode's current is a copy of vbn by vbn's own 4/2 device.
+XTN tailbias vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTD0 tailbias tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XTD1 tailbias tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XTD2 tailbias tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XTD3 tailbias tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
 * INPUT PAIR
 * Small gate area because the inp device draws its channel charge from the isolated hold node while the
 * buffer slews.
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; two bias units, 20 uA
+XMT0 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT1 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT2 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT3 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT4 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT5 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT6 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT7 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMA mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMB x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * MIRROR LOAD
-* Narrower than XMD's density alone gives, because at code 16 the balance sinks take 16 units (about
-* 1.9 uA) from XMM, and x must then sit at the mirror's level.
-XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
-XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+* 12 um rather than 6.6 um, because each side also carries half of the auxiliary tail.
+XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OFFSET TRIM
-* Current DAC into the first stage. Bit k switches 2^k unit sinks onto x and 16 balance units sink from
-* the mirror node, so code c leaves c - 16 units of imbalance and a higher code raises the line.
-* A fixed unit current keeps the steps equal. A mirror-ratio trim was tried first, and its step fell
-* from 2.5 to 1.9 mV across the codes because the switched units also scale the ratio's denominator.
-* NMOS sinks, because PMOS sources into x sit at about 4.5 V, where the kit's PMOS drain current rises
-* steeply, and cost 6 dB of first-stage gain at ff_hot.
-* Units 0.42/17.5 um for about 115 nA (2.4 mV at tt), near the models' 20 um length limit. Each
-* switch sits at its unit's drain and drops under 1 mV. Typed out by cells/output_buffer_trim.py.
+* An auxiliary pair steers part of its tail from the mirror node to x. Its gates sit across a ladder of
+* equal res_high_po rungs, tap16 on XAA and the tap picked by the code on XAB, so code c gives (c - 16)
+* rungs and a higher code raises the line. The referred step is V_rung * gm_aux / gm1. The gm ratio is
+* one of like devices at one density, so the mobility cancels in it, and V_rung is a fixed fraction of
+* vref, so the rungs' temperature coefficient cancels too.
+
+* AUXILIARY PAIR
+XAT0 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; a quarter of XMT
+XAT1 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* W/L is a quarter of the pair's at a quarter of its current, so both run at one density and gm_aux is
+* about a quarter of gm1 (0.21 as simulated). Long rather than narrow, because the kit's 0.75/1 PMOS
+* fingers match poorly: with the pair split into four of them its offset sigma grew by 17 %, and an
+* auxiliary pair of one finger added 6.3 mV more.
+XAA mirror tap16 auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAB x select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* LADDER REFERENCE
+* vref is an NMOS diode at the density where its V_GS does not move with temperature (within 0.33 % from
+* -20 to 85 C at every process), so the rungs need no current that follows the resistor.
+XRP vref vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; L = 4 for low supply sensitivity
+XRN vref vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* Ladder of 127 rungs from vref to vss with taps 0 to 31 at its nodes 80 to 111, bit inverters, and a binary
+* tree of NMOS switches from the taps to select. Typed out by cells/output_buffer_trim.py.
 * OFFSET TRIM UNITS
-XTU0_00 up0_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU0_00 x offset0 up0_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU1_00 up1_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU1_00 x offset1 up1_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU1_01 up1_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU1_01 x offset1 up1_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU2_00 up2_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2_00 x offset2 up2_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU2_01 up2_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2_01 x offset2 up2_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU2_02 up2_02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2_02 x offset2 up2_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU2_03 up2_03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2_03 x offset2 up2_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_00 up3_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_00 x offset3 up3_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_01 up3_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_01 x offset3 up3_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_02 up3_02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_02 x offset3 up3_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_03 up3_03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_03 x offset3 up3_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_04 up3_04 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_04 x offset3 up3_04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_05 up3_05 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_05 x offset3 up3_05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_06 up3_06 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_06 x offset3 up3_06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU3_07 up3_07 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3_07 x offset3 up3_07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_00 up4_00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_00 x offset4 up4_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_01 up4_01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_01 x offset4 up4_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_02 up4_02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_02 x offset4 up4_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_03 up4_03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_03 x offset4 up4_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_04 up4_04 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_04 x offset4 up4_04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_05 up4_05 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_05 x offset4 up4_05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_06 up4_06 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_06 x offset4 up4_06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_07 up4_07 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_07 x offset4 up4_07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_08 up4_08 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_08 x offset4 up4_08 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_09 up4_09 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_09 x offset4 up4_09 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_10 up4_10 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_10 x offset4 up4_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_11 up4_11 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_11 x offset4 up4_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_12 up4_12 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_12 x offset4 up4_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_13 up4_13 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_13 x offset4 up4_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_14 up4_14 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_14 x offset4 up4_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTU4_15 up4_15 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU4_15 x offset4 up4_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF00 fixed00 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF00 mirror vdd fixed00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF01 fixed01 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF01 mirror vdd fixed01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF02 fixed02 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF02 mirror vdd fixed02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF03 fixed03 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF03 mirror vdd fixed03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF04 fixed04 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF04 mirror vdd fixed04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF05 fixed05 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF05 mirror vdd fixed05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF06 fixed06 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF06 mirror vdd fixed06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF07 fixed07 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF07 mirror vdd fixed07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF08 fixed08 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF08 mirror vdd fixed08 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF09 fixed09 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF09 mirror vdd fixed09 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF10 fixed10 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF10 mirror vdd fixed10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF11 fixed11 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF11 mirror vdd fixed11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF12 fixed12 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF12 mirror vdd fixed12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF13 fixed13 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF13 mirror vdd fixed13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF14 fixed14 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF14 mirror vdd fixed14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTF15 fixed15 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=17.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF15 mirror vdd fixed15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRL000 rung001 vss vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL001 rung002 rung001 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL002 rung003 rung002 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL003 rung004 rung003 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL004 rung005 rung004 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL005 rung006 rung005 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL006 rung007 rung006 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL007 rung008 rung007 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL008 rung009 rung008 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL009 rung010 rung009 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL010 rung011 rung010 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL011 rung012 rung011 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL012 rung013 rung012 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL013 rung014 rung013 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL014 rung015 rung014 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL015 rung016 rung015 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL016 rung017 rung016 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL017 rung018 rung017 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL018 rung019 rung018 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL019 rung020 rung019 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL020 rung021 rung020 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL021 rung022 rung021 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL022 rung023 rung022 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL023 rung024 rung023 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL024 rung025 rung024 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL025 rung026 rung025 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL026 rung027 rung026 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL027 rung028 rung027 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL028 rung029 rung028 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL029 rung030 rung029 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL030 rung031 rung030 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL031 rung032 rung031 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL032 rung033 rung032 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL033 rung034 rung033 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL034 rung035 rung034 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL035 rung036 rung035 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL036 rung037 rung036 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL037 rung038 rung037 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL038 rung039 rung038 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL039 rung040 rung039 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL040 rung041 rung040 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL041 rung042 rung041 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL042 rung043 rung042 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL043 rung044 rung043 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL044 rung045 rung044 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL045 rung046 rung045 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL046 rung047 rung046 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL047 rung048 rung047 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL048 rung049 rung048 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL049 rung050 rung049 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL050 rung051 rung050 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL051 rung052 rung051 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL052 rung053 rung052 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL053 rung054 rung053 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL054 rung055 rung054 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL055 rung056 rung055 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL056 rung057 rung056 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL057 rung058 rung057 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL058 rung059 rung058 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL059 rung060 rung059 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL060 rung061 rung060 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL061 rung062 rung061 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL062 rung063 rung062 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL063 rung064 rung063 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL064 rung065 rung064 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL065 rung066 rung065 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL066 rung067 rung066 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL067 rung068 rung067 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL068 rung069 rung068 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL069 rung070 rung069 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL070 rung071 rung070 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL071 rung072 rung071 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL072 rung073 rung072 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL073 rung074 rung073 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL074 rung075 rung074 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL075 rung076 rung075 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL076 rung077 rung076 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL077 rung078 rung077 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL078 rung079 rung078 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL079 tap00 rung079 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL080 tap01 tap00 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL081 tap02 tap01 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL082 tap03 tap02 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL083 tap04 tap03 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL084 tap05 tap04 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL085 tap06 tap05 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL086 tap07 tap06 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL087 tap08 tap07 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL088 tap09 tap08 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL089 tap10 tap09 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL090 tap11 tap10 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL091 tap12 tap11 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL092 tap13 tap12 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL093 tap14 tap13 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL094 tap15 tap14 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL095 tap16 tap15 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL096 tap17 tap16 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL097 tap18 tap17 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL098 tap19 tap18 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL099 tap20 tap19 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL100 tap21 tap20 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL101 tap22 tap21 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL102 tap23 tap22 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL103 tap24 tap23 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL104 tap25 tap24 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL105 tap26 tap25 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL106 tap27 tap26 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL107 tap28 tap27 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL108 tap29 tap28 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL109 tap30 tap29 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL110 tap31 tap30 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL111 rung112 tap31 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL112 rung113 rung112 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL113 rung114 rung113 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL114 rung115 rung114 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL115 rung116 rung115 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL116 rung117 rung116 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL117 rung118 rung117 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL118 rung119 rung118 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL119 rung120 rung119 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL120 rung121 rung120 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL121 rung122 rung121 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL122 rung123 rung122 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL123 rung124 rung123 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL124 rung125 rung124 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL125 rung126 rung125 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL126 vref rung126 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XIP0 offsetb0 offset0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN0 offsetb0 offset0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP1 offsetb1 offset1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN1 offsetb1 offset1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP2 offsetb2 offset2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN2 offsetb2 offset2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP3 offsetb3 offset3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN3 offsetb3 offset3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP4 offsetb4 offset4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN4 offsetb4 offset4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_00 pick0_00 offsetb0 tap00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_00 pick0_00 offset0 tap01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_01 pick0_01 offsetb0 tap02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_01 pick0_01 offset0 tap03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_02 pick0_02 offsetb0 tap04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_02 pick0_02 offset0 tap05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_03 pick0_03 offsetb0 tap06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_03 pick0_03 offset0 tap07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_04 pick0_04 offsetb0 tap08 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_04 pick0_04 offset0 tap09 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_05 pick0_05 offsetb0 tap10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_05 pick0_05 offset0 tap11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_06 pick0_06 offsetb0 tap12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_06 pick0_06 offset0 tap13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_07 pick0_07 offsetb0 tap14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_07 pick0_07 offset0 tap15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_08 pick0_08 offsetb0 tap16 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_08 pick0_08 offset0 tap17 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_09 pick0_09 offsetb0 tap18 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_09 pick0_09 offset0 tap19 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_10 pick0_10 offsetb0 tap20 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_10 pick0_10 offset0 tap21 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_11 pick0_11 offsetb0 tap22 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_11 pick0_11 offset0 tap23 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_12 pick0_12 offsetb0 tap24 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_12 pick0_12 offset0 tap25 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_13 pick0_13 offsetb0 tap26 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_13 pick0_13 offset0 tap27 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_14 pick0_14 offsetb0 tap28 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_14 pick0_14 offset0 tap29 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL0_15 pick0_15 offsetb0 tap30 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH0_15 pick0_15 offset0 tap31 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_00 pick1_00 offsetb1 pick0_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_00 pick1_00 offset1 pick0_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_01 pick1_01 offsetb1 pick0_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_01 pick1_01 offset1 pick0_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_02 pick1_02 offsetb1 pick0_04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_02 pick1_02 offset1 pick0_05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_03 pick1_03 offsetb1 pick0_06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_03 pick1_03 offset1 pick0_07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_04 pick1_04 offsetb1 pick0_08 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_04 pick1_04 offset1 pick0_09 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_05 pick1_05 offsetb1 pick0_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_05 pick1_05 offset1 pick0_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_06 pick1_06 offsetb1 pick0_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_06 pick1_06 offset1 pick0_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1_07 pick1_07 offsetb1 pick0_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1_07 pick1_07 offset1 pick0_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2_00 pick2_00 offsetb2 pick1_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH2_00 pick2_00 offset2 pick1_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2_01 pick2_01 offsetb2 pick1_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH2_01 pick2_01 offset2 pick1_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2_02 pick2_02 offsetb2 pick1_04 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH2_02 pick2_02 offset2 pick1_05 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2_03 pick2_03 offsetb2 pick1_06 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH2_03 pick2_03 offset2 pick1_07 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL3_00 pick3_00 offsetb3 pick2_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH3_00 pick3_00 offset3 pick2_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL3_01 pick3_01 offsetb3 pick2_02 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH3_01 pick3_01 offset3 pick2_03 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL4_00 select offsetb4 pick3_00 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH4_00 select offset4 pick3_01 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
 XMD out x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; mirror density, no systematic offset

@@ -1,4 +1,4 @@
-"""Types the offset-trim units into cells/output_buffer.spice, between OFFSET TRIM UNITS and the next blank line."""
+"""Types the offset-trim ladder and tap selector into cells/output_buffer.spice, between OFFSET TRIM UNITS and the next blank line."""
 
 import re
 import sys
@@ -7,10 +7,15 @@ from pathlib import Path
 CELL = Path(__file__).with_name("output_buffer.spice")
 MARKER = "* OFFSET TRIM UNITS"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
-UNIT = (0.42, 17.5)      # w and l in um
-SWITCH = (0.42, 0.5)
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+RESISTOR = "sky130_fd_pr__res_high_po_0p69"
+RUNG_LENGTH = 11.4       # um, about 6.4 kohm
+RUNGS = 127              # ladder units from vref to vss
+FIRST_TAP = 80           # ladder node of tap 0, counted up from vss
+SWITCH = (0.42, 0.5)     # w and l in um
+INVERTER_PMOS = (0.84, 0.5)
 BITS = 5
-BALANCE = 2 ** (BITS - 1)
+TAPS = 1 << BITS
 
 
 def device(name, drain, gate, source, body, model, size):
@@ -21,18 +26,44 @@ def device(name, drain, gate, source, body, model, size):
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def units():
+def rung(index):
+    if index == 0:
+        return "vss"
+    if index == RUNGS:
+        return "vref"
+    if FIRST_TAP <= index < FIRST_TAP + TAPS:
+        return f"tap{index - FIRST_TAP:02d}"
+    return f"rung{index:03d}"
+
+
+def ladder():
+    return [f"XRL{index:03d} {rung(index + 1)} {rung(index)} vss {RESISTOR} l={RUNG_LENGTH:g}" for index in range(RUNGS)]
+
+
+def inverters():
     lines = []
     for bit in range(BITS):
-        for index in range(2 ** bit):
-            name = f"{bit}_{index:02d}"
-            lines.append(device(f"XTU{name}", f"up{name}", "vbn", "vss", "vss", NMOS, UNIT))
-            lines.append(device(f"XSU{name}", "x", f"offset{bit}", f"up{name}", "vss", NMOS, SWITCH))
-    for index in range(BALANCE):
-        name = f"{index:02d}"
-        lines.append(device(f"XTF{name}", f"fixed{name}", "vbn", "vss", "vss", NMOS, UNIT))
-        lines.append(device(f"XSF{name}", "mirror", "vdd", f"fixed{name}", "vss", NMOS, SWITCH))
+        lines.append(device(f"XIP{bit}", f"offsetb{bit}", f"offset{bit}", "vdd", "vdd", PMOS, INVERTER_PMOS))
+        lines.append(device(f"XIN{bit}", f"offsetb{bit}", f"offset{bit}", "vss", "vss", NMOS, SWITCH))
     return lines
+
+
+def selector():
+    """A binary tree of NMOS switches from the 32 taps to the select node, bit 0 at the taps."""
+    lines = []
+    inputs = [f"tap{tap:02d}" for tap in range(TAPS)]
+    for bit in range(BITS):
+        outputs = [f"pick{bit}_{index:02d}" for index in range(len(inputs) // 2)] if bit < BITS - 1 else ["select"]
+        for index, output in enumerate(outputs):
+            low, high = inputs[2 * index], inputs[2 * index + 1]
+            lines.append(device(f"XSL{bit}_{index:02d}", output, f"offsetb{bit}", low, "vss", NMOS, SWITCH))
+            lines.append(device(f"XSH{bit}_{index:02d}", output, f"offset{bit}", high, "vss", NMOS, SWITCH))
+        inputs = outputs
+    return lines
+
+
+def units():
+    return ladder() + inverters() + selector()
 
 
 def main():

@@ -1,20 +1,21 @@
-"""The output buffer's offset and XMX's headroom at every offset code and corner, recorded in runs/buffer_codes.csv."""
+"""The output buffer's offset and the headroom of XMX and of the auxiliary device on x at every offset code and corner, recorded in runs/buffer_codes.csv."""
 
 import argparse
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import corners, ngspice, trim
 
 WORK = corners.ROOT / "runs" / "work" / "buffer_codes"
 LEVEL = 1.65
 CODES = range(trim.OFFSET_TOP + 1)
-DEVICE = "@m.xbuffer.{}.msky130_fd_pr__nfet_g5v0d10v5"
-XMX = DEVICE.format("xmx")
-WANTED = ("offset_mv", "xmx_vds", "xmx_vdsat")
-UNIT_WANTED = ("unit_vds", "unit_vdsat")
+NMOS = "@m.xbuffer.{}.msky130_fd_pr__nfet_g5v0d10v5"
+PMOS = "@m.xbuffer.{}.msky130_fd_pr__pfet_g5v0d10v5"
+DEVICES = {"xmx": NMOS.format("xmx"), "aux": PMOS.format("xab")}   # the mirror output and the auxiliary device on x
+WANTED = ("offset_mv", "xmx_vds", "xmx_vdsat", "aux_vds", "aux_vdsat")
 HEADER = ["corner", "process", "vdd_v", "temp_c", "code", "offset_mv", "xmx_vds_v", "xmx_vdsat_v", "xmx_margin_v",
-          "unit_vds_v", "unit_vdsat_v", "unit_margin_v"]
+          "aux_vds_v", "aux_vdsat_v", "aux_margin_v"]
 
 
 def pins(code):
@@ -23,24 +24,11 @@ def pins(code):
     return [f"Roffset{bit} offset{bit} {'vdd' if code >> bit & 1 else '0'} 10k" for bit in range(trim.OFFSET_BITS)]
 
 
-def unit(code):
-    """The first trim unit of the highest bit that is set, which sinks from x, or None at code 0."""
-    return DEVICE.format(f"xtu{code.bit_length() - 1}_00") if code else None
-
-
-def wanted(code):
-    return WANTED + (UNIT_WANTED if unit(code) else ())
-
-
 def deck(header, netlist, code, level=LEVEL):
     """The buffer in unity gain into 20 pF, read from a transient because a failed .op would silently become one."""
-    sink = unit(code)
-    probes = [f"{XMX}[vds]", f"{XMX}[vdsat]"] + ([f"{sink}[vds]", f"{sink}[vdsat]"] if sink else [])
-    measures = [f"meas tran xmx_vds avg {XMX}[vds] from=8u to=10u",
-                f"meas tran xmx_vdsat avg {XMX}[vdsat] from=8u to=10u"]
-    if sink:
-        measures += [f"meas tran unit_vds avg {sink}[vds] from=8u to=10u",
-                     f"meas tran unit_vdsat avg {sink}[vdsat] from=8u to=10u"]
+    probes = [f"{device}[{quantity}]" for device in DEVICES.values() for quantity in ("vds", "vdsat")]
+    measures = [f"meas tran {name}_{quantity} avg {device}[{quantity}] from=8u to=10u"
+                for name, device in DEVICES.items() for quantity in ("vds", "vdsat")]
     return "\n".join([
         f"* output buffer offset at code {code}, {level:g} V",
         header.rstrip(),
@@ -67,25 +55,26 @@ def deck(header, netlist, code, level=LEVEL):
     ]) + "\n"
 
 
-def read(figures, code):
-    """Offset in mV, and V_DS, V_dsat and their difference in V of XMX and of a trim unit on x (None at code 0)."""
-    values = {name: figures[name][-1] for name in wanted(code)}
-    result = dict(offset_mv=values["offset_mv"], xmx_vds_v=values["xmx_vds"], xmx_vdsat_v=values["xmx_vdsat"],
-                  xmx_margin_v=values["xmx_vds"] - values["xmx_vdsat"], unit_vds_v=None, unit_vdsat_v=None,
-                  unit_margin_v=None)
-    if unit(code):
-        result.update(unit_vds_v=values["unit_vds"], unit_vdsat_v=values["unit_vdsat"],
-                      unit_margin_v=values["unit_vds"] - values["unit_vdsat"])
+def read(figures):
+    """Offset in mV, and V_DS, V_dsat and their difference in V of XMX and of the auxiliary device on x."""
+    values = {name: figures[name][-1] for name in WANTED}
+    result = dict(offset_mv=values["offset_mv"])
+    for name in DEVICES:
+        vds, vdsat = values[f"{name}_vds"], values[f"{name}_vdsat"]
+        result.update({f"{name}_vds_v": vds, f"{name}_vdsat_v": vdsat, f"{name}_margin_v": vds - vdsat})
     return result
 
 
-def parse(text, code):
+def parse(text):
     """read() of one run's printed output; a missing, failed or garbled figure raises."""
-    return read(ngspice.parse(text, wanted(code)), code)
+    return read(ngspice.parse(text, WANTED))
 
 
 def measure(header, netlist, code, folder):
-    return read(ngspice.run(deck(header, netlist, code), folder, f"code{code:02d}", wanted(code)), code)
+    # Each code runs in a folder of its own. Runs that shared the corner's folder rewrote its .spiceinit
+    # while another ngspice read it, which lost ngbehavior=hsa and moved one code at ff_hot by 1.4 mV.
+    name = f"code{code:02d}"
+    return read(ngspice.run(deck(header, netlist, code), Path(folder) / name, name, WANTED))
 
 
 def main(argv=None):
@@ -107,11 +96,11 @@ def main(argv=None):
         results = list(pool.map(run, points))
 
     rows = [[corner["name"], corner["process"], corner["vdd"], corner["temp"], code,
-             *("" if values[field] is None else f"{values[field]:.4f}" for field in HEADER[5:])]
+             *(f"{values[field]:.4f}" for field in HEADER[5:])]
             for (corner, code), values in zip(points, results)]
     note = (f"{time.time() - started:.0f} s with {args.jobs} runs at once, output buffer schematic in unity gain "
-            f"into 20 pF at {LEVEL} V, every code at each corner's supply and temperature, unit columns for the "
-            f"first unit of the highest bit set (none at code 0)")
+            f"into 20 pF at {LEVEL} V, every code at each corner's supply and temperature, aux columns for the "
+            f"auxiliary pair's device on x (XAB)")
     corners.write_record("buffer_codes.csv", "thrensa/buffer_codes.py (make buffer-codes)", note, HEADER, rows)
 
 
