@@ -25,26 +25,35 @@ XMA mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=
 XMB x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * MIRROR LOAD
-* 12 um rather than 6.6 um, because each side also carries half of the auxiliary tail.
-XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* W/L 6 rather than 3.3, because each side also carries half of the auxiliary tail. L = 8 because at 12/2
+* the mirror's mismatch gave about 6.6 mV of the buffer's 11.5 mV offset sigma (60 samples of tt, seed 7):
+* its share goes as sqrt(I)/L at one W/L, and at 48/8 the sigma is 9.65 mV.
+XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * OFFSET TRIM
 * An auxiliary pair steers part of its tail from the mirror node to x. Its gates sit across a ladder of
-* equal res_high_po rungs, tap16 on XAA and the tap picked by the code on XAB, so code c gives (c - 16)
-* rungs and a higher code raises the line. The referred step is V_rung * gm_aux / gm1. The gm ratio is
+* equal res_high_po rungs, tapmid (halfway from tap 15 to tap 16) on XAA and the tap picked by the code on
+* XAB, so code c gives (c - 15.5) rungs, 15.5 steps each way, and a higher code raises the line. The referred step is V_rung * gm_aux / gm1. The gm ratio is
 * one of like devices at one density, so the mobility cancels in it, and V_rung is a fixed fraction of
 * vref, so the rungs' temperature coefficient cancels too.
 
 * AUXILIARY PAIR
 XAT0 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; a quarter of XMT
 XAT1 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* W/L is a quarter of the pair's at a quarter of its current, so both run at one density and gm_aux is
-* about a quarter of gm1 (0.21 as simulated). Long rather than narrow, because the kit's 0.75/1 PMOS
-* fingers match poorly: with the pair split into four of them its offset sigma grew by 17 %, and an
-* auxiliary pair of one finger added 6.3 mV more.
-XAA mirror tap16 auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XAB x select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Each side is four of the pair's own 3/1 fingers in series: W/L a quarter of the pair's at a quarter of
+* its current, so both run at one density and the gm ratio is one of like devices. In series rather than
+* narrow, because the kit's 0.75/1 PMOS fingers match poorly: with the pair split into four of them its
+* offset sigma grew by 17 %, and an auxiliary pair of one finger added 6.3 mV more. A single 6/8 device
+* on each side gave a span that moved up to 2.42 % from 27 C at sf_hot and -20 C; the stack moves 1.50 %.
+XAA0 mirror tapmid xaa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAA1 xaa1 tapmid xaa2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAA2 xaa2 tapmid xaa3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAA3 xaa3 tapmid auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAB0 x select xab1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAB1 xab1 select xab2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAB2 xab2 select xab3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAB3 xab3 select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * LADDER REFERENCE
 * vref is an NMOS diode at the density where its V_GS does not move with temperature (within 0.33 % from
@@ -52,7 +61,11 @@ XAB x select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd
 XRP vref vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; L = 4 for low supply sensitivity
 XRN vref vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* Ladder of 127 rungs from vref to vss with taps 0 to 31 at its nodes 80 to 111, bit inverters, and a binary
+* vref follows the NMOS threshold from corner to corner (1.28 V at sf_hot to 1.41 V at fs_hot), and so does
+* the step. 131 rungs put the largest corner's step under 2.5 mV (2.47 mV at fs_hot) and leave the
+* smallest 2.18 mV (sf_hot), a range of about +-34 mV there.
+* Ladder of 131 rungs from vref to vss with taps 0 to 31 at its nodes 80 to 111 (the rung from tap 15 to
+* tap 16 as two halves of two rungs in parallel each, which meet at tapmid), bit inverters, and a binary
 * tree of NMOS switches from the taps to select. Typed out by cells/output_buffer_trim.py.
 * OFFSET TRIM UNITS
 XRL000 rung001 vss vss sky130_fd_pr__res_high_po_0p69 l=11.4
@@ -150,7 +163,10 @@ XRL091 tap12 tap11 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL092 tap13 tap12 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL093 tap14 tap13 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL094 tap15 tap14 vss sky130_fd_pr__res_high_po_0p69 l=11.4
-XRL095 tap16 tap15 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL0950a tap16 tapmid vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL0950b tap16 tapmid vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL0951a tapmid tap15 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL0951b tapmid tap15 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL096 tap17 tap16 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL097 tap18 tap17 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL098 tap19 tap18 vss sky130_fd_pr__res_high_po_0p69 l=11.4
@@ -181,7 +197,11 @@ XRL122 rung123 rung122 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL123 rung124 rung123 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL124 rung125 rung124 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XRL125 rung126 rung125 vss sky130_fd_pr__res_high_po_0p69 l=11.4
-XRL126 vref rung126 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL126 rung127 rung126 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL127 rung128 rung127 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL128 rung129 rung128 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL129 rung130 rung129 vss sky130_fd_pr__res_high_po_0p69 l=11.4
+XRL130 vref rung130 vss sky130_fd_pr__res_high_po_0p69 l=11.4
 XIP0 offsetb0 offset0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN0 offsetb0 offset0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1 offsetb1 offset1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -10,7 +10,7 @@ NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
 RUNG_LENGTH = 11.4       # um, about 6.4 kohm
-RUNGS = 127              # ladder units from vref to vss
+RUNGS = 131              # ladder units from vref to vss
 FIRST_TAP = 80           # ladder node of tap 0, counted up from vss
 SWITCH = (0.42, 0.5)     # w and l in um
 INVERTER_PMOS = (0.84, 0.5)
@@ -36,8 +36,24 @@ def rung(index):
     return f"rung{index:03d}"
 
 
+MIDDLE = FIRST_TAP + TAPS // 2 - 1   # the rung from tap 15 to tap 16, split at its middle for the reference
+
+
 def ladder():
-    return [f"XRL{index:03d} {rung(index + 1)} {rung(index)} vss {RESISTOR} l={RUNG_LENGTH:g}" for index in range(RUNGS)]
+    """Equal rungs, except that the rung from tap 15 to tap 16 is two halves, each of two rungs in parallel.
+
+    The halves meet at tapmid, the auxiliary pair's reference, which puts the codes' centre at 15.5:
+    15.5 steps each way, where a reference on tap 16 left 16 below and only 15 above.
+    """
+    lines = []
+    for index in range(RUNGS):
+        top, bottom = rung(index + 1), rung(index)
+        if index == MIDDLE:
+            for half, (upper, lower) in enumerate(((top, "tapmid"), ("tapmid", bottom))):
+                lines += [f"XRL{index:03d}{half}{copy} {upper} {lower} vss {RESISTOR} l={RUNG_LENGTH:g}" for copy in "ab"]
+        else:
+            lines.append(f"XRL{index:03d} {top} {bottom} vss {RESISTOR} l={RUNG_LENGTH:g}")
+    return lines
 
 
 def inverters():
