@@ -27,7 +27,8 @@ XMB x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 * MIRROR LOAD
 * W/L 6 rather than 3.3, because each side also carries half of the auxiliary tail. L = 8 because at 12/2
 * the mirror's mismatch gave about 6.6 mV of the buffer's 11.5 mV offset sigma (60 samples of tt, seed 7):
-* its share goes as sqrt(I)/L at one W/L, and at 48/8 the sigma is 9.65 mV.
+* its gm is 2.5 times the pair's, and at one W/L and current its mismatch falls as 1/sqrt(WL) while its gm
+* stays. At 48/8 the sigma is 9.66 mV.
 XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 

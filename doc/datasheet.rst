@@ -104,8 +104,9 @@ that day's layout. Each corner's writes were also checked at that corner's own e
 width, with RPV from 99.72 % (ff_hot) to 100.19 % (fs_hot).
 
 The buffer is a PMOS-input two-stage amplifier with a 4 pF Miller capacitor and a 4 kohm
-nulling resistor, with 20 uA in the first stage and 100 uA in the second. Its first stage holds
-a 5-bit current DAC that trims the buffer's offset (see Production trim).
+nulling resistor, with 20 uA in the first stage and 100 uA in the second. Beside its input pair
+an auxiliary pair with a 5 uA tail, its gates across a resistor ladder, trims the buffer's offset
+by a 5-bit code (see Production trim).
 
 .. list-table:: Timing of one write, over the five corners (sign-off run of CI, 2026-12-24, extracted core)
    :header-rows: 1
@@ -155,11 +156,21 @@ them from its own registers or fuses.
 With ``track`` high the hold node follows the video, so the line less the video is the buffer's
 offset alone. Five steps set the offset code from the top bit down, keeping a bit while the line
 reads below the video, since a higher code raises the line. The code above (below, at 31) is
-then measured too, and the code with the smaller offset is kept. The DAC steps by 2.41 mV at tt
-and by 2.04 to 3.12 mV over the corners, every step of one sign, and spans −38.6 to +36.2 mV
-about code 16 at tt (``make buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-24,
-schematic buffer). That covers ±3.5σ of the buffer's random offset, and the trim leaves at
-most about half a step.
+then measured too, and the code with the smaller offset is kept.
+
+The auxiliary pair's drains sit on the first stage's two loads. One gate is held halfway between
+taps 15 and 16 of a ladder of equal res_high_po rungs and the other takes the tap that the code
+picks, so code c unbalances the pair by c − 15.5 rungs. The referred step is the rung voltage
+times the ratio of the two pairs' g_m. Both pairs are built of the same 3/1 um finger at one
+current density, so the ratio does not move with temperature, and the ladder hangs from a
+reference that does not either, so a trim set at 27 C holds from −20 to 85 C. The step is
+2.27 to 2.35 mV at tt and 2.18 to 2.47 mV over the corners, every step of one sign, and code 0
+reads −34.40 to −37.55 mV and code 31 +34.32 to +38.10 mV over the corners (``make
+buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-24, schematic buffer). That covers
+±3.5σ of the buffer's random offset (σ 9.66 mV over 60 samples at tt), and the trim leaves at
+most about half a step. From code 0 to code 31 the span moves by at most 1.52 % from its value
+at 27 C and 5.0 V over −20 to 85 C, 4.5 to 5.5 V and the corners (rows ``trim_span``,
+``trim_span_temperature`` and ``trim_span_supply``).
 
 The switch is trimmed next, at the offset code just found. The line is read in track and again
 after the turn-off edge, and the difference is the pedestal, in which the buffer's offset
@@ -178,42 +189,44 @@ to 0.75 mV at tt on the extracted core (row ``trim_step``).
      - Pedestal at code 8 (mV)
      - Pedestal after trim (mV)
    * - tt (5.0 V, 27 C)
-     - 16
-     - −0.042
-     - 4
-     - 2.600
-     - −0.275
+     - 15
+     - −1.120
+     - 7
+     - 0.353
+     - −0.231
    * - ss_cold (4.5 V, −20 C)
      - 16
-     - −0.009
-     - 4
-     - 2.251
-     - 0.145
+     - 1.238
+     - 8
+     - 0.325
+     - 0.325
    * - ff_hot (5.5 V, 85 C)
      - 16
-     - −0.039
-     - 4
-     - 3.214
-     - −0.687
+     - 1.003
+     - 7
+     - 0.571
+     - −0.166
    * - sf_hot (4.5 V, 85 C)
      - 16
-     - 0.064
-     - 5
-     - 2.669
-     - 0.767
+     - 1.074
+     - 8
+     - 0.508
+     - 0.508
    * - fs_hot (4.5 V, 85 C)
-     - 16
-     - −0.188
-     - 4
-     - 3.552
-     - 0.748
+     - 15
+     - −0.959
+     - 7
+     - 1.383
+     - 0.795
 
-Without mismatch the buffer's offset is under 0.2 mV at every corner, so the offset trim keeps
-code 16. The codes are found at 5.0 V and 27 C and then held at the corner's own supply and
-temperature, so the trimmed pedestal is not zero at the corners. It stays inside ±2 mV. On the extracted
-core the pedestal at code 8 is 2.25 to 3.55 mV, mostly video-to-hold coupling of the switch row
-(1.44 fF) seen when the trim run moves the video after turn-off, so the trim settles four codes
-below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
+Without mismatch the buffer alone reads +1.00 to +1.51 mV at code 16 and −0.96 to −1.24 mV at
+code 15 over the corners (``runs/buffer_codes.csv``), half a step each way, since the codes'
+centre sits between them. In the column the trim keeps the
+nearer and leaves 0.96 to 1.24 mV. The codes are found at 5.0 V and 27 C and then held at the
+corner's own supply and temperature, so the trimmed pedestal is not zero at the corners. It
+stays inside ±2 mV. On the extracted core the pedestal at code 8 is 0.33 to 1.38 mV, since the
+shielded switch row leaves 0.016 fF from hold to video, and the switch trim settles at codes 7
+and 8, one code from the design point.
 
 .. image:: figures/trim.png
 
@@ -221,8 +234,8 @@ below the design point. Codes 0 to 3 still reach −3.1 mV at tt.
 
 The second figure shows the pedestal at 1.65 V under test conditions for each of the 16 codes,
 with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv``, run of
-2026-12-24, extracted core). It rises steadily with the code, from −3.7 to −2.6 mV at code 0 to +6.6 to +9.4 mV at
-code 15, in steps of 0.57 to 0.94 mV.
+2026-12-25, extracted core). It rises steadily with the code, from −5.30 to −3.86 mV at code 0 to
++3.91 to +5.97 mV at code 15, in steps of 0.49 to 0.81 mV.
 
 Characteristics
 ---------------
@@ -407,7 +420,8 @@ are printed.
      - extracted core, schematic buffer
 
 The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
-1.65 V input. Without mismatch it is −0.04 mV at code 16. The trimmed-offset bench runs both
+1.65 V input. Without mismatch it is +1.23 mV at code 16 at tt, half a step, since the codes' centre
+sits between codes 15 and 16. The trimmed-offset bench runs both
 trims at test on each sample and then reads the line against the video in track at the ends and
 the middle of the range. The limit of ±2.6 mV is a third of one 8-bit grey step of the 2 V
 range (7.8 mV), so 3σ of what the trim leaves stays under one step at every level.
@@ -415,13 +429,19 @@ range (7.8 mV), so 3σ of what the trim leaves stays under one step at every lev
 .. image:: figures/offset.png
 
 The figure is made by ``make plots`` from ``make offset-samples`` (``runs/offset_samples.csv``,
-run of 2026-12-24, tt, seeds 1 to 20, extracted core, schematic buffer), which repeats the
-trimmed-offset bench's steps on the same seeds and gives the same figures. Before trim the
-offset spans −12.5 to +28.1 mV (σ 9.9 mV), and no sample moves by more than 0.24 mV from its
-1.65 V offset at 0.8 or 2.8 V. After trim it spans −1.08 to +1.21 mV (σ 0.58 to 0.67 mV at each
-level), no sample moves by more than 0.31 mV from its 1.65 V offset, and the offset codes run
-from 4 to 21. The switch trim keeps code 4 in every sample, because its differential
-read does not see the offset.
+run of 2026-12-25, tt, seeds 1 to 20, extracted core, schematic buffer), which repeats the
+trimmed-offset bench's steps on the same seeds. Before trim the offset spans −17.75 to
++15.81 mV (σ 9.39 mV), and no sample moves by more than 0.12 mV from its 1.65 V offset at 0.8 or
+2.8 V. After trim it spans −0.93 to +1.11 mV (σ 0.54 to 0.55 mV at each level), no sample moves
+by more than 0.12 mV from its 1.65 V offset, and the offset codes run from 9 to 24. The switch
+trim keeps code 7 in every sample, because its differential read does not see the offset. The
+20 seeds give σ 9.39 mV, while 60 samples (seed 7) give 9.66 mV, which is the figure that the
+trim's range is held against.
+
+The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
+``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.019 to
++1.147 mV at −20, 27 and 85 C (``signoff sim signoff/thrensa.toml offset_trim --corner tt
+--samples 20 --at temp=-20,27,85``, run of 2026-12-24).
 
 Crossings
 ---------
@@ -681,8 +701,8 @@ model, so the buffer's offset in the model is the one at the trimmed offset code
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
 row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
 ``mirror_output_half_width`` draws the buffer's mirror output at half width. It gives the buffer
-an offset of about −120 mV at code 16, of which the offset trim takes out at most about 40 to
-60 mV. The block runs hand what remains to the model, and the model's RPV row fails, as the
+an offset of −186 to −217 mV at code 16 over the corners, and code 31 still leaves −147 mV or
+more (``make buffer-codes`` on a copy with the patch applied, run of 2026-12-24). The block runs hand what remains to the model, and the model's RPV row fails, as the
 sign-off run shows.
 
 .. list-table:: Model parameters from the block runs of the same run
@@ -800,12 +820,13 @@ Limitations
   it takes the kick of a step at any code from the trimmed code's runs.
 - The model has no mismatch, no noise and no supply dependence within a corner, and its buffer
   is one pole with a slew limit, so the line's overshoot at the driven end is not modelled.
-- The offset trim is set at 5.0 V and 27 C, and its mismatch rows run at tt alone. The DAC's
-  unit current is a copy of the reference, while the pair's gm follows mobility, so a sample's
-  trimmed offset moves away from zero at the other corners by about 0.4 mV for each code it
-  sits from mid-scale. A sample whose offset at code 16 is +28 mV (codes 4 and 5) read
-  −5.0 mV at ff_hot and +5.0 mV at ss_cold at 1.65 V in a run made while designing (see the
-  design notes).
+- The offset trim is set at 5.0 V and 27 C, and its mismatch rows run at tt alone, at −20, 27
+  and 85 C. Without mismatch the span from code 0 to code 31 at each corner's own conditions
+  stays within 1.03 % of the same process at 27 C and 5.0 V, so a correction of 16 steps
+  (about 37 mV) moves by at most about 0.4 mV there; the trimmed offset over mismatch at the
+  other corners is not run. Across processes the step follows vref, 2.18 to 2.47 mV.
+- The switch-width search (``make search``, ``runs/search.csv``) still writes with the next
+  level at the far end only; the write bench, the sweep and the model take both next levels.
 - The output buffer is not drawn yet, so its rows are on its schematic.
 - The column's noise is an estimate from ``.noise`` of the buffer and the kT/C of the hold
   node, not a transient or periodic analysis.

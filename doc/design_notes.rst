@@ -49,8 +49,9 @@ Random offset reached RPV untrimmed
    at 0.8 V by −15.9 mV and the plus write at 2.8 V by +29.0 mV at tt. The pair therefore keeps
    its size and the offset is trimmed at test, before the switch (next note).
 
-Offset trim
-   A 5-bit current DAC works into the first stage. Bit k switches 2^k unit sinks onto x through a
+Offset trim, first cut
+   This was the trim of the first landing, replaced since by the auxiliary pair (see "Trim that
+   follows the pair's gm" below). A 5-bit current DAC works into the first stage. Bit k switches 2^k unit sinks onto x through a
    0.42/0.5 um switch at each unit's drain, and 16 balance units, whose switches are held on, sink
    from the mirror node. Code c then leaves c − 16 units of imbalance, and a higher code raises
    the line. The units are 0.42/17.5 um NMOS on vbn, about 115 nA each. XMM and XMX went from 8 to
@@ -110,6 +111,7 @@ Trimmed offset drifts away from the test condition
    still under one 8-bit grey step (7.8 mV) but not under the ±2.6 mV that the tt row holds. A
    unit current that follows the pair's gm, such as a constant-gm reference for the DAC alone,
    would take out most of it. It is not built, and the mismatch rows stay at tt, as planned.
+   This was the first cut; the auxiliary pair below replaced it.
 
 Offset across the video range
    At code 16 no mismatch sample at tt moves by more than 0.17 mV from its 1.65 V offset at 0.8
@@ -119,6 +121,94 @@ Offset across the video range
    2.8 V without mismatch. The pair's gm falls by about 0.8 % at 2.8 V, where XMT has only
    0.66 V across it, and the DAC's fixed current then counts for slightly more. A longer XMT
    would mend it but adds to the pair's kick, so it was left.
+
+Trim that follows the pair's gm
+   The current DAC's step was I_unit/g_m1, with I_unit a copy of the reference, so a trim set at
+   27 C missed at −20 and 85 C (the review's runs: +4.64 and −4.92 mV on tt sample 9). The trim
+   is now an auxiliary pair on x and the mirror node, with its gates across a ladder of equal
+   res_high_po rungs: XAA on tapmid, halfway between taps 15 and 16, and XAB on the tap that the
+   code picks through a binary tree of NMOS switches. The referred step is
+   V_rung · g_m,aux/g_m1. Each side of the auxiliary pair is four of the pair's own 3/1 um fingers
+   in series, a quarter of the pair's W/L at a quarter of its tail current, so g_m,aux/g_m1 is a
+   ratio of like devices at one density and the mobility cancels in it. V_rung is vref/131, and
+   vref is an NMOS diode at the density where its V_GS does not move with temperature, so the
+   rungs' own temperature coefficient cancels too and no current needs to follow the resistor.
+   The main tail (eight units), the auxiliary tail (two) and their diode (four) are one 32/4 um
+   PMOS unit, and the diode's current is a copy of vbn by vbn's own 4/2 um device, so the units'
+   gate comes from a diode of the same unit devices.
+
+   On the buffer alone without mismatch the span from code 0 to code 31 moves by at most 1.03 %
+   from its value at 27 C and 5.0 V at each corner's own conditions (fs_hot), 1.52 % at −20 and
+   85 C (sf_hot, −20 C) and −1.13 % at 4.5 and 5.5 V (ff_hot, 4.5 V), against ±2.5 % (``signoff
+   sim signoff/thrensa.toml span --corner tt,ss_cold,ff_hot,sf_hot,fs_hot``, schematic buffer,
+   2026-12-24; the temperature and supply rows are specified at tt, and this run also took them
+   at the other corners). The steps run from 2.18 mV (sf_hot) to 2.47 mV (fs_hot) and each has
+   one sign at every corner; code 0 reads −34.40 to −37.55 mV and code 31 +34.32 to +38.10 mV
+   (``make buffer-codes``, ``runs/buffer_codes.csv``). The phase margin at codes 0 and 31 is
+   70.3° at worst (ff_hot), and 67.5° at code 16 (loop bench, same command form at the five
+   corners). At 4.5 V, −20 C and a 2.8 V input each tail unit has 0.237 V across it against a
+   V_dsat of 0.117 V, and carries 2.67 uA against 2.77 uA at 1.65 V (an operating point of the
+   span deck at tt, schematic buffer).
+
+   Over the 20 samples of tt, trimmed at 27 C and 5.0 V, the trimmed offset reads −1.019 to
+   +1.147 mV at −20, 27 and 85 C at 0.8, 1.65 and 2.8 V, against ±2.6 mV (``signoff sim
+   signoff/thrensa.toml offset_trim --corner tt --samples 20 --at temp=-20,27,85``, extracted
+   core, schematic buffer, 2026-12-24). The codes chosen run from 9 to 24.
+
+The worst write with the auxiliary trim
+   The worst write of ``make sweep`` (run of 2026-12-24, extracted core, schematic buffer) is
+   the minus write to 0.8 V at tt with the bus left at the target (switch code 7, offset code
+   15, RPV 99.551 %; 99.555 % with the bus at the far end). Rerun from its own deck with the hold
+   node, SMP, SMPB, line and video saved, SMP is above 50 % from 2.701 to 2.773 us and SMPB
+   crosses with it. The hold node is at 800.0 mV from 2.74 us and at 798.45 mV 1 ns after
+   turn-off. The bus stays at 0.8 V, so nothing couples after that. The hold node falls to
+   797.42 mV by 4 us while the buffer slews down, the input pair's kick. The line falls from
+   2.80 V, undershoots to 793.88 mV at 3.28 us, is within 0.5 mV of its final level from 3.44 us
+   on, and reads 796.41 mV at the end of the line, 1.09 mV below the hold node. That is the
+   buffer's offset at code 15 without mismatch, half a step, since the codes' centre sits between
+   codes 15 and 16. With the current DAC the trim left −0.04 mV there, as the nominal part sat
+   at the DAC's centre; a part with mismatch is left anywhere within half a step either way.
+
+A 20-sample sigma understated the buffer's offset
+   The offset bench gave σ 9.39 mV over the 20 samples of tt for the current-DAC buffer, and the
+   trim's range of about ±36 mV seemed to cover 3.5σ. Over 60 samples (``signoff sim
+   signoff/thrensa.toml offset --corner tt --samples 60 --seed 7``, schematic buffer,
+   2026-12-24) the same buffer gives 12.36 mV. A 20-sample σ has a standard error of about 16 %,
+   and the first twenty seeds fell low. The range is now checked against the 60-sample figure.
+
+The mirror set a third of the offset
+   The first cut of the auxiliary pair kept a 12/2 um mirror, and its σ was 11.47 mV over the
+   60 samples of seed 7, so 3.5σ was 40 mV against a range of −34.1 to +31.8 mV at ff_hot. With
+   the mirror at 48/8 um (the same W/L) and nothing else changed the same samples give 9.53 mV,
+   so the 12/2 mirror gave about 6.6 mV of the σ. The mirror carries the auxiliary tail too, and
+   its g_m is 2.5 times the pair's (121 against 49 uS, g_m/I_D 8.4 against 4.6 /V, operating
+   point of the span deck at tt), so its threshold mismatch counts 2.5 times at the input. At one
+   W/L and current its g_m stays put while that mismatch falls as 1/√(WL), so 48/8 um cuts its
+   share four times. A 15/20 um auxiliary pair in place of 6/8 um, with the 12/2 mirror, gave 11.44 mV, so
+   the auxiliary pair adds little. The mirror is now 48/8 um, and the buffer's σ is 9.66 mV
+   over those 60 samples, 3.5σ = 33.8 mV.
+
+Trim range one step short above the centre
+   With XAA on tap 16, code 0 sat 16 steps below the centre and code 31 only 15 above it, so
+   the positive side stopped at +33.2 mV at sf_hot against 33.8 mV. The rung from tap 15 to tap
+   16 is now two halves, each of two rungs in parallel, and XAA sits where they meet: 15.5 steps
+   each way, made of like rungs. Without mismatch the offset at code 16 is then half a step,
+   +1.0 to +1.5 mV, and the trim picks code 15 or 16.
+
+The step follows vref over process
+   vref is 1.278 V at sf_hot and 1.407 V at fs_hot, at 27 C and 5.0 V, while the current of its
+   16/4 um source stays within 9.99 to 10.19 uA: the spread is the NMOS threshold's. The step
+   follows it (2.18 to 2.47 mV), which the span rows allow, since each corner is compared with
+   its own process at 27 C and 5.0 V. 131 rungs put the largest step under 2.5 mV, and the range
+   at the smallest corner then just covers 3.5σ (±34.3 mV against 33.8 mV). A vref that did not
+   follow the process would widen the margin; none was built.
+
+Auxiliary device length moved the span with temperature
+   The first auxiliary pair was one 6/8 um device a side, at the pair's density but eight times
+   its length. Its span moved up to 2.42 % at sf_hot and −20 C, near the ±2.5 % limit, since a
+   long device and the 3/1 um pair do not move alike. Four 3/1 um fingers in series a side
+   (the pair's own finger) move at most 1.52 % (span bench at the five corners, runs of
+   2026-12-24, schematic buffer).
 
 Sampling pulse and edges
 ------------------------

@@ -364,3 +364,94 @@ previous level. Double sampling is not built yet, so every finding is open.
      - low
      - The row is set at 196 ns.
      - Open. The double-mode fall-end row.
+
+Offset trim over temperature and the video bus
+----------------------------------------------
+
+A fifth reading took the landed offset trim and the write stimulus. It ran the trimmed-offset
+bench at −20 and 85 C and at 4.5 and 5.5 V (tt, 20 samples, trimmed at 27 C and 5.0 V), and
+reran the ff_hot writes of a sign-off run of CI with the video bus held at the target after
+turn-off. Findings 26 to 31 are built and listed below. Findings 32 to 36 belong to double
+sampling as a mode and to the joint sizing of the delay, sampling buffer and switch, which are
+not built yet, and stay open with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - At ff_hot the minus write at 0.8 V read 99.32 % with the bus held at 0.8 V after
+       turn-off, against 99.73 % when it moved to 2.8 V. Magic extracted 1.44 fF from hold to
+       video in the first drawing against the budget's 0.1 fF, and the far-end move hid it in
+       the worst direction, so the ±0.5 % stretch row was missed while reported as met.
+     - high
+     - Every write case runs with the next level at the far end and at the target, and the
+       write record names it. The switch row is shielded in the core script (vss li over the
+       gates, a met1 vss line, a met2 vss plate over the video side): 0.016 fF extracted. A
+       feedthrough bench on the extracted core steps the bus by 2 V with the switch off. The
+       model takes the next level, with the feedthrough from its block run on the extracted
+       core.
+     - Rows ``rpv_typical``, ``rpv``, ``rpv_tight``, ``rpv_mismatch`` and ``model_rpv`` on both
+       next levels; ``runs/write.csv`` (``make sweep``, 99.551 to 100.308 % over the five
+       corners and both next levels, no write moving by more than 0.005 points between them);
+       rows ``feedthrough`` (±0.2 mV) and ``feedthrough_coupling`` (0.1 fF)
+   * - 27
+     - Trimmed at 27 C, tt sample 9 read +4.64 mV at −20 C and −4.92 mV at 85 C, with 3 and
+       11 of 60 values outside ±2.6 mV. The DAC's step was I_unit/g_m1, and g_m1 falls with
+       temperature.
+     - high
+     - An auxiliary pair on x and the mirror node, each side four of the pair's 3/1 um fingers
+       in series, its gates across a res_high_po ladder from a vref that does not move with
+       temperature: the referred step V_rung · g_m,aux/g_m1 is a ratio of like devices times a
+       fixed fraction of vref.
+     - Row ``offset_trimmed_temperature``: −1.019 to +1.147 mV at −20, 27 and 85 C over the
+       20 samples of tt at 0.8, 1.65 and 2.8 V (``signoff sim signoff/thrensa.toml offset_trim
+       --corner tt --samples 20 --at temp=-20,27,85``, schematic buffer, 2026-12-24)
+   * - 28
+     - The 0.42/17.5 um unit sink moved −4.9 % and +5.4 % from 27 C to −20 and 85 C while its
+       4/2 um diode stayed flat, a third of the drift.
+     - high
+     - The current sinks are gone. The main tail, the auxiliary tail and their diode are one
+       32/4 um PMOS unit, so their gate comes from a diode of the same unit devices.
+     - Rows ``trim_span``, ``trim_span_temperature`` and ``trim_span_supply``
+   * - 29
+     - The 20-sample row passed a step drift up to −7 %/+9 %, the row never left 5.0 V, and at
+       4.5 V, −20 C and 2.8 V XMT left saturation (18.0 against 20.1 uA).
+     - high
+     - A row on the buffer alone without mismatch: the span from code 0 to 31 at 0.8, 1.65 and
+       2.8 V within ±2.5 % of its value at 27 C and 5.0 V, at each corner's own conditions and
+       at −20, 85 C and 4.5, 5.5 V at tt. The tail is eight 32/4 um units at about a seventh of
+       vbp's density.
+     - Rows ``trim_span`` (1.03 % at worst, fs_hot), ``trim_span_temperature`` (1.52 %, sf_hot
+       at −20 C, from a run at all five corners) and ``trim_span_supply`` (−1.13 %, ff_hot at
+       4.5 V) (span bench, ``signoff sim ... span`` at the five corners, 2026-12-24). At 4.5 V,
+       −20 C and 2.8 V each tail unit has 0.237 V across it against a V_dsat of 0.117 V (an
+       operating point of the span deck at tt)
+   * - 30
+     - A ladder of res_high_po moves +3.4 % at 85 C, and a ladder current copied from the
+       reference moves 4.2 %/V.
+     - medium
+     - The ladder hangs from vref, an NMOS diode at the density where its V_GS does not move
+       with temperature, so V_rung is vref/131 and the rungs' coefficient cancels. vref's source
+       is a 16/4 um copy of vbp. res_xhigh_po is not used.
+     - Rows ``trim_span_temperature`` and ``trim_span_supply`` as above
+   * - 31
+     - The auxiliary pair adds its own offset (9.8·√f mV referred at tail fraction f), so 3.5σ
+       reaches 35 to 37 mV against a ±35 mV range. A narrow auxiliary device is not a like
+       device.
+     - medium
+     - f = 1/4 from the pair's own 3/1 um finger, four in series a side. The auxiliary pair
+       adds little (a 15/20 um pair in place of 6/8 um left σ at 11.44 mV against 11.47 mV);
+       the mirror gave about 6.6 mV and is now 48/8 um, which brings σ to 9.66 mV over 60
+       samples. The codes' centre is halfway between taps 15 and 16, so the range is 15.5 steps
+       each way.
+     - ``runs/buffer_codes.csv`` (``make buffer-codes``): code 0 at −34.40 mV or below and code
+       31 at +34.32 mV or above at every corner, steps 2.18 to 2.47 mV, each of one sign, against
+       3.5σ = 33.8 mV (offset bench, ``--samples 60 --seed 7`` at tt, 2026-12-24). The plan's
+       ±38 mV is not reached: with the largest step under 2.5 mV, vref's spread over process
+       leaves ±34.3 mV at sf_hot

@@ -6,7 +6,8 @@ bus onto a 1 pF MIM hold capacitor during the column's 100 ns video interval, on
 line, and a unity-gain two-stage buffer drives the 20 pF column line. The switch PMOS is sized
 against the NMOS so that their injected charges cancel at 1.65 V, and its width is trimmed in
 production by four binary PMOS fingers. The buffer's random offset is trimmed at test too, before
-the switch, by a 5-bit current DAC in its first stage. The main figure is RPV, the held line
+the switch, by a 5-bit code: an auxiliary input pair, built of the main pair's finger, with its
+gates across a resistor ladder, so that a trim set at 27 C holds from −20 to 85 C. The main figure is RPV, the held line
 voltage over the video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every corner.
 
 ```
@@ -17,7 +18,7 @@ voltage over the video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every cor
  trim[3:0] ───────────────────────────────────────────────► │        └──► hold (1 pF MIM)  │
  video ───────────────────────────────────────────────────► └──────────────┬───────────────┘
                                                   output_buffer (PMOS pair, two-stage
- offset[4:0] ───────────────────────────────────► Miller, unity gain, offset DAC) ──► line
+ offset[4:0] ───────────────────────────────────► Miller, unity gain, offset trim) ──► line
 ```
 
 | Pin | Direction | Level | Function |
@@ -111,7 +112,7 @@ Other targets:
 | `make thresholds` | operating point of the switch devices, writes `runs/switch_thresholds.csv` |
 | `make crossings` | edges, step, loop and trim benches at the seven crossings that the corners leave out, writes `runs/crossings.csv` |
 | `make codes` | pedestal at 1.65 V under test conditions at every code and corner, writes `runs/codes.csv` |
-| `make buffer-codes` | the output buffer's offset and XMX's headroom at every offset code and corner, writes `runs/buffer_codes.csv` |
+| `make buffer-codes` | the output buffer's offset and the headroom of XMX and of the auxiliary stack's device on x at every offset code and corner, writes `runs/buffer_codes.csv` |
 | `make offset-samples` | the column's offset at 0.8, 1.65 and 2.8 V before and after trim at test, over 20 fixed-seed mismatch samples at tt, writes `runs/offset_samples.csv` |
 | `make model-sweep` | the column model at every corner and code, video in 10 mV steps, with its parameters from block runs, writes `runs/model_sweep.csv`; transistor writes between the model's table levels go into `runs/model_between.csv` (about 17 minutes on 8 cores) |
 | `make plots` | datasheet plots in `doc/figures/` from the records, and the step, loop and turn-off runs it makes itself |
