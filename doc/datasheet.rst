@@ -451,7 +451,7 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-24 (``runs/crossings.csv``, extracted core, schematic buffer, 56 s with eight benches
+2026-12-25 (``runs/crossings.csv``, extracted core, schematic buffer, 360 s with two benches
 at once) meets every row.
 
 .. list-table:: Worst over the seven crossings
@@ -463,11 +463,11 @@ at once) meets every row.
      - Crossing
    * - SMP fall against SMPB rise
      - ±150 ps
-     - −38.5 ps
+     - −38.4 ps
      - sf at 4.5 V, −20 C
    * - Finger gate against SMPB, codes 7 and 8
      - ±150 ps
-     - +65.6 ps
+     - +69.1 ps
      - ss at 4.5 V, 85 C
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
@@ -479,26 +479,26 @@ at once) meets every row.
      - ff_hot with high R and C
    * - Pedestal after trim at 1.65 V
      - ±2 mV
-     - −0.97 mV
-     - ff at 5.5 V, −20 C
+     - +0.83 mV
+     - ss at 4.5 V, 85 C
    * - Buffer error 2 us after a step
      - ≤ 5 mV
-     - 0.0001 mV
-     - ss at 4.5 V, 85 C
+     - under 0.0001 mV
+     - every crossing
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
-     - 77.0°
-     - ff at 4.5 V, 85 C
+     - 71.8°
+     - ss_cold with low R and C
    * - Buffer phase margin at offset codes 0 and 31
      - ≥ 55°
-     - 78.5°
+     - 73.9°
      - ff at 4.5 V, 85 C
 
-On that extracted core the pedestal at code 8 is 2.2 to 3.2 mV, the trim picks switch code 4
-or 5 and offset code 16 at every crossing, and the trimmed offset is within 0.11 mV. An
-earlier run of the same target on the schematic core with estimated wire loads, before the core
-was drawn and before the offset trim, also met every row, with codes 7 to 9 and a skew within
-−19.3 to +16.0 ps.
+On that extracted core the pedestal at code 8 is 0.02 to 1.08 mV, the trim picks switch code 7
+or 8 and offset code 15 or 16 at every crossing, and the trimmed offset is within −1.04 to
++1.23 mV, half a step either way. Earlier runs of the same target, on the schematic core with
+estimated wire loads before the core was drawn, and on the first drawing with the current-DAC
+trim, also met every row.
 
 Block figures
 -------------
@@ -775,24 +775,27 @@ pedestal together with the feedthrough. The turn-off term is within −52 to +63
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the
-model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-24, 1068 s,
-extracted core, schematic buffer) also compares it with transistor writes at 1.0, 1.45, 1.9 and
-2.5 V, both directions and every corner. There the model is within −0.0098 to +0.0044 points
-of the transistors.
+model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-25, 3101 s
+with seven runs at once, extracted core, schematic buffer) also compares it with transistor
+writes at 1.0, 1.45, 1.9 and 2.5 V, both directions, both next levels and every corner. There
+the model is within −0.0102 to +0.0072 points of the transistors.
 
 .. image:: figures/model.png
 
 The model figure shows the model's RPV from ``make model-sweep`` (``runs/model_sweep.csv``, run
-of 2026-12-24, video in 10 mV steps, parameters from block runs at each corner) at the trimmed
-code, with the write bench's transistor points from ``make sweep`` (``runs/write.csv``,
-extracted core). Over the whole range the model gives 99.72 % (ff_hot, minus write at 0.8 V) to
-100.16 % (sf_hot, plus write just below 1.8 V). The step at 1.8 V is the next pixel's level
-jumping from 2.8 to 0.8 V, which the feedthrough carries onto the held level.
+of 2026-12-25, video in 10 mV steps, parameters from block runs at each corner) at the trimmed
+code, with the next level at the far end and at the target, and the write bench's transistor
+points from ``make sweep`` (``runs/write.csv``, extracted core). Over the whole range the model
+gives 99.544 % (tt, minus write at 0.8 V, bus left at the target) to 100.307 % (sf_hot, plus
+write at 2.8 V). With the next level at the far end the next pixel's level jumps from 2.8 to
+0.8 V at 1.8 V; with 0.016 fF from hold to video that moves the held level by a few tens of uV,
+so the step that the first drawing showed there is gone.
 
 .. image:: figures/model_codes.png
 
-The second figure shows the model at every code at tt. One code moves RPV at 1.65 V by about
-0.04 points, and codes 0 and 15 reach 99.5 % and 101.0 % at 0.8 V.
+The second figure shows the model at every code at tt, with the next level at the far end. One
+code moves RPV at 1.65 V by about 0.04 points, and codes 0 and 15 reach 99.0 % and 100.3 % at
+0.8 V.
 
 Layout
 ------

@@ -512,7 +512,10 @@ The next pixel on the video bus
    --corner tt``, extracted core, 2026-12-24), which misses the ±0.5 % stretch row. On the
    shielded row at ff_hot, code 7, the same write reads 99.605 % and 99.601 %, and no write
    moves by more than 0.005 points between the two next levels (same command at ff_hot). The
-   write record names the next level of each write, and the model writes both.
+   write record names the next level of each write, and the model writes both. With the
+   auxiliary-pair trim, ``make sweep`` (run of 2026-12-24) gives 99.551 to 100.308 % over the
+   five corners and both next levels, and no write moves by more than 0.0045 points between
+   them.
 
 Planted layout faults
    Both patches apply to the new script unchanged, since the gate table they edit did not move.

@@ -319,7 +319,7 @@ def model_plot():
     for axes in panels:
         axes.set_xlabel("video (V)")
         axes.grid(alpha=0.3)
-    figure.suptitle(f"RPV at the trimmed code, model ({run_name('model_sweep.csv')}) "
+    figure.suptitle(f"RPV at the trimmed code, model ({run_name('model_sweep.csv')})\n"
                     f"against the {source('write.csv')} ({run_name('write.csv')})", fontsize=8)
     save(figure, "model")
 
