@@ -179,7 +179,7 @@ negative, since a negative pedestal calls for a wider PMOS. The code above (belo
 then measured too, and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65
 to 0.75 mV at tt on the extracted core (row ``trim_step``).
 
-.. list-table:: Trim at every corner (``make trim``, run of 2026-12-24, extracted core, schematic buffer)
+.. list-table:: Trim at every corner (``make trim``, run of 2026-12-25, extracted core, schematic buffer)
    :header-rows: 1
 
    * - Corner
@@ -192,39 +192,39 @@ to 0.75 mV at tt on the extracted core (row ``trim_step``).
      - 15
      - −1.120
      - 7
-     - 0.353
-     - −0.231
+     - 0.355
+     - −0.230
    * - ss_cold (4.5 V, −20 C)
      - 16
      - 1.238
      - 8
-     - 0.325
-     - 0.325
+     - 0.324
+     - 0.324
    * - ff_hot (5.5 V, 85 C)
      - 16
      - 1.003
      - 7
-     - 0.571
-     - −0.166
+     - 0.573
+     - −0.164
    * - sf_hot (4.5 V, 85 C)
      - 16
      - 1.074
      - 8
-     - 0.508
-     - 0.508
+     - 0.509
+     - 0.509
    * - fs_hot (4.5 V, 85 C)
      - 15
      - −0.959
      - 7
      - 1.383
-     - 0.795
+     - 0.794
 
 Without mismatch the buffer alone reads +1.00 to +1.51 mV at code 16 and −0.96 to −1.24 mV at
 code 15 over the corners (``runs/buffer_codes.csv``), half a step each way, since the codes'
 centre sits between them. In the column the trim keeps the
 nearer and leaves 0.96 to 1.24 mV. The codes are found at 5.0 V and 27 C and then held at the
 corner's own supply and temperature, so the trimmed pedestal is not zero at the corners. It
-stays inside ±2 mV. On the extracted core the pedestal at code 8 is 0.33 to 1.38 mV, since the
+stays inside ±2 mV. On the extracted core the pedestal at code 8 is 0.32 to 1.38 mV, since the
 shielded switch row leaves 0.016 fF from hold to video, and the switch trim settles at codes 7
 and 8, one code from the design point.
 
@@ -235,7 +235,7 @@ and 8, one code from the design point.
 The second figure shows the pedestal at 1.65 V under test conditions for each of the 16 codes,
 with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv``, run of
 2026-12-25, extracted core). It rises steadily with the code, from −5.30 to −3.86 mV at code 0 to
-+3.91 to +5.97 mV at code 15, in steps of 0.49 to 0.81 mV.
++3.90 to +5.97 mV at code 15, in steps of 0.49 to 0.81 mV.
 
 Characteristics
 ---------------
@@ -451,7 +451,7 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-25 (``runs/crossings.csv``, extracted core, schematic buffer, 360 s with two benches
+2026-12-25 (``runs/crossings.csv``, extracted core, schematic buffer, 67 s with eight benches
 at once) meets every row.
 
 .. list-table:: Worst over the seven crossings
@@ -494,7 +494,7 @@ at once) meets every row.
      - 73.9°
      - ff at 4.5 V, 85 C
 
-On that extracted core the pedestal at code 8 is 0.02 to 1.08 mV, the trim picks switch code 7
+On that extracted core the pedestal at code 8 is 0.03 to 1.08 mV, the trim picks switch code 7
 or 8 and offset code 15 or 16 at every crossing, and the trimmed offset is within −1.04 to
 +1.23 mV, half a step either way. Earlier runs of the same target, on the schematic core with
 estimated wire loads before the core was drawn, and on the first drawing with the current-DAC

@@ -156,9 +156,9 @@ Trim that follows the pair's gm
    core, schematic buffer, 2026-12-24). The codes chosen run from 9 to 24.
 
 The worst write with the auxiliary trim
-   The worst write of ``make sweep`` (run of 2026-12-24, extracted core, schematic buffer) is
-   the minus write to 0.8 V at tt with the bus left at the target (switch code 7, offset code
-   15, RPV 99.551 %; 99.555 % with the bus at the far end). Rerun from its own deck with the hold
+   The worst write of ``make sweep`` (run of 2026-12-24 with the 1 ns step, extracted core,
+   schematic buffer) is the minus write to 0.8 V at tt with the bus left at the target (switch
+   code 7, offset code 15, RPV 99.551 %; 99.555 % with the bus at the far end). Rerun from its own deck with the hold
    node, SMP, SMPB, line and video saved, SMP is above 50 % from 2.701 to 2.773 us and SMPB
    crosses with it. The hold node is at 800.0 mV from 2.74 us and at 798.45 mV 1 ns after
    turn-off. The bus stays at 0.8 V, so nothing couples after that. The hold node falls to
@@ -513,7 +513,7 @@ The next pixel on the video bus
    shielded row at ff_hot, code 7, the same write reads 99.605 % and 99.601 %, and no write
    moves by more than 0.005 points between the two next levels (same command at ff_hot). The
    write record names the next level of each write, and the model writes both. With the
-   auxiliary-pair trim, ``make sweep`` (run of 2026-12-24) gives 99.551 to 100.308 % over the
+   auxiliary-pair trim, ``make sweep`` (run of 2026-12-25) gives 99.551 to 100.308 % over the
    five corners and both next levels, and no write moves by more than 0.0045 points between
    them.
 
