@@ -108,7 +108,7 @@ nulling resistor, with 20 uA in the first stage and 100 uA in the second. Beside
 an auxiliary pair with a 5 uA tail, its gates across a resistor ladder, trims the buffer's offset
 by a 5-bit code (see Production trim).
 
-.. list-table:: Timing of one write, over the five corners (sign-off run of CI, 2026-12-24, extracted core)
+.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit 249baa2, 2026-12-25, extracted core)
    :header-rows: 1
 
    * - Interval
@@ -127,24 +127,24 @@ by a 5-bit code (see Production trim).
      - from the strobe to 100 ns after it
      - the next pixel's level may follow
    * - Line within 5 mV of its level after a 2 V step
-     - 0.50 to 0.93 us
+     - 0.48 to 0.97 us
      - step bench, schematic buffer
    * - Line period
      - 2.5 us
      - one sample a line
 
-With the switch open, the video bus still reaches the hold node through 1.44 fF of the switch
-row's straps, so the held level moves by 1.42 mV per volt that the video moves afterwards (tt,
-model bench). The RPV rows are taken with the next pixel at the far end of the video range, which
-is the worst case for this coupling at 0.8 and 2.8 V, and the trim nulls it at 1.65 V together
-with the switch's charge injection.
+With the switch open, the video bus still reaches the hold node through the switch row, which
+is shielded so that 0.016 fF remains (row ``feedthrough_coupling``). The held level moves by
+0.015 mV per volt that the video moves afterwards (tt, model bench), 0.036 mV at most for a 2 V
+move at any corner (row ``feedthrough``). Every RPV row takes each write twice, with the next
+pixel at the far end of the video range and with the bus left at the target.
 
 .. image:: figures/turnoff.png
 
 The turn-off figure is made by ``make plots`` from the edges bench's circuit on the extracted
-core at tt, code 8 (run of 2026-12-24). SMP falls from 90 % to 10 % in 0.30 ns, SMPB rises with
-it, and the hold node dips by about 1.7 mV while the NMOS still conducts, then settles about
-0.95 mV above 1.65 V.
+core at tt, code 8 (run of 2026-12-25). SMP falls from 90 % to 10 % in 0.30 ns, SMPB rises with
+it, and the hold node dips by about 1.5 mV while the NMOS still conducts, then settles about
+0.3 mV above 1.65 V.
 
 Production trim
 ---------------
@@ -240,7 +240,7 @@ with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv`
 Characteristics
 ---------------
 
-.. list-table:: Sign-off run of CI, 2026-12-24, worst over the five corners
+.. list-table:: Sign-off run of CI at commit 249baa2, 2026-12-25, worst over the five corners
    :header-rows: 1
 
    * - Parameter
@@ -248,29 +248,29 @@ Characteristics
      - Worst
      - Corner
      - Source
-   * - RPV after trim, typical corner alone
+   * - RPV after trim, typical corner alone, both next levels
      - 99 to 101 %
-     - 99.83 %
+     - 99.55 %
      - tt
      - extracted core
-   * - RPV after trim, 0.8 to 2.8 V, both feeding directions
+   * - RPV after trim, 0.8 to 2.8 V, both feeding directions, both next levels
      - 99 to 101 %
-     - 99.73 %
-     - ff_hot
+     - 99.55 %
+     - tt
      - extracted core
    * - RPV after trim within 100 ± 0.5 % (stretch)
      - 99.5 to 100.5 %
-     - 99.73 %
-     - ff_hot
+     - 99.55 %
+     - tt
      - extracted core
    * - Pedestal after trim at 1.65 V
      - ±2 mV
-     - 0.77 mV
-     - sf_hot
+     - 0.79 mV
+     - fs_hot
      - extracted core
    * - SMP fall against SMPB rise, 50 % points
      - ±150 ps
-     - −29.4 ps
+     - −29.5 ps
      - sf_hot
      - extracted core
    * - SMP fall time, 90 to 10 %
@@ -280,22 +280,32 @@ Characteristics
      - extracted core
    * - Finger gate rise against SMPB rise, codes 7 and 8 (project row)
      - ±150 ps
-     - +56.4 ps (g2)
+     - +59.5 ps (g2)
      - fs_hot
      - extracted core
-   * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes
+   * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes (project row)
      - 0.2 to 1.0 mV
-     - 0.94 mV (least 0.57 mV)
+     - 0.81 mV (least 0.49 mV)
      - ff_hot
+     - extracted core
+   * - Hold move for a 2 V video step with the switch open (project row)
+     - ±0.2 mV
+     - −0.036 mV
+     - ff_hot
+     - extracted core
+   * - Hold to video coupling, extracted (stretch)
+     - ≤ 0.1 fF
+     - 0.016 fF
+     - every corner
      - extracted core
    * - SMP fall end after the strobe
      - ≤ 98 ns
-     - 84.7 ns
+     - 84.8 ns
      - ss_cold
      - extracted core
    * - SMP fall end, high capacitance at 5.5 V
      - ≤ 98 ns
-     - 81.7 ns
+     - 81.8 ns
      - ss_cold at 5.5 V
      - extracted core
    * - Sampling pulse width t_w (stretch, reported)
@@ -305,73 +315,91 @@ Characteristics
      - extracted core
    * - Pedestal at code 8, before trim (stretch, reported)
      - none
-     - 2.25 to 3.55 mV
+     - 0.32 to 1.38 mV
      - ss_cold to fs_hot
      - extracted core
    * - Switch trim code (stretch, reported)
      - none
-     - 4, 5 at sf_hot
+     - 7, 8 at ss_cold and sf_hot
      - every corner
      - extracted core
    * - Offset code (stretch, reported)
      - none
-     - 16
+     - 15 at tt and fs_hot, 16 elsewhere
      - every corner
      - extracted core, schematic buffer
    * - Line less video in track at 1.65 V after the offset trim (stretch, reported)
      - none
-     - −0.19 to +0.06 mV
-     - fs_hot, sf_hot
+     - −1.12 to +1.24 mV
+     - tt, ss_cold
      - extracted core, schematic buffer
    * - Buffer error 2 us after a 0.8 to 2.8 V step into 20 pF
      - ≤ 5 mV
-     - 0.0001 mV
-     - ss_cold
+     - under 0.0001 mV
+     - every corner
      - schematic
    * - Line within 5 mV after a 0.8 to 2.8 V step and back (stretch)
      - ≤ 2 us
-     - 0.93 us
-     - fs_hot
+     - 0.97 us
+     - ff_hot
      - schematic
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
-     - 73.3°
+     - 67.5°
      - ff_hot
      - schematic
    * - Buffer phase margin at offset codes 0 and 31 (project row)
      - ≥ 55°
-     - 75.5°
+     - 70.3°
      - ff_hot
      - schematic
+   * - Offset trim span, code 0 to 31, against the same process at 27 C and 5.0 V (stretch)
+     - ±2.5 %
+     - +1.03 %
+     - fs_hot
+     - schematic buffer
+   * - Offset trim span at −20 and 85 C against 27 C (stretch)
+     - ±2.5 %
+     - −0.79 %
+     - tt at −20 C
+     - schematic buffer
+   * - Offset trim span at 4.5 and 5.5 V against 5.0 V (stretch)
+     - ±2.5 %
+     - +0.41 %
+     - tt at 4.5 V
+     - schematic buffer
    * - Power at 5.0 V, one sample a line, bias reference included
      - ≤ 1.2 mW
-     - 0.75 mW
+     - 0.91 mW
      - tt
      - schematic
    * - Line noise, rms, estimate from .noise plus kT/C (stretch, reported)
      - none
-     - 139.9 uV (129.7 uV at ss_cold)
+     - 129.0 uV (115.3 uV at ss_cold)
      - tt
      - schematic
-   * - Model RPV less transistor RPV, ten writes a corner
+   * - Model RPV less transistor RPV, twenty writes a corner
      - ±0.2 points
-     - −0.0095 points
+     - −0.0127 points
      - ff_hot
      - model against extracted core
-   * - Model RPV after trim, 0.8 to 2.8 V, both directions (project row)
+   * - Model RPV after trim, 0.8 to 2.8 V, both directions, both next levels (project row)
      - 99 to 101 %
-     - 99.72 %
-     - ff_hot
+     - 99.54 %
+     - tt
      - model
 
-Stretch rows are printed by the sign-off and gate nothing. The mismatch rows are in the Mismatch
-section below. In the column's rows only the core is extracted, and the other blocks are
-schematics. The core alone, driven by the sampling buffer, gives an SMP fall of 0.30 to 0.40 ns
-in the core's own sign-off. The pixel write sweep at every corner (``make sweep``, run of
-2026-12-24, extracted core, schematic buffer) gives RPV from 99.73 % (ff_hot, minus write at
-0.8 V) to 100.15 % (sf_hot, plus write at 1.65 V). Plus writes read higher than minus writes by
-0.07 to 0.19 points, which is the charge that the buffer's input pair draws from the isolated hold node while
-it is still slewing.
+Stretch rows are printed by the sign-off and gate nothing; every stretch row with a limit is met.
+The mismatch rows are in the Mismatch section below. In the column's rows only the core is
+extracted, and the other blocks are schematics. The core alone, driven by the sampling buffer,
+gives an SMP fall of 0.30 to 0.40 ns in the core's own sign-off. The pixel write sweep at every
+corner (``make sweep``, run of 2026-12-25, extracted core, schematic buffer) gives RPV from
+99.551 % (tt, minus write at 0.8 V, bus left at the target) to 100.308 % (sf_hot, plus write at
+2.8 V), on both next levels; no write moves by more than 0.0045 points between them. Plus writes
+read higher than minus writes by 0.08 to 0.21 points, which is the charge that the buffer's
+input pair draws from the isolated hold node while it is still slewing. The lowest writes are
+at tt and fs_hot, where the offset trim chooses code 15 and leaves −1.12 and −0.96 mV, half a
+step, on a part without mismatch.
 
 .. image:: figures/rpv.png
 
@@ -383,7 +411,7 @@ as a vertical line, so rows of the project's own run the kit's mismatch models a
 seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
 are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI, 2026-12-24)
+.. list-table:: Mismatch at tt (sign-off run of CI at commit 249baa2, 2026-12-25)
    :header-rows: 1
 
    * - Figure
@@ -392,31 +420,35 @@ are printed.
      - Netlist
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
      - 20
-     - −14.5 to −8.2 ps
+     - −14.6 to −8.2 ps
      - extracted core
    * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
      - 20
-     - −0.31 to −0.22 mV
+     - −0.28 to −0.16 mV
      - extracted core
    * - Output buffer input-referred offset at 1.65 V, code 16 (row buffer_offset)
      - 20
-     - σ 9.35 mV
+     - σ 10.63 mV (σ 9.66 mV over 60 samples of seed 7, a run made while designing)
      - schematic buffer
    * - Line less video in track at 1.65 V, offset code 16 (row offset_untrimmed_mismatch)
      - 20
-     - σ 9.91 mV, −12.5 to +28.1 mV
+     - σ 9.39 mV, −17.75 to +15.81 mV
      - extracted core, schematic buffer
    * - Offset code chosen at test (row offset_code_mismatch)
      - 20
-     - 4 to 21
+     - 9 to 24
      - extracted core, schematic buffer
    * - Line less video in track at 0.8, 1.65 and 2.8 V after both trims (row offset_trimmed, ±2.6 mV)
      - 20
-     - −1.08 to +1.21 mV in all 60 readings
+     - −0.93 to +1.11 mV in all 60 readings
      - extracted core, schematic buffer
-   * - RPV after both trims (row rpv_mismatch, 99 to 101 %)
+   * - The same at −20 and 85 C, codes found at 27 C and 5.0 V (row offset_trimmed_temperature, ±2.6 mV, stretch)
+     - 20
+     - −1.02 to +1.15 mV in all 120 readings
+     - extracted core, schematic buffer
+   * - RPV after both trims, both next levels (row rpv_mismatch, 99 to 101 %)
      - 10
-     - 99.71 to 100.14 %, every sample inside
+     - 99.60 to 100.24 %, every sample inside
      - extracted core, schematic buffer
 
 The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
@@ -435,13 +467,16 @@ trimmed-offset bench's steps on the same seeds. Before trim the offset spans −
 2.8 V. After trim it spans −0.93 to +1.11 mV (σ 0.54 to 0.55 mV at each level), no sample moves
 by more than 0.12 mV from its 1.65 V offset, and the offset codes run from 9 to 24. The switch
 trim keeps code 7 in every sample, because its differential read does not see the offset. The
-20 seeds give σ 9.39 mV, while 60 samples (seed 7) give 9.66 mV, which is the figure that the
-trim's range is held against.
+column's 20 seeds give σ 9.39 mV, and the buffer alone gives σ 10.63 mV over the same seeds (a
+different draw, since the column holds more devices) and 9.66 mV over 60 samples of seed 7. The
+trim's range, ±34.3 mV at the narrowest corner, is 3.55σ of the 60-sample figure and 3.5σ of
+all 100 samples pooled (σ 9.81 mV): it just covers 3.5σ, with no margin beyond.
 
 The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
 ``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.019 to
 +1.147 mV at −20, 27 and 85 C (``signoff sim signoff/thrensa.toml offset_trim --corner tt
---samples 20 --at temp=-20,27,85``, run of 2026-12-24).
+--samples 20 --at temp=-20,27,85``, run of 2026-12-24), and −1.02 to +1.15 mV at −20 and 85 C in
+the sign-off run of CI.
 
 Crossings
 ---------
@@ -506,7 +541,7 @@ Block figures
 The pulse figures come from the edges bench on the extracted core, and the settle times from
 the step bench, the loop figures from the loop bench (schematic buffer), and the slew, kick,
 feedthrough, R_on and C_H figures from the model bench's block runs, all in the sign-off run of
-CI, with the core extracted and the buffer as a schematic.
+CI at commit 249baa2 (2026-12-25), with the core extracted and the buffer as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -518,68 +553,68 @@ CI, with the core extracted and the buffer as a schematic.
      - sf_hot
      - fs_hot
    * - Pulse width t_w (ns), edges bench
-     - 72.2
+     - 72.3
      - 83.8
      - 61.4
      - 69.6
-     - 78.2
+     - 78.3
    * - Strobe to SMP at 90 % (ns), edges bench
      - 0.99
      - 1.02
      - 0.98
-     - 1.19
+     - 1.18
      - 1.22
    * - SMP fall, 90 to 10 % (ns), edges bench
      - 0.30
      - 0.30
-     - 0.31
+     - 0.32
      - 0.37
      - 0.39
    * - Finger gates g3 (code 8) and g0, g1, g2 (code 7) against SMPB (ps), edges bench
-     - +18.5, −15.4, +3.8, +39.2
-     - +18.1, −9.5, +15.7, +46.3
-     - +19.6, −22.7, −11.3, +32.9
-     - +23.5, −19.0, +10.3, +51.2
-     - +32.2, −11.6, +17.5, +56.4
+     - +21.9, −14.2, +5.5, +41.9
+     - +21.6, −8.5, +17.8, +49.4
+     - +22.8, −21.6, −9.7, +35.5
+     - +27.9, −17.4, +12.6, +54.7
+     - +36.3, −10.1, +19.4, +59.5
    * - Line within 5 mV after the step, up / down (us), step bench
-     - 0.85 / 0.61
-     - 0.75 / 0.71
-     - 0.85 / 0.50
-     - 0.92 / 0.64
-     - 0.93 / 0.62
+     - 0.85 / 0.48
+     - 0.86 / 0.55
+     - 0.97 / 0.56
+     - 0.89 / 0.51
+     - 0.91 / 0.50
    * - Buffer unity-gain frequency (MHz), loop bench, line ladder
-     - 1.76
-     - 1.72
-     - 1.81
-     - 1.55
-     - 1.57
+     - 1.83
+     - 1.86
+     - 1.89
+     - 1.60
+     - 1.62
    * - Buffer DC gain at 1.65 V (dB), loop bench
-     - 90.3
-     - 92.2
-     - 87.7
-     - 88.5
+     - 89.8
+     - 91.3
+     - 87.0
      - 88.1
+     - 87.7
    * - Phase margin at offset codes 0 / 31 (deg), loop bench, line ladder
-     - 80.7 / 80.6
-     - 85.4 / 85.3
-     - 75.7 / 75.5
-     - 79.0 / 78.9
-     - 78.6 / 78.4
+     - 76.2 / 76.2
+     - 81.6 / 81.6
+     - 70.3 / 70.3
+     - 74.4 / 74.3
+     - 73.9 / 73.9
    * - Buffer slew up / down (V/us), model bench
-     - 3.9 / 4.8
-     - 3.9 / 4.2
-     - 3.9 / 5.4
-     - 3.8 / 4.6
-     - 3.7 / 4.7
+     - 3.9 / 5.8
+     - 3.9 / 5.5
+     - 3.9 / 6.9
+     - 3.7 / 5.5
+     - 3.6 / 5.6
    * - Buffer input kick after a 2 V step, plus / minus (mV), model bench
-     - 2.46 / −0.98
-     - 1.89 / −0.77
-     - 3.09 / −1.24
-     - 2.57 / −1.10
-     - 2.62 / −1.10
+     - 2.56 / −1.02
+     - 2.10 / −0.86
+     - 3.25 / −1.35
+     - 2.74 / −1.16
+     - 2.73 / −1.15
    * - Line noise, rms: buffer / kT/C / total (uV), noise bench
-     - 124.2 / 64.4 / 139.9
-     - 117.1 / 55.8 / 129.7
+     - 111.8 / 64.4 / 129.0
+     - 100.9 / 55.8 / 115.3
      - not run
      - not run
      - not run
@@ -592,11 +627,10 @@ its kT/C, sampled at turn-off and carried to the line at unity gain.
 
 .. image:: figures/loop.png
 
-Both figures are made by ``make plots`` (run of 2026-12-24) from the step and loop benches'
-circuits at the five corners, with the buffer as a schematic. The driven end of the line
-overshoots the rising step by 0.01 to 0.29 V before it settles. The loop bench's line-ladder
-case crosses unity gain at 1.55 to 1.81 MHz with 75.6 to 85.4° of margin. The phase-margin row
-takes the worse of that case and a lumped 20 pF load, 73.3° at ff_hot.
+Both figures are made by ``make plots`` (run of 2026-12-25) from the step and loop benches'
+circuits at the five corners, with the buffer as a schematic. The loop bench's line-ladder
+case crosses unity gain at 1.60 to 1.89 MHz with 70.3 to 81.6° of margin. The phase-margin row
+takes the worse of that case and a lumped 20 pF load, 67.5° at ff_hot.
 
 Column model
 ------------
@@ -661,10 +695,12 @@ own netlists (extracted core, other blocks as schematics):
   rates (20 to 80 % of a 2 V step) and its pole (10 to 90 % of a 20 mV step).
 
 The bench first trims the column at test and passes both codes to the block runs and to the
-model, so the buffer's offset in the model is the one at the trimmed offset code. It then runs the ten transistor writes of the write bench itself and prints
-``rpv_delta_pts``, the model's RPV less the transistors', for each of them.
+model, so the buffer's offset in the model is the one at the trimmed offset code. It then runs
+the twenty transistor writes of the write bench itself, each with the next level at the far end
+and at the target, and prints ``rpv_delta_pts``, the model's RPV less the transistors', for each
+of them.
 
-.. list-table:: Model against transistors (sign-off run of CI, 2026-12-24, extracted core, ten writes a corner)
+.. list-table:: Model against transistors (sign-off run of CI at commit 249baa2, 2026-12-25, extracted core, twenty writes a corner)
    :header-rows: 1
 
    * - Corner
@@ -673,30 +709,30 @@ model, so the buffer's offset in the model is the one at the trimmed offset code
      - Model RPV (%)
      - Model less transistors (points)
    * - tt
-     - 4
-     - 99.83 to 100.08
-     - 99.83 to 100.08
-     - −0.008 to −0.000
+     - 7
+     - 99.55 to 100.18
+     - 99.54 to 100.18
+     - −0.010 to −0.001
    * - ss_cold
-     - 4
-     - 99.89 to 100.09
-     - 99.89 to 100.09
-     - −0.006 to −0.001
+     - 8
+     - 99.98 to 100.27
+     - 99.98 to 100.27
+     - −0.008 to −0.000
    * - ff_hot
-     - 4
-     - 99.73 to 100.07
-     - 99.72 to 100.07
-     - −0.009 to −0.001
+     - 7
+     - 99.72 to 100.30
+     - 99.71 to 100.29
+     - −0.013 to −0.001
    * - sf_hot
-     - 5
-     - 99.90 to 100.15
-     - 99.90 to 100.15
-     - −0.006 to −0.001
+     - 8
+     - 99.88 to 100.31
+     - 99.88 to 100.31
+     - −0.009 to −0.000
    * - fs_hot
-     - 4
-     - 99.88 to 100.13
-     - 99.87 to 100.13
-     - −0.006 to −0.000
+     - 7
+     - 99.63 to 100.24
+     - 99.62 to 100.23
+     - −0.009 to −0.000
 
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
 row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
@@ -715,63 +751,64 @@ sign-off run shows.
      - sf_hot
      - fs_hot
    * - C_H (pF)
-     - 1.018
-     - 1.143
+     - 1.019
+     - 1.144
      - 0.901
-     - 1.018
-     - 1.018
+     - 1.019
+     - 1.019
    * - R_on at 0.8 / 1.6 / 2.8 V (kohm)
-     - 1.25 / 1.45 / 1.76
-     - 1.22 / 1.53 / 2.66
-     - 1.34 / 1.46 / 1.56
-     - 1.56 / 1.88 / 2.44
-     - 1.70 / 1.99 / 3.10
+     - 1.25 / 1.43 / 1.46
+     - 1.22 / 1.52 / 1.88
+     - 1.34 / 1.42 / 1.33
+     - 1.56 / 1.84 / 1.97
+     - 1.70 / 1.87 / 2.29
    * - Pedestal at 0.8 / 1.65 / 2.8 V, trimmed code (mV)
-     - −3.19 / −1.93 / +0.95
-     - −2.35 / −1.32 / +1.35
-     - −4.18 / −2.56 / +0.64
-     - −2.20 / −0.88 / +2.35
-     - −2.47 / −0.90 / +2.11
+     - −1.54 / −0.28 / +3.51
+     - −0.59 / +0.29 / +4.18
+     - −1.98 / −0.23 / +3.97
+     - −0.89 / +0.46 / +4.75
+     - −1.05 / +0.75 / +4.85
    * - Feedthrough (mV/V)
-     - 1.42
-     - 1.26
-     - 1.60
-     - 1.42
-     - 1.42
+     - 0.0147
+     - 0.0139
+     - 0.0156
+     - 0.0149
+     - 0.0147
    * - Kick after a 2 V step, plus / minus (mV)
-     - 2.46 / −0.98
-     - 1.89 / −0.77
-     - 3.09 / −1.24
-     - 2.57 / −1.10
-     - 2.62 / −1.10
-   * - Buffer offset at 0.8 / 1.6 / 2.8 V (mV)
-     - −0.06 / −0.04 / −0.01
-     - −0.06 / −0.01 / +0.13
-     - −0.06 / −0.04 / −0.00
-     - +0.04 / +0.06 / +0.26
-     - −0.29 / −0.19 / −0.07
+     - 2.56 / −1.02
+     - 2.10 / −0.86
+     - 3.25 / −1.35
+     - 2.74 / −1.16
+     - 2.73 / −1.15
+   * - Buffer offset at 0.8 / 1.6 / 2.8 V, trimmed offset code (mV)
+     - −1.08 / −1.12 / −1.14
+     - +1.26 / +1.24 / +1.28
+     - +1.00 / +1.00 / +1.02
+     - +1.09 / +1.07 / +1.09
+     - −0.82 / −0.95 / −1.02
    * - Slew up / down (V/us)
-     - 3.9 / 4.8
-     - 3.9 / 4.2
-     - 3.9 / 5.4
-     - 3.8 / 4.6
-     - 3.7 / 4.7
+     - 3.9 / 5.8
+     - 3.9 / 5.5
+     - 3.9 / 6.9
+     - 3.7 / 5.5
+     - 3.6 / 5.6
    * - Line pole τ (ns)
+     - 68
+     - 74
+     - 61
      - 76
-     - 85
-     - 69
-     - 85
-     - 83
+     - 75
    * - t_w (ns)
-     - 72.1
+     - 72.2
      - 83.7
-     - 61.3
+     - 61.4
      - 69.5
-     - 78.1
+     - 78.2
 
 The pedestal in this table is read on the hold node 5 ns after SMP falls, before the video
-moves. The trim reads the line after the video has moved 1.15 V, so at 1.65 V it nulls this
-pedestal together with the feedthrough. The turn-off term is within −52 to +63 uV at every corner.
+moves. The trim reads the line after the video has moved 1.15 V, which with the shielded row
+adds under 0.02 mV, so at 1.65 V it nulls this pedestal nearly alone, to within the switch
+code's step. The turn-off term is within −60 to +64 uV at every corner.
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the

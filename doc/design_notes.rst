@@ -193,7 +193,11 @@ Trim range one step short above the centre
    the positive side stopped at +33.2 mV at sf_hot against 33.8 mV. The rung from tap 15 to tap
    16 is now two halves, each of two rungs in parallel, and XAA sits where they meet: 15.5 steps
    each way, made of like rungs. Without mismatch the offset at code 16 is then half a step,
-   +1.0 to +1.5 mV, and the trim picks code 15 or 16.
+   +1.0 to +1.5 mV, and the trim picks code 15 or 16. The margin is nil: the buffer alone gives
+   σ 10.63 mV over seeds 1 to 20 in the sign-off run of CI at commit 249baa2, and pooled with the
+   column's 9.39 mV over its own draw of those seeds and the 60 samples of seed 7, σ is 9.81 mV
+   and 3.5σ 34.3 mV, against ±34.3 mV at sf_hot. A wider range would need a larger largest step
+   or a vref that does not follow the process.
 
 The step follows vref over process
    vref is 1.278 V at sf_hot and 1.407 V at fs_hot, at 27 C and 5.0 V, while the current of its
@@ -531,7 +535,8 @@ What the hold node carries at tt
    ``signoff sim signoff/thrensa.toml model --corner tt``, 2026-12-24). With nothing to slew, the
    switch leaves −3.19 mV at 0.8 V, −1.93 mV at 1.65 V and +0.95 mV at 2.8 V, 5 ns after SMP
    falls. The video's move to the far end then adds 1.42 mV per volt through the 1.44 fF of the
-   row's straps, and the buffer's input pair adds +2.46 mV after a 2 V plus step and −0.98 mV
+   first drawing's straps (0.0147 mV per volt through the shielded row, sign-off run of CI at
+   commit 249baa2), and the buffer's input pair adds +2.46 mV after a 2 V plus step and −0.98 mV
    after a 2 V minus step while it slews. At 1.65 V the trim nulls the sum of the first two
    (−1.93 + 1.63 mV), not the injection alone. The model keeps the three terms apart, so a chip
    simulation whose next pixel is not at the far end still gets the hold node right. The
@@ -588,9 +593,25 @@ Line noise is an estimate
    the integral does not converge, because the output stage's noise runs on above 1 GHz into the
    small capacitance ahead of the first lumped section. At tt the buffer gives 124.2 uV rms and
    kT/C 64.4 uV, 139.9 uV in all, and at ss_cold 117.1, 55.8 and 129.7 uV (sign-off run of CI,
-   2026-12-24, schematic buffer). The flicker noise of the mirror and the input pair dominates.
+   2026-12-24, schematic buffer, current-DAC trim). The flicker noise of the mirror and the input
+   pair dominates. With the auxiliary-pair trim and the 48/8 mirror the buffer gives 111.8 uV and
+   129.0 uV in all at tt, and 100.9 and 115.3 uV at ss_cold (sign-off run of CI at commit
+   249baa2).
    Before the offset trim was added, with the 8/2 mirror, XMX and XMM gave about 74 uV each and
    the pair about 45 uV each, 144.8 uV in all at tt. The nulling resistor gives 15.9 uV, so the
    kit's poly resistor does make noise, and the bench stops if it reads none. The bench selects the
    Sparse 1.3 solver, since KLU breaks ``.noise``, and no device's contribution is negative.
 
+Sign-off run time
+-----------------
+
+CI over 25 minutes after the next-level writes
+   Writing every case with both next levels doubled the write, mismatch-RPV and model benches,
+   and the trimmed-offset rows at −20 and 85 C added 40 trimmed samples. The sign-off run of CI
+   at commit 0f3ff84 took 1674 s on 8 cores, over the 25 minutes allowed: 1226 s of rows, all 8
+   cores busy, and 402 s of planted faults, where the mirror fault reruns the model bench at the
+   five corners. The column transients now step at most 2 ns instead of 1 ns. Rerun at 2 ns, the
+   CI run's twenty writes at tt, ff_hot and fs_hot moved by at most 10 uV (0.0004 points at
+   2.8 V), its pedestal reads by 1 uV and the model bench's hold runs at tt by 11 uV, and a write
+   took about 60 % of the time. The next run of CI, at commit 249baa2, took 1022 s (787 s of
+   rows, 181 s of faults).

@@ -34,41 +34,50 @@ voltage over the video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every cor
 
 ## Results
 
-All figures come from the sign-off run of CI on 2026-12-24 at commit cc91102 (`bash .ci/run` on
-a clean clone, `signoff run` on `signoff/core.toml` and `signoff/thrensa.toml`), after both
-trims and without mismatch unless stated. The core is simulated as extracted from its layout
-(Magic, capacitance only), and the other blocks as schematics. The model rows compare the
-real-number model in `model/column.sv`, with its parameters from block runs at the same corner,
-with the transistor writes. The core's configuration (DRC clean in the KLayout deck and Magic's
-rules, LVS match) and the column's both end SIGNOFF PASS, and every row below is met.
+All figures come from the sign-off run of CI on 2026-12-25 at commit 249baa2 (`bash .ci/run` on
+a clean clone with an empty HOME and the distribution's `python3` first on PATH, `signoff run`
+on `signoff/core.toml` and `signoff/thrensa.toml`), after both trims and without mismatch unless
+stated. The core is simulated as extracted from its layout (Magic, capacitance only), and the
+other blocks as schematics. The model rows compare the real-number model in `model/column.sv`,
+with its parameters from block runs at the same corner, with the transistor writes. Every RPV
+row takes each write twice, with the next pixel's level on the video bus at the far end of the
+range and at the target. The core's configuration (DRC clean in the KLayout deck and Magic's
+rules, LVS match) and the column's both end SIGNOFF PASS, and every row below is met, the
+stretch rows included.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| RPV, typical corner | 99 to 101 % | 99.83 % | tt | extracted core |
-| RPV, every corner | 99 to 101 % | 99.73 % | ff_hot | extracted core |
-| Pedestal after trim at 1.65 V | ±2 mV | 0.77 mV | sf_hot | extracted core |
-| SMP fall against SMPB rise | ±150 ps | −29.4 ps | sf_hot | extracted core |
+| RPV, typical corner | 99 to 101 % | 99.55 % | tt | extracted core |
+| RPV, every corner | 99 to 101 % | 99.55 % | tt | extracted core |
+| Pedestal after trim at 1.65 V | ±2 mV | 0.79 mV | fs_hot | extracted core |
+| SMP fall against SMPB rise | ±150 ps | −29.5 ps | sf_hot | extracted core |
 | SMP fall time, 90 to 10 % | ≤ 2 ns | 0.39 ns | fs_hot | extracted core |
 | SMP fall time, core alone driven by the sampling buffer | ≤ 2 ns | 0.40 ns | fs_hot | extracted core |
-| Buffer error 2 us after a 0.8 to 2.8 V step | ≤ 5 mV | 0.0001 mV | ss_cold | schematic |
-| Buffer phase margin, 20 pF line | ≥ 55° | 73.3° | ff_hot | schematic |
-| Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.75 mW | tt | schematic |
-| Model RPV against the transistors | ±0.2 points | −0.0095 points | ff_hot | model against extracted core |
-| Model RPV after trim (project row) | 99 to 101 % | 99.72 % | ff_hot | model |
-| Trim step at 1.65 V, all 16 codes (project row) | 0.2 to 1.0 mV | 0.94 mV | ff_hot | extracted core |
-| Every enabled finger gate against SMPB, codes 7 and 8 (project row) | ±150 ps | +56.4 ps | fs_hot | extracted core |
-| Buffer phase margin at offset codes 0 and 31 (project row) | ≥ 55° | 75.5° | ff_hot | schematic |
-| SMP fall end before the video moves (project row) | ≤ 98 ns | 84.7 ns | ss_cold | extracted core |
-| SMP fall end, high capacitance at 5.5 V (project row) | ≤ 98 ns | 81.7 ns | ss_cold, 5.5 V | extracted core |
-| Offset after trim, 0.8, 1.65 and 2.8 V, 20 mismatch samples (project row) | ±2.6 mV | +1.21 mV | tt | extracted core, schematic buffer |
-| RPV after both trims, 10 mismatch samples (project row) | 99 to 101 % | 99.71 % | tt | extracted core, schematic buffer |
-| RPV within 100 ± 0.5 % (stretch) | 99.5 to 100.5 % | 99.73 % | ff_hot | extracted core |
-| Pedestal after trim, 20 mismatch samples (stretch) | ±2 mV | −0.31 mV | tt | extracted core |
-| SMP skew, 20 mismatch samples (stretch) | ±150 ps | −14.5 ps | tt | extracted core |
-| Settle time within 5 mV (stretch) | ≤ 2 us | 0.93 us | fs_hot | schematic |
-| Buffer offset at code 16, σ of 20 samples (printed) | none | 9.35 mV | tt | schematic |
-| Offset code chosen at test, 20 samples (printed) | none | 4 to 21 | tt | extracted core, schematic buffer |
-| Line noise, rms, estimate from .noise and kT/C (printed) | none | 139.9 uV | tt (129.7 uV at ss_cold) | schematic |
+| Buffer error 2 us after a 0.8 to 2.8 V step | ≤ 5 mV | under 0.0001 mV | every corner | schematic |
+| Buffer phase margin, 20 pF line | ≥ 55° | 67.5° | ff_hot | schematic |
+| Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.91 mW | tt | schematic |
+| Model RPV against the transistors | ±0.2 points | −0.0127 points | ff_hot | model against extracted core |
+| Model RPV after trim (project row) | 99 to 101 % | 99.54 % | tt | model |
+| Trim step at 1.65 V, all 16 codes (project row) | 0.2 to 1.0 mV | 0.81 mV | ff_hot | extracted core |
+| Hold move for a 2 V video step with the switch open (project row) | ±0.2 mV | −0.036 mV | ff_hot | extracted core |
+| Every enabled finger gate against SMPB, codes 7 and 8 (project row) | ±150 ps | +59.5 ps | fs_hot | extracted core |
+| Buffer phase margin at offset codes 0 and 31 (project row) | ≥ 55° | 70.3° | ff_hot | schematic |
+| SMP fall end before the video moves (project row) | ≤ 98 ns | 84.8 ns | ss_cold | extracted core |
+| SMP fall end, high capacitance at 5.5 V (project row) | ≤ 98 ns | 81.8 ns | ss_cold, 5.5 V | extracted core |
+| Offset after trim, 0.8, 1.65 and 2.8 V, 20 mismatch samples (project row) | ±2.6 mV | +1.11 mV | tt | extracted core, schematic buffer |
+| RPV after both trims, 10 mismatch samples (project row) | 99 to 101 % | 99.60 % | tt | extracted core, schematic buffer |
+| RPV within 100 ± 0.5 % (stretch) | 99.5 to 100.5 % | 99.55 % | tt | extracted core |
+| Hold to video coupling (stretch) | ≤ 0.1 fF | 0.016 fF | every corner | extracted core |
+| Offset trim span against 27 C and 5.0 V, each corner's own conditions (stretch) | ±2.5 % | +1.03 % | fs_hot | schematic buffer |
+| Offset trim span at −20 and 85 C (stretch) | ±2.5 % | −0.79 % | tt, −20 C | schematic buffer |
+| Offset trim span at 4.5 and 5.5 V (stretch) | ±2.5 % | +0.41 % | tt, 4.5 V | schematic buffer |
+| Offset after trim at −20 and 85 C, trimmed at 27 C, 20 mismatch samples (stretch) | ±2.6 mV | +1.15 mV | tt, 85 C | extracted core, schematic buffer |
+| Pedestal after trim, 20 mismatch samples (stretch) | ±2 mV | −0.28 mV | tt | extracted core |
+| SMP skew, 20 mismatch samples (stretch) | ±150 ps | −14.6 ps | tt | extracted core |
+| Settle time within 5 mV (stretch) | ≤ 2 us | 0.97 us | ff_hot | schematic |
+| Buffer offset at code 16, σ of 20 samples (printed) | none | 10.63 mV | tt | schematic |
+| Offset code chosen at test, 20 samples (printed) | none | 9 to 24 | tt | extracted core, schematic buffer |
+| Line noise, rms, estimate from .noise and kT/C (printed) | none | 129.0 uV | tt (115.3 uV at ss_cold) | schematic |
 
 The sign-off tool labels every row of the column's configuration as met "on the schematic".
 The core that it simulates is Magic's extraction all the same (the run's `netlists/core.spice`),
@@ -121,8 +130,8 @@ Other targets:
 | `make signoff` | the whole sign-off run of the column, as CI makes it |
 
 CI (`.ci/run`) installs Icarus Verilog if it is missing and its Python packages into `build/venv`, runs `make test`, draws the core (`make layout`),
-then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-24 it took 652 s on 8
-cores, from a clean clone with an empty HOME (commit cc91102).
+then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-25 it took 1022 s on 8
+cores, from a clean clone with an empty HOME and Debian's `python3` 3.13 first on PATH (commit 249baa2).
 
 The files in `runs/` are generated by the scripts named in their first line and are committed
 with them.
