@@ -168,9 +168,12 @@ reference that does not either, so a trim set at 27 C holds from −20 to 85 C. 
 reads −34.40 to −37.55 mV and code 31 +34.32 to +38.10 mV over the corners (``make
 buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-24, schematic buffer). That covers
 ±3.5σ of the buffer's random offset (σ 9.66 mV over 60 samples at tt), and the trim leaves at
-most about half a step. From code 0 to code 31 the span moves by at most 1.52 % from its value
-at 27 C and 5.0 V over −20 to 85 C, 4.5 to 5.5 V and the corners (rows ``trim_span``,
-``trim_span_temperature`` and ``trim_span_supply``).
+most about half a step. From code 0 to code 31 the span moves from its value at 27 C and 5.0 V
+by at most 1.03 % at each corner's own conditions, 0.79 % at −20 and 85 C and 0.41 % at 4.5 and
+5.5 V at tt (rows ``trim_span``, ``trim_span_temperature`` and ``trim_span_supply``, sign-off
+run of CI at commit 249baa2), and by at most 1.52 % at −20 and 85 C and 1.13 % at 4.5 and
+5.5 V when those are run at every corner (span bench, ``signoff sim`` at the five corners,
+2026-12-24).
 
 The switch is trimmed next, at the offset code just found. The line is read in track and again
 after the turn-off edge, and the difference is the pedestal, in which the buffer's offset
@@ -812,10 +815,10 @@ code's step. The turn-off term is within −60 to +64 uV at every corner.
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the
-model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-25, 3101 s
-with seven runs at once, extracted core, schematic buffer) also compares it with transistor
+model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-25, 2509 s
+with eight runs at once, extracted core, schematic buffer) also compares it with transistor
 writes at 1.0, 1.45, 1.9 and 2.5 V, both directions, both next levels and every corner. There
-the model is within −0.0102 to +0.0072 points of the transistors.
+the model is within −0.0101 to +0.0073 points of the transistors.
 
 .. image:: figures/model.png
 

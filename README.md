@@ -123,7 +123,7 @@ Other targets:
 | `make codes` | pedestal at 1.65 V under test conditions at every code and corner, writes `runs/codes.csv` |
 | `make buffer-codes` | the output buffer's offset and the headroom of XMX and of the auxiliary stack's device on x at every offset code and corner, writes `runs/buffer_codes.csv` |
 | `make offset-samples` | the column's offset at 0.8, 1.65 and 2.8 V before and after trim at test, over 20 fixed-seed mismatch samples at tt, writes `runs/offset_samples.csv` |
-| `make model-sweep` | the column model at every corner and code, video in 10 mV steps, with its parameters from block runs, writes `runs/model_sweep.csv`; transistor writes between the model's table levels go into `runs/model_between.csv` (about 52 minutes with 7 runs at once) |
+| `make model-sweep` | the column model at every corner and code, video in 10 mV steps, with its parameters from block runs, writes `runs/model_sweep.csv`; transistor writes between the model's table levels go into `runs/model_between.csv` (about 42 minutes with 8 runs at once) |
 | `make plots` | datasheet plots in `doc/figures/` from the records, and the step, loop and turn-off runs it makes itself |
 | `make layout` | draws the core with `layout/core.py` into `build/gds/core.gds` |
 | `make picture` | `doc/figures/core.png` from the drawn core |
