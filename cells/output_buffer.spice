@@ -1,7 +1,7 @@
 .subckt output_buffer inp inn out vbn vbp offset0 offset1 offset2 offset3 offset4 vdd vss
 
 * TAIL BIAS
-* The tails run at about a seventh of vbp's density and at L = 4, so that XMT stays saturated with 0.22 V
+* The tails run at about a seventh of vbp's density and at L = 4, so that XMT stays saturated with 0.24 V
 * across it at 4.5 V, -20 C and 2.8 V video (V_dsat 0.12 V). The main and auxiliary tails and their diode
 * are one 32/4 unit, and the diode's current is a copy of vbn by vbn's own 4/2 device.
 XTN tailbias vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,9 +35,10 @@ XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=
 * OFFSET TRIM
 * An auxiliary pair steers part of its tail from the mirror node to x. Its gates sit across a ladder of
 * equal res_high_po rungs, tapmid (halfway from tap 15 to tap 16) on XAA and the tap picked by the code on
-* XAB, so code c gives (c - 15.5) rungs, 15.5 steps each way, and a higher code raises the line. The referred step is V_rung * gm_aux / gm1. The gm ratio is
-* one of like devices at one density, so the mobility cancels in it, and V_rung is a fixed fraction of
-* vref, so the rungs' temperature coefficient cancels too.
+* XAB, so code c gives (c - 15.5) rungs, 15.5 steps each way, and a higher code raises the line. The
+* referred step is V_rung * gm_aux / gm1. The gm ratio is one of like devices at one density, so the
+* mobility cancels in it, and V_rung is a fixed fraction of vref, so the rungs' temperature coefficient
+* cancels too.
 
 * AUXILIARY PAIR
 XAT0 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; a quarter of XMT
@@ -46,7 +47,7 @@ XAT1 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9
 * its current, so both run at one density and the gm ratio is one of like devices. In series rather than
 * narrow, because the kit's 0.75/1 PMOS fingers match poorly: with the pair split into four of them its
 * offset sigma grew by 17 %, and an auxiliary pair of one finger added 6.3 mV more. A single 6/8 device
-* on each side gave a span that moved up to 2.42 % from 27 C at sf_hot and -20 C; the stack moves 1.50 %.
+* on each side gave a span that moved up to 2.42 % from 27 C at sf_hot and -20 C; the stack moves 1.52 %.
 XAA0 mirror tapmid xaa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XAA1 xaa1 tapmid xaa2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XAA2 xaa2 tapmid xaa3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

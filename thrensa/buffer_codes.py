@@ -19,9 +19,8 @@ HEADER = ["corner", "process", "vdd_v", "temp_c", "code", "offset_mv", "xmx_vds_
 
 
 def pins(code):
-    if code not in CODES:
-        raise ValueError(f"offset code {code} is outside 0 to {CODES[-1]}")
-    return [f"Roffset{bit} offset{bit} {'vdd' if code >> bit & 1 else '0'} 10k" for bit in range(trim.OFFSET_BITS)]
+    return [f"Roffset{bit} offset{bit} {'vdd' if value else '0'} 10k"
+            for bit, value in enumerate(trim.bits(code, trim.OFFSET_BITS))]
 
 
 def deck(header, netlist, code, level=LEVEL):

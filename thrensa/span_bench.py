@@ -10,7 +10,8 @@ CODES = {"bottom": 0, "top": trim.OFFSET_TOP}
 
 
 def _pins(name, code):
-    return [f"R{name}{bit} {name}{bit} {'vdd' if code >> bit & 1 else '0'} 10k" for bit in range(trim.OFFSET_BITS)]
+    return [f"R{name}{bit} {name}{bit} {'vdd' if value else '0'} 10k"
+            for bit, value in enumerate(trim.bits(code, trim.OFFSET_BITS))]
 
 
 def _input(levels):
