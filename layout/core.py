@@ -40,10 +40,10 @@ SIZE = sizes("core.spice", "switch.spice")
 
 # DRAWING
 class Drawing:
-    def __init__(self):
+    def __init__(self, name="core"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("core")
+        self.cell = self.layout.create_cell(name)
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
