@@ -32,6 +32,7 @@ endif
 
 layout:
 	$(LAYOUT_PYTHON) layout/core.py
+	$(LAYOUT_PYTHON) layout/output_buffer.py
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py

@@ -49,6 +49,12 @@ C9 l9 0 2p
 R10 l9 l10 200 noisy=0
 C10 l10 0 2p
 
+* POLY RESISTOR ALONE
+VPOLY poly_source 0 dc 0 ac 1
+RPOLY poly_source poly 1meg noisy=0
+XPOLY poly 0 0 sky130_fd_pr__res_high_po_1p41 l=16
+CPOLY poly 0 1p
+
 * HOLD NODE AT TURN-OFF
 * The switch's channel into the hold capacitor, whose kT/C reaches the line at the buffer's unity
 * gain. The resistor's value drops out of kT/C, and 1 Mohm puts the pole at 160 kHz, well inside
@@ -75,14 +81,17 @@ echo noise_line_uv = $&line
 echo noise_top_decade_pct = $&top_decade
 set line = "$&line"
 
-* NULLING RESISTOR
-* A poly resistor whose model makes no noise would lower the figure unseen, so the run stops.
-let rbody = "onoise_total_r.xbuffer.xrz.x0.rbody"
-let rhead = "onoise_total_r.xbuffer.xrz.x0.rhead"
-let nulling = 1e6 * sqrt(rbody^2 + rhead^2)
-echo noise_nulling_uv = $&nulling
-if nulling <= 0
-  echo Error: the nulling resistor XRZ makes no noise
+* POLY RESISTOR NOISE
+* A poly resistor whose model makes no noise would lower the figure unseen, so the run stops. The
+* check runs on a lone resistor of the nulling resistor's kind, because the extracted buffer's
+* devices carry the extractor's names.
+noise v(poly) vpoly dec 20 1 1g 1
+let rbody = "onoise_total_r.xpoly.x0.rbody"
+let rhead = "onoise_total_r.xpoly.x0.rhead"
+let poly_noise = 1e6 * sqrt(rbody^2 + rhead^2)
+echo noise_poly_resistor_uv = $&poly_noise
+if poly_noise <= 0
+  echo Error: the kit's res_high_po model makes no noise
   quit 1
 end
 

@@ -8,4 +8,7 @@ Xout hold line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd vss outp
 
 * estimate: 150 um of metal from the buffer to the line pin at 0.2 fF/um
 Cline_wire line vss 30f
+* estimate: 20 um of met2 from the core's hold port to the buffer's inp at 0.2 fF/um, which is in
+* neither layout, with vss lines on both sides
+Chold_wire hold vss 4f
 .ends column

@@ -12,7 +12,7 @@ XTD3 tailbias tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=
 
 * INPUT PAIR
 * Small gate area because the inp device draws its channel charge from the isolated hold node while the
-* buffer slews.
+* buffer slews. Each side is two 1.5/1 fingers, the halves of a cross-quad.
 XMT0 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT1 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT2 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -21,8 +21,17 @@ XMT4 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28
 XMT5 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT6 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT7 tail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMA mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMB x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMA0 mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMA1 mirror inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB0 x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB1 x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* dummies at both ends of both rows of the cross-quad and between its halves, off
+XDA0 mirror vdd mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDA1 x vdd x vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDA2 x vdd x vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDA3 mirror vdd mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDA6 tail vdd tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDA7 tail vdd tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * MIRROR LOAD
 * W/L 6 rather than 3.3, because each side also carries half of the auxiliary tail. L = 8 because at 12/2
@@ -31,6 +40,9 @@ XMB x inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 * stays. At 48/8 the sigma is 9.66 mV.
 XMM mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* dummies at the mirror row's ends, every terminal on vss
+XDM0 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDM1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OFFSET TRIM
 * An auxiliary pair steers part of its tail from the mirror node to x. Its gates sit across a ladder of
@@ -43,19 +55,30 @@ XMX x mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=
 * AUXILIARY PAIR
 XAT0 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; a quarter of XMT
 XAT1 auxtail tailbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* Each side is four of the pair's own 3/1 fingers in series: W/L a quarter of the pair's at a quarter of
-* its current, so both run at one density and the gm ratio is one of like devices. In series rather than
-* narrow, because the kit's 0.75/1 PMOS fingers match poorly: with the pair split into four of them its
-* offset sigma grew by 17 %, and an auxiliary pair of one finger added 6.3 mV more. A single 6/8 device
-* on each side gave a span that moved up to 2.42 % from 27 C at sf_hot and -20 C; the stack moves 1.52 %.
-XAA0 mirror tapmid xaa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAA1 xaa1 tapmid xaa2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAA2 xaa2 tapmid xaa3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAA3 xaa3 tapmid auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAB0 x select xab1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAB1 xab1 select xab2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAB2 xab2 select xab3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAB3 xab3 select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Each side is two strings of four of the pair's own 1.5/1 fingers in series: W/L a quarter of the pair's
+* at a quarter of its current, so both run at one density and the gm ratio is one of like devices. In
+* series rather than narrow, because the kit's 0.75/1 PMOS fingers match poorly: with the pair split into
+* four of them its offset sigma grew by 17 %, and an auxiliary pair of one finger added 6.3 mV more. A
+* single 6/8 device on each side gave a span that moved up to 2.42 % from 27 C at sf_hot and -20 C.
+XAA0a mirror tapmid xaa1a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA1a xaa1a tapmid xaa2a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA2a xaa2a tapmid xaa3a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA3a xaa3a tapmid auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA0b mirror tapmid xaa1b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA1b xaa1b tapmid xaa2b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA2b xaa2b tapmid xaa3b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAA3b xaa3b tapmid auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB0a x select xab1a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB1a xab1a select xab2a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB2a xab2a select xab3a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB3a xab3a select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB0b x select xab1b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB1b xab1b select xab2b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB2b xab2b select xab3b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAB3b xab3b select auxtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* dummies at the auxiliary row's ends
+XDA4 mirror vdd mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDA5 mirror vdd mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * LADDER REFERENCE
 * vref is an NMOS diode at the density where its V_GS does not move with temperature (within 0.33 % from

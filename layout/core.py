@@ -101,18 +101,20 @@ class Drawing:
             self.contacts("mcon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.19, 0.04)
             self.box("m1", x - 0.115, y1 - 0.02, x + 0.115, y2 + 0.02)
 
-    def mos(self, kind, x, y, width, gates, contacted=None, extend=(0.13, 0.13), metal=True):
+    def mos(self, kind, x, y, width, gates, contacted=None, extend=(0.13, 0.13), metal=True, spans=None):
         """Diffusion at (x, y) of the given width with one vertical poly gate per length in gates.
 
+        spans gives each source or drain column's length along the row, one contact column by default.
         Returns the x centres of the source and drain columns and the (left, right) edges of each gate.
         """
+        spans = spans or [SD] * (len(gates) + 1)
         columns, edges, cursor = [], [], x
-        for length in gates:
-            columns.append(cursor + SD / 2)
-            edges.append((cursor + SD, cursor + SD + length))
-            cursor += SD + length
-        columns.append(cursor + SD / 2)
-        right = cursor + SD
+        for length, span in zip(gates, spans):
+            columns.append(cursor + span / 2)
+            edges.append((cursor + span, cursor + span + length))
+            cursor += span + length
+        columns.append(cursor + spans[-1] / 2)
+        right = cursor + spans[-1]
         self.box("diff", x, y, right, y + width)
         self.box("psdm" if kind == "p" else "nsdm", x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
         for left, end in edges:

@@ -30,7 +30,7 @@ def test_deck_sets_the_code_on_the_pins():
     deck = buffer_codes.deck(".temp 27\n", "cells.spice", 16)
     assert "Roffset4 offset4 vdd 10k" in deck
     assert "Roffset0 offset0 0 10k" in deck
-    assert "@m.xbuffer.xab0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]" in deck
+    assert "@m.xbuffer.xab0a.msky130_fd_pr__pfet_g5v0d10v5[vdsat]" in deck
     with pytest.raises(ValueError):
         buffer_codes.deck(".temp 27\n", "cells.spice", 32)
 

@@ -242,8 +242,9 @@ def test_a_failed_extraction_raises(tmp_path, monkeypatch):
     layout = tmp_path / "core.py"
     layout.write_text("")
     monkeypatch.setattr(corners, "LAYOUT", layout)
-    monkeypatch.setattr(corners, "_extracted", None)
-    monkeypatch.setattr(corners, "EXTRACTION", (("false",),))
+    monkeypatch.setattr(corners, "_extracted", {})
+    monkeypatch.setattr(corners, "_drawn", False)
+    monkeypatch.setattr(corners, "DRAWING", ("false",))
     with pytest.raises(ngspice.SimulationError, match="false failed"):
         corners.netlist(tmp_path)
 

@@ -12,7 +12,7 @@ LEVEL = 1.65
 CODES = range(trim.OFFSET_TOP + 1)
 NMOS = "@m.xbuffer.{}.msky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "@m.xbuffer.{}.msky130_fd_pr__pfet_g5v0d10v5"
-DEVICES = {"xmx": NMOS.format("xmx"), "aux": PMOS.format("xab0")}   # the mirror output and the auxiliary stack's device on x
+DEVICES = {"xmx": NMOS.format("xmx"), "aux": PMOS.format("xab0a")}   # the mirror output and the auxiliary stack's device on x
 WANTED = ("offset_mv", "xmx_vds", "xmx_vdsat", "aux_vds", "aux_vdsat")
 HEADER = ["corner", "process", "vdd_v", "temp_c", "code", "offset_mv", "xmx_vds_v", "xmx_vdsat_v", "xmx_margin_v",
           "aux_vds_v", "aux_vdsat_v", "aux_margin_v"]
@@ -99,7 +99,7 @@ def main(argv=None):
             for (corner, code), values in zip(points, results)]
     note = (f"{time.time() - started:.0f} s with {args.jobs} runs at once, output buffer schematic in unity gain "
             f"into 20 pF at {LEVEL} V, every code at each corner's supply and temperature, aux columns for the "
-            f"auxiliary stack's device on x (XAB0)")
+            f"auxiliary stack's device on x (XAB0a)")
     corners.write_record("buffer_codes.csv", "thrensa/buffer_codes.py (make buffer-codes)", note, HEADER, rows)
 
 

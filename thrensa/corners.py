@@ -19,12 +19,19 @@ WIRES = ROOT / "cells" / "estimates" / "core_wires.spice"
 LAYOUT = ROOT / "layout" / "core.py"
 GDS = ROOT / "build" / "gds" / "core.gds"
 EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
-EXTRACTION = (("make", "layout"), ("signoff", "extract", "signoff/core.toml", "core"))
+BUFFER_LAYOUT = ROOT / "layout" / "output_buffer.py"
+BUFFER_GDS = ROOT / "build" / "gds" / "output_buffer.gds"
+BUFFER_EXTRACTED = ROOT / "build" / "extracted" / "output_buffer.spice"
+DRAWING = ("make", "layout")
+EXTRACTION = {"core": ("signoff", "extract", "signoff/core.toml", "core"),
+              "output_buffer": ("signoff", "extract", "signoff/output_buffer.toml", "output_buffer")}
 SCHEMATIC_NOTE = "schematic netlist with estimated wire loads"
 EXTRACTED_NOTE = "extracted core (build/extracted/core.spice)"
+BOTH_NOTE = "extracted core and output buffer (build/extracted/core.spice and output_buffer.spice)"
 
 _extraction = threading.Lock()
-_extracted = None
+_extracted = {}
+_drawn = False
 _used = set()
 
 
@@ -62,32 +69,49 @@ def with_wires(core, wires=WIRES):
     return core[:at] + wires.read_text().rstrip() + "\n" + core[at:]
 
 
-def extracted_core():
-    """build/extracted/core.spice, drawn and extracted once in this process."""
-    global _extracted
+def _run(command):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
+        raise ngspice.SimulationError(f"{' '.join(command)} failed with exit code {done.returncode}: " + " / ".join(tail))
+
+
+def extracted(cell):
+    """build/extracted/CELL.spice, drawn and extracted once in this process, without a closing .end."""
+    layout, gds, path = {"core": (LAYOUT, GDS, EXTRACTED),
+                         "output_buffer": (BUFFER_LAYOUT, BUFFER_GDS, BUFFER_EXTRACTED)}[cell]
+    global _drawn
     with _extraction:
-        if _extracted is None:
-            for command in EXTRACTION:
-                done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-                if done.returncode != 0:
-                    tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
-                    raise ngspice.SimulationError(f"{' '.join(command)} failed with exit code {done.returncode}: "
-                                                  + " / ".join(tail))
-                # make takes the layout folder for the target when it has no rule, and then draws nothing
-                if command == EXTRACTION[0] and (not GDS.is_file() or GDS.stat().st_mtime < LAYOUT.stat().st_mtime):
-                    raise ngspice.SimulationError(f"make layout left {GDS} missing or older than {LAYOUT}")
-            if not EXTRACTED.is_file():
-                raise ngspice.SimulationError(f"the extraction wrote no {EXTRACTED}")
-            text = EXTRACTED.read_text()
-            if not re.search(r"(?mi)^\.subckt\s+core\s", text):
-                raise ngspice.SimulationError(f"{EXTRACTED} holds no subcircuit core")
-            # a closing .end would stop the deck that includes this file
-            _extracted = re.sub(r"(?mi)^\.end\s*$", "", text)
-        return _extracted
+        if cell not in _extracted:
+            if not _drawn:
+                _run(DRAWING)
+                _drawn = True
+            # make takes the layout folder for the target when it has no rule, and then draws nothing
+            if not gds.is_file() or gds.stat().st_mtime < layout.stat().st_mtime:
+                raise ngspice.SimulationError(f"make layout left {gds} missing or older than {layout}")
+            _run(EXTRACTION[cell])
+            if not path.is_file():
+                raise ngspice.SimulationError(f"the extraction wrote no {path}")
+            text = path.read_text()
+            if not re.search(rf"(?mi)^\.subckt\s+{cell}\s", text):
+                raise ngspice.SimulationError(f"{path} holds no subcircuit {cell}")
+            _extracted[cell] = re.sub(r"(?mi)^\.end\s*$", "", text)
+        return _extracted[cell]
 
 
 def drawn():
     return LAYOUT.exists()
+
+
+def buffer_drawn():
+    return BUFFER_LAYOUT.exists()
+
+
+def source_note():
+    """The netlist that netlist() hands out, as a record's first line names it."""
+    if drawn():
+        return BOTH_NOTE if buffer_drawn() else EXTRACTED_NOTE
+    return SCHEMATIC_NOTE
 
 
 def netlist_note():
@@ -100,19 +124,23 @@ def netlist_note():
 def netlist(folder):
     """The column's blocks in one file, as the sign-off tool hands them to a command bench.
 
-    Once the core is drawn, its extraction stands in for the core, switch and hold capacitor
-    schematics. Until then the schematic core carries the estimated wire loads.
+    A drawn block's extraction stands in for its schematics: the core's for the core, switch and hold
+    capacitor, the output buffer's for its own. Until the core is drawn, the schematic core carries the
+    estimated wire loads.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if drawn():
-        parts = [(ROOT / "cells" / f"{block}.spice").read_text() for block in BLOCKS if block not in CORE_PARTS]
-        parts.append(extracted_core())
-        _used.add(EXTRACTED_NOTE)
-    else:
-        parts = [(ROOT / "cells" / f"{block}.spice").read_text() for block in BLOCKS]
-        parts[BLOCKS.index("core")] = with_wires(parts[BLOCKS.index("core")])
-        _used.add(SCHEMATIC_NOTE)
+    parts = []
+    for block in BLOCKS:
+        text = (ROOT / "cells" / f"{block}.spice").read_text()
+        if block in CORE_PARTS and drawn():
+            if block == "core":
+                parts.append(extracted("core"))
+        elif block == "output_buffer" and drawn() and buffer_drawn():
+            parts.append(extracted("output_buffer"))
+        else:
+            parts.append(with_wires(text) if block == "core" else text)
+    _used.add(source_note())
     path = folder / "cells.spice"
     path.write_text("".join(part + "\n" for part in parts))
     return path

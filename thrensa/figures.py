@@ -120,7 +120,7 @@ def turnoff(corner):
         raise ngspice.SimulationError(f"{data} has {len(chosen)} points around the SMP fall")
     return {"time": [time[index] - fall for index in chosen], "smp": [smp[index] for index in chosen],
             "smpb": [smpb[index] for index in chosen], "hold": [hold[index] for index in chosen],
-            "fall_ns": figures["smp_fall_ns"][-1], "source": corners.EXTRACTED_NOTE if corners.drawn() else corners.SCHEMATIC_NOTE}
+            "fall_ns": figures["smp_fall_ns"][-1], "source": corners.source_note()}
 
 
 def at_corners(run, chosen=None):

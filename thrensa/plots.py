@@ -53,8 +53,10 @@ def run_name(name):
 
 
 def source(name):
-    """Extracted core or schematic, as the record's first line names its netlist."""
+    """Extracted blocks or schematic, as the record's first line names its netlist."""
     first = (RUNS / name).read_text().splitlines()[0]
+    if "extracted core and output buffer" in first:
+        return "extracted core and buffer"
     if "extracted core" in first:
         return "extracted core"
     if "schematic" in first:
@@ -266,7 +268,8 @@ def loop_plot():
 def turnoff_plot():
     plt = pyplot()
     result = figures.turnoff(corners.typical())
-    label = "extracted core" if result["source"] == corners.EXTRACTED_NOTE else "schematic"
+    label = {corners.BOTH_NOTE: "extracted core and buffer", corners.EXTRACTED_NOTE: "extracted core"}.get(
+        result["source"], "schematic")
     nanoseconds = [1e9 * t for t in result["time"]]
     level = result["hold"][0]
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
