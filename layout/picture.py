@@ -1,4 +1,4 @@
-"""Renders build/gds/core.gds into doc/figures/core.png with the PDK's layer colours."""
+"""Renders the drawn blocks in build/gds into doc/figures with the PDK's layer colours."""
 
 import os
 import sys
@@ -8,18 +8,18 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "core.gds"
-PICTURE = ROOT / "doc" / "figures" / "core.png"
+BLOCKS = ("core", "output_buffer")
 COLOURS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main():
-    for path in (GDS, COLOURS):
+def render(block):
+    gds, picture = ROOT / "build" / "gds" / f"{block}.gds", ROOT / "doc" / "figures" / f"{block}.png"
+    for path in (gds, COLOURS):
         if not path.exists():
             sys.exit(f"{path} is missing: run make layout first, under a PDK_ROOT with sky130A")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(COLOURS))
     view.max_hier()
 
@@ -34,9 +34,14 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PICTURE), 900, 900)
-    print(PICTURE)
+    picture.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(picture), 900, 900)
+    print(picture)
+
+
+def main():
+    for block in BLOCKS:
+        render(block)
 
 
 if __name__ == "__main__":
