@@ -73,8 +73,9 @@ an enabled finger switches with the base PMOS and a disabled one stays off.
 The switch is an NMOS of 1.58/0.5 um in parallel with a base PMOS of 0.58/0.5 um and fingers
 of 1, 2, 4 and 8 unit PMOS of 0.42/0.5 um. At code 8 the PMOS totals 3.94 um, on the width
 relation W_p = 2.759·W_n − 0.417 um that cancels the injected charge at 1.65 V. The sizes come
-from the bracketing search (``python3 -m thrensa.search -j 3``, the command of ``make search``
-on three workers, run of 2026-12-24, 500 s, ``runs/search.csv``).
+from the bracketing search (``python3 -m thrensa.search``, the command of ``make search``, on
+eight workers, run of 2026-12-25, 317 s, on the extracted core and output buffer,
+``runs/search.csv``).
 
 The search first runs the edges testbench on the sampling path at every corner and takes the
 edges at tt as its own. It then brackets W_n over t_r from there to 6 ns and t_f from there to
@@ -855,6 +856,42 @@ The picture is made from the GDS by ``layout/picture.py`` (``make picture``). Th
 are labelled on met1 in the top cell: a, b, trim0 to trim3, video, hold, vdd and vss. The
 extracted coupling of the hold net to each line is in the design notes.
 
+The output buffer is drawn by ``layout/output_buffer.py`` and is 141.5 by 130.4 um (18461 um²,
+figure ``output_buffer.area_um2`` of the buffer's sign-off). The offset-trim ladder and its
+selector take the bottom, the input stage sits above them with the mirror row under the
+cross-quad and the auxiliary pair, and the tail rows are above the input stage. The second
+stage and its four MIM plates take the right side. The input pair is a cross-quad of 1.5/1 um
+halves with dummies, the auxiliary pair one row of four strings beside it in the same n-well,
+the mirror interdigitated with dummies, and the fourteen tail units two mirrored rows about
+one centroid.
+
+.. image:: figures/output_buffer.png
+
+The buffer's ports are labelled in the top cell: inp (met1) and inn (met3) at the left edge,
+vbn and vbp (met2) at the tail rows' left edge, offset0 to offset4 (met2) at the bottom edge,
+out on the second stage's met2 strap, and vdd and vss on their met4 spines. inp is the hold
+node. It runs down the middle of the gate channel between the quad's two rows, with vss lines
+on both sides and a vss strip over its exit to the edge.
+
+.. list-table:: Extracted coupling of inp (``signoff extract signoff/output_buffer.toml output_buffer``, 2026-12-25)
+   :header-rows: 1
+
+   * - To
+     - fF
+   * - inn, the line in the column
+     - 0.053
+   * - x
+     - 0.042
+   * - out
+     - none extracted
+   * - video
+     - not in this layout
+   * - In all, against 0.1 fF (0.2 mV for a 2 V line swing)
+     - 0.094
+
+The wire from the core's hold port to the buffer is in neither layout, and the column netlist
+carries an estimated 4 fF to vss for it.
+
 Limitations
 -----------
 
@@ -870,6 +907,7 @@ Limitations
   other corners is not run. Across processes the step follows vref, 2.18 to 2.47 mV.
 - The switch-width search (``make search``, ``runs/search.csv``) still writes with the next
   level at the far end only; the write bench, the sweep and the model take both next levels.
-- The output buffer is not drawn yet, so its rows are on its schematic.
+- The wire from the core's hold port to the buffer's inp is an estimate, 4 fF to vss, because
+  the column above the two drawn blocks is not drawn.
 - The column's noise is an estimate from ``.noise`` of the buffer and the kT/C of the hold
   node, not a transient or periodic analysis.

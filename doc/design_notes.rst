@@ -527,6 +527,142 @@ Planted layout faults
    the project and run with ``signoff sim signoff/thrensa.toml trim --corner tt``, gives a
    pedestal of 1150 mV, since the hold node follows the video's 1.15 V move after the interval.
 
+Output buffer layout
+--------------------
+
+The output buffer is drawn by ``layout/output_buffer.py`` (``make layout``) as one flat cell of
+141.5 by 130.4 um (18461 um², figure ``output_buffer.area_um2`` of the buffer's sign-off). Every
+size is read from ``cells/output_buffer.spice``, and the ladder's structure from
+``cells/output_buffer_trim.py``. The block is placed in four parts:
+
+- The offset trim at the bottom: the 134 ladder resistors in one row at a 1.0 um pitch with a
+  dummy at each end, folded once so that taps 0 to 31 and tapmid lie near the middle of the
+  row. The first level of the selector sits over the taps, one strap a tap, and the five bit
+  inverters sit at the left end of the selector rows.
+- The input stage above it: the mirror row in a substrate ring, and the cross-quad with the
+  auxiliary row beside it in one n-well.
+- The tail rows above the input stage: two mirrored rows of seven 32/4 units, each two 16/4
+  fingers, in the order main, diode, main, auxiliary, main, diode, main, so that the three kinds
+  share one centroid. XRP sits at one end of the upper row, and XTN and XRN in a ring of their
+  own.
+- The second stage on the right: the four MIM plates in a 2 x 2 array with one met3 bottom
+  sheet on out, XMD as eight 10/2 fingers with XRZ under its gate bar, and XML as eight 20/4
+  fingers in an n-well.
+
+vdd and vss run as two met4 spines from the trim up to the second stage, with via stacks onto
+each part's straps. The ports are labelled in the top cell: inp on met1 and inn on met3 at the
+left edge, vbn and vbp on met2 at the tail rows' left edge, offset0 to offset4 on met2 at the
+bottom edge, out on the second stage's met2 strap, and vdd and vss on the spines.
+
+.. image:: figures/output_buffer.png
+
+Input stage
+   The pair is a cross-quad of 1.5/1 um halves, A (inn) and B (inp) on the diagonals, with a
+   dummy at both ends of each row and a third between A and B. The gates meet in a channel
+   between the two rows. inp runs down the middle of the channel and out to the left edge on
+   met1, with a vss line on li and met1 on each side of it and a met2 vss strip over its exit,
+   and inn takes the gate pads beyond the vss lines. Every inner source and drain column is
+   1 or 2 um long and contacted once, at its end away from the channel, so no contact metal
+   runs beside an inp gate. The drains leave the quad away from the channel, the upper row's
+   through a corridor of met2 lines beside the quad. The auxiliary pair is one row of four
+   strings in ABBA order (tapmid, select, select, tapmid), each four gates on one diffusion
+   with no contact between them, joined by a poly bar per string. The mirror is interdigitated
+   as M XX MM XX M in 12/8 um fingers, each group a diffusion of its own so that XMX's fingers
+   take XMX's own width, with a dummy on vss at each end.
+
+.. list-table:: Extracted coupling to inp (``signoff extract signoff/output_buffer.toml output_buffer``, 2026-12-25, capacitance only)
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - inn (the line in the column)
+     - 0.053
+   * - x
+     - 0.042
+   * - out
+     - none extracted
+   * - video
+     - not in this layout
+   * - inp to the line, out, x and video in all
+     - 0.094, against 0.1
+   * - tail / mirror
+     - 0.034 / 0.022
+   * - vdd / vss (shields, wells and dummies)
+     - 1.07 / 2.32
+
+The wire from the core's hold port to the buffer's inp is in neither layout, so
+``cells/column.spice`` keeps an estimate for it, 4 fF to vss (20 um of met2 at 0.2 fF/um).
+
+Halves of the pair in the schematic
+   A cross-quad needs each side of the pair as two halves. The kit bins the g5v0d10v5 PMOS by
+   width, and a 1.5/1 device falls in another bin than a 3/1 one: at one bias two 1.5/1 devices
+   in parallel carry 7 % more current than one 3/1 device. The schematic therefore holds the
+   halves as drawn (XMA0, XMA1, XMB0, XMB1), and the auxiliary pair is built of the same
+   1.5/1 finger, two strings of four a side, so that the pair and the auxiliary pair stay like
+   devices. Over 40 mismatch samples of tt on the schematic (a run made while designing) the
+   buffer's offset σ was 10.0 mV with one 3/1 device a side, 9.0 mV with the pair in halves and
+   9.4 mV with both pairs in halves. The trim span moved from −0.79 % to −0.80 % at −20 C on tt
+   and stayed within 1.29 % at sf_hot and fs_hot.
+
+Dummies and LVS
+   netgen drops a dummy only when every terminal is on one net. The mirror row's first dummies,
+   with source and drain on the mirror node and the gate on vss, stayed in the layout and broke
+   the match. The mirror's dummies are now diffusions of their own with every terminal on vss,
+   and the dummies of the quad and the auxiliary row (source and drain on their neighbour's
+   drain, gate on vdd) are listed in the schematic, as the core lists its dummy units.
+
+First DRC runs
+   The mirror's groups as diffusions of their own left 0.15 um between their nsdm boxes against
+   0.38 um, so one nsdm box now covers the row. A tap strip drawn over a guard ring for its
+   supply met1 doubled the ring's licon array (licon.2); the supply straps are mcon and met1
+   over the ring's li instead. In the tail rows XRP's diffusion sat 0.6 um from the row's,
+   which left 0.35 um between their psdm (psdm.1), so the gap is 0.65 um. Two stacked 16 um
+   tail rows left p-diffusion more than 15 um from an n-tap (Magic's LU.3), so an n-tap strip on
+   vdd runs between the rows' gate bridges. The selector's n-well ring was 0.73 um from its
+   substrate ring against Magic's 0.76 um for MV diffusion, so the rings are 0.8 um apart.
+
+inp coupling in the first drawing
+   The first drawing of the quad extracted 0.49 fF from inp to inn, x and tail (0.26, 0.23 and
+   0.22 fF). Most of it was the fringe of the contact straps beside the inp gates and of the inp
+   strap over the lower row's diffusion. Widening the inner columns to 1 um and contacting them
+   once at their far end, running inp down the channel's middle with vss lines on both sides,
+   and putting a dummy between A and B brought inp to inn and x to 0.13 fF. A met2 vss strip over
+   inp's exit, a channel pitch of 0.8 um and 2 um drain columns brought it to 0.094 fF.
+
+select shorted to x
+   select first came down from the middle of its poly bar on met2, straight over the mirror row,
+   and met the stub that takes an XMX drain up to the x bus. select now comes down at the gate of
+   its bar farthest from every x drain below it.
+
+MIM plate spacing
+   The x line to the second stage and the vref line from the trim ran on met3 within 1.2 um of
+   the MIM's bottom plate (KLayout capm.2b, and Magic's 1.34 um capm.11). vref now leaves the
+   trim on met2 under the second stage, and x changes to met2 1.8 um before the plate.
+
+The half-width mirror fault against the layout
+   The fault ``mirror_output_half_width`` halves XMX in the schematic, and the layout follows it
+   with 6 um fingers. The first cut took every drain stub of the mirror row up from the top of
+   the widest finger, which left XMX's drains unconnected in the patched layout. Each column's
+   stub now starts from its own finger's top, and the patched layout matches the patched
+   schematic.
+
+Worst write on the two extracted blocks
+   The lowest write of ``runs/write.csv`` (``make sweep``, run of 2026-12-25, extracted core and
+   output buffer, no mismatch) is the minus write to 0.8 V at tt with the bus left at the target,
+   at codes 7 and 15, 99.538 %. It was rerun from its own deck with the waveforms saved
+   (``make plots``, ``doc/figures/worst_write.png``). The hold node follows the video to within
+   0.4 mV 19 ns after the strobe. SMP falls at 72.6 ns, and the hold node steps by −1.54 mV, the
+   pedestal at 0.8 V that a trim at 1.65 V leaves. It then moves another −1.2 mV over the next
+   400 ns, while the line is still coming down. This is the inp device taking charge from the
+   isolated node as the pair comes out of its slew, the feeding-direction term that the model
+   carries. The driven end falls at about 5.6 V/us, comes within 5 mV of the target at 467 ns,
+   undershoots to −6.4 mV at 571 ns and stays within 1 mV of its final level from 689 ns. It
+   settles at −3.69 mV, 1.08 mV below the hold node, which is the half step that the offset trim
+   leaves at tt on a part without mismatch (−1.11 mV in track after the trim). The bus stays at
+   the target, so no feedthrough enters this write.
+
+.. image:: figures/worst_write.png
+
 Column model
 ------------
 

@@ -1,6 +1,7 @@
 """The output buffer's offset and the headroom of XMX and of the auxiliary device on x at every offset code and corner, recorded in runs/buffer_codes.csv."""
 
 import argparse
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +13,8 @@ LEVEL = 1.65
 CODES = range(trim.OFFSET_TOP + 1)
 NMOS = "@m.xbuffer.{}.msky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "@m.xbuffer.{}.msky130_fd_pr__pfet_g5v0d10v5"
-DEVICES = {"xmx": NMOS.format("xmx"), "aux": PMOS.format("xab0a")}   # the mirror output and the auxiliary stack's device on x
+DEVICES = ("xmx", "aux")     # the mirror output and the auxiliary stack's device on x
+INSTANCE = re.compile(r"(?mi)^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([np])fet_g5v0d10v5\b")
 WANTED = ("offset_mv", "xmx_vds", "xmx_vdsat", "aux_vds", "aux_vdsat")
 HEADER = ["corner", "process", "vdd_v", "temp_c", "code", "offset_mv", "xmx_vds_v", "xmx_vdsat_v", "xmx_margin_v",
           "aux_vds_v", "aux_vdsat_v", "aux_margin_v"]
@@ -23,11 +25,29 @@ def pins(code):
             for bit, value in enumerate(trim.bits(code, trim.OFFSET_BITS))]
 
 
-def deck(header, netlist, code, level=LEVEL):
+def probes(text):
+    """XMX and the auxiliary device on x, by name in the schematic, or by their nets in an extraction."""
+    body = text[text.lower().find(".subckt output_buffer"):]
+    found = {name.lower(): (kind, (drain, gate, source)) for name, drain, gate, source, kind in INSTANCE.findall(body)}
+    if "xmx" in found and "xab0a" in found:
+        return {"xmx": NMOS.format("xmx"), "aux": PMOS.format("xab0a")}
+    chosen = {}
+    for name, (kind, (drain, gate, source)) in sorted(found.items(), key=lambda item: item[1][1][0] != "x"):
+        if kind == "n" and gate == "mirror" and "x" in (drain, source) and "vss" in (drain, source):
+            chosen.setdefault("xmx", NMOS.format(name))
+        if kind == "p" and gate == "select" and "x" in (drain, source):
+            chosen.setdefault("aux", PMOS.format(name))
+    if set(chosen) != set(DEVICES):
+        raise ngspice.SimulationError(f"the buffer netlist has no device for {', '.join(set(DEVICES) - set(chosen))}")
+    return chosen
+
+
+def deck(header, netlist, code, level=LEVEL, devices=None):
     """The buffer in unity gain into 20 pF, read from a transient because a failed .op would silently become one."""
-    probes = [f"{device}[{quantity}]" for device in DEVICES.values() for quantity in ("vds", "vdsat")]
+    devices = devices or probes(Path(netlist).read_text())
+    saved = [f"{device}[{quantity}]" for device in devices.values() for quantity in ("vds", "vdsat")]
     measures = [f"meas tran {name}_{quantity} avg {device}[{quantity}] from=8u to=10u"
-                for name, device in DEVICES.items() for quantity in ("vds", "vdsat")]
+                for name, device in devices.items() for quantity in ("vds", "vdsat")]
     return "\n".join([
         f"* output buffer offset at code {code}, {level:g} V",
         header.rstrip(),
@@ -42,7 +62,7 @@ def deck(header, netlist, code, level=LEVEL):
         "CLINE line 0 20p",
         "",
         ".control",
-        f"save v(line) v(inp) {' '.join(probes)}",
+        f"save v(line) v(inp) {' '.join(saved)}",
         "tran 10n 10u",
         "meas tran line_mean avg v(line) from=8u to=10u",
         "meas tran input_mean avg v(inp) from=8u to=10u",
@@ -59,7 +79,8 @@ def read(figures):
     values = {name: figures[name][-1] for name in WANTED}
     result = dict(offset_mv=values["offset_mv"])
     for name in DEVICES:
-        vds, vdsat = values[f"{name}_vds"], values[f"{name}_vdsat"]
+        # An extracted device may list its drain and source the other way round, which flips the signs.
+        vds, vdsat = abs(values[f"{name}_vds"]), abs(values[f"{name}_vdsat"])
         result.update({f"{name}_vds_v": vds, f"{name}_vdsat_v": vdsat, f"{name}_margin_v": vds - vdsat})
     return result
 
@@ -97,9 +118,9 @@ def main(argv=None):
     rows = [[corner["name"], corner["process"], corner["vdd"], corner["temp"], code,
              *(f"{values[field]:.4f}" for field in HEADER[5:])]
             for (corner, code), values in zip(points, results)]
-    note = (f"{time.time() - started:.0f} s with {args.jobs} runs at once, output buffer schematic in unity gain "
-            f"into 20 pF at {LEVEL} V, every code at each corner's supply and temperature, aux columns for the "
-            f"auxiliary stack's device on x (XAB0a)")
+    note = (f"{time.time() - started:.0f} s with {args.jobs} runs at once, output buffer in unity gain "
+            f"into 20 pF at {LEVEL} V, every code at each corner's supply and temperature, xmx columns for one finger "
+            f"of XMX and aux columns for the auxiliary stack's device on x (one finger of XAB0a)")
     corners.write_record("buffer_codes.csv", "thrensa/buffer_codes.py (make buffer-codes)", note, HEADER, rows)
 
 

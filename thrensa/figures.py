@@ -4,7 +4,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, ngspice
+from . import column, corners, ngspice
 
 FOLDER = corners.ROOT / "build" / "figures"
 BENCHES = corners.ROOT / "benches"
@@ -71,8 +71,18 @@ def deck(title, header, includes, body):
     return "\n".join([f"* {title}", header.rstrip(), *(f".include {path}" for path in includes), *body, ".end"]) + "\n"
 
 
-def buffer_cells():
-    return [CELLS / "bias.spice", CELLS / "output_buffer.spice"]
+def buffer_cells(folder):
+    """The bias schematic and the output buffer, extracted once it is drawn, as files to include."""
+    if not (corners.drawn() and corners.buffer_drawn()):
+        return [CELLS / "bias.spice", CELLS / "output_buffer.spice"]
+    folder.mkdir(parents=True, exist_ok=True)
+    extracted = folder / "output_buffer.spice"
+    extracted.write_text(corners.extracted("output_buffer"))
+    return [CELLS / "bias.spice", extracted]
+
+
+def buffer_source():
+    return "extracted" if corners.drawn() and corners.buffer_drawn() else "schematic"
 
 
 # LINE STEP
@@ -82,7 +92,7 @@ def step(corner):
     folder = FOLDER / "step" / corner["name"]
     data = folder / "line.txt"
     body = insert_after(bench_body("step"), r"^\s*tran\s", writer(data, ["v(line)", "v(inp)"]))
-    figures = ngspice.run(deck(f"line step at {corner['name']}", corners.header(corner), buffer_cells(), body),
+    figures = ngspice.run(deck(f"line step at {corner['name']}", corners.header(corner), buffer_cells(folder), body),
                           folder, "step", ("settle_time_us", "settle_error_mv"))
     time, line, source = read_table(data, 3)
     return {"time": time, "line": line, "inp": source, "settle_us": figures["settle_time_us"],
@@ -96,7 +106,7 @@ def loop(corner):
     folder = FOLDER / "loop" / corner["name"]
     data = folder / "gain.txt"
     body = insert_after(bench_body("loop"), r"^\s*let\s+phase_lumped\s*=", writer(data, ["db_line", "phase_line"]))
-    figures = ngspice.run(deck(f"loop gain at {corner['name']}", corners.header(corner), buffer_cells(), body),
+    figures = ngspice.run(deck(f"loop gain at {corner['name']}", corners.header(corner), buffer_cells(folder), body),
                           folder, "loop", ("phase_margin_deg", "ugf_mhz"))
     frequency, gain, phase = read_table(data, 3)
     return {"frequency": frequency, "gain_db": gain, "phase_deg": phase,
@@ -121,6 +131,28 @@ def turnoff(corner):
     return {"time": [time[index] - fall for index in chosen], "smp": [smp[index] for index in chosen],
             "smpb": [smpb[index] for index in chosen], "hold": [hold[index] for index in chosen],
             "fall_ns": figures["smp_fall_ns"][-1], "source": corners.source_note()}
+
+
+# PIXEL WRITE
+
+def write_wave(corner, codes, target, start, following):
+    """Video, hold node, driven line end and SMP of one write of the write bench, over its second line."""
+    name = f"{corner['name']}_{target:g}_from_{start:g}_next_{following}".replace(".", "p")
+    folder = FOLDER / "write" / name
+    data = folder / "write.txt"
+    netlist = corners.netlist(folder)
+    lines = column.write_deck(corners.header(corner), netlist, codes, target, start, following).rstrip().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError("the write deck does not close with .end")
+    control = [".control", "run", *writer(data, ["v(video)", "v(xdut.hold)", "v(line0)", "v(xdut.xcore.smp)"]), "quit", ".endc"]
+    figures = ngspice.run("\n".join(lines[:-1] + control + [".end"]) + "\n", folder, "write", ("line_end",))
+    time, video, hold, line, smp = read_table(data, 5)
+    second = column.FIRST + column.LINE
+    chosen = [index for index, moment in enumerate(time) if moment >= second - 50e-9]
+    return {"time": [time[index] - second for index in chosen], "video": [video[index] for index in chosen],
+            "hold": [hold[index] for index in chosen], "line": [line[index] for index in chosen],
+            "smp": [smp[index] for index in chosen], "rpv_pct": 100 * figures["line_end"][-1] / target,
+            "source": corners.source_note()}
 
 
 def at_corners(run, chosen=None):

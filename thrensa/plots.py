@@ -5,7 +5,7 @@ import csv
 import sys
 import tomllib
 
-from . import corners, figures, ngspice
+from . import column, corners, figures, ngspice
 from .column import NEXT_LEVELS
 from .corners import ROOT
 
@@ -227,7 +227,7 @@ def step_plot():
         axes.axvline(edge + 2.0, color="0.4", linestyle=":", linewidth=0.8, label="settle check, 2 us" if edge == 1.0 else None)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("line, driven end (V)")
-    axes.set_title("Output buffer into the 20 pF line, 0.8 to 2.8 V, schematic (make plots)", fontsize=9)
+    axes.set_title(f"Output buffer into the 20 pF line, 0.8 to 2.8 V, {figures.buffer_source()} (make plots)", fontsize=9)
     axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
     save(figure, "step")
@@ -257,7 +257,7 @@ def loop_plot():
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.set_xlim(1e2, 1e9)
-    gain.set_title("Output buffer loop gain, line ladder load, schematic (make plots)", fontsize=9)
+    gain.set_title(f"Output buffer loop gain, line ladder load, {figures.buffer_source()} (make plots)", fontsize=9)
     gain.legend(fontsize=6, title="unity gain, phase margin", title_fontsize=6)
     phase.legend(fontsize=6, loc="lower left")
     for axes in (gain, phase):
@@ -285,6 +285,44 @@ def turnoff_plot():
     axes.set_title(f"Switch turn-off, second line, tt, code 8, {label} (make plots)", fontsize=9)
     axes.grid(alpha=0.3)
     save(figure, "turnoff")
+
+
+def worst_write(table):
+    """The write of the record farthest from 100 %, as (corner, switch code, offset code, direction, video, next level)."""
+    worst = max(table, key=lambda row: abs(number(row, "rpv_pct", "write.csv") - 100))
+    return worst, number(worst, "rpv_pct", "write.csv")
+
+
+def write_plot():
+    plt = pyplot()
+    row, rpv = worst_write(rows("write.csv"))
+    corner = {entry["name"]: entry for entry in corners.corners()}[row["corner"]]
+    target = number(row, "video_v", "write.csv")
+    start = column.HIGH if row["direction"] == "minus" else column.LOW
+    codes = (int(row["code"]), int(row["offset_code"]))
+    result = figures.write_wave(corner, codes, target, start, row["next_level"])
+    label = {corners.BOTH_NOTE: "extracted core and buffer", corners.EXTRACTED_NOTE: "extracted core"}.get(
+        result["source"], "schematic")
+    microseconds = [1e6 * t for t in result["time"]]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    upper.plot(microseconds, result["video"], label="video bus", color="0.5")
+    upper.plot(microseconds, result["hold"], label="hold node", color="C3")
+    upper.plot(microseconds, result["line"], label="line, driven end", color="C0")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=7)
+    lower.plot(microseconds, [1e3 * (volts - target) for volts in result["hold"]], color="C3", label="hold less target")
+    lower.plot(microseconds, [1e3 * (volts - target) for volts in result["line"]], color="C0", label="line less target")
+    lower.set_ylim(-12, 12)
+    lower.set_xlabel("time from the strobe (us)")
+    lower.set_ylabel("mV")
+    lower.legend(fontsize=7)
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    lower.set_xlim(-0.05, 1.5)
+    upper.set_title(f"Worst write of runs/write.csv, {row['corner']}, {row['direction']} write to {target:g} V, next level at "
+                    f"{NEXT_LEVELS[row['next_level']]}\ncodes {codes[0]} and {codes[1]}, RPV {result['rpv_pct']:.3f} %, "
+                    f"{label} (make plots)", fontsize=8)
+    save(figure, "worst_write")
 
 
 def model_plot():
@@ -389,6 +427,7 @@ PLOTS = {
     "model": (model_plot, ("model_sweep.csv", "write.csv")),
     "model_codes": (model_codes_plot, ("model_sweep.csv",)),
     "offset": (offset_plot, ("offset_samples.csv",)),
+    "worst_write": (write_plot, ("write.csv",)),
 }
 
 

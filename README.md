@@ -105,11 +105,14 @@ because a distribution's `python3` refuses `pip install` into itself (PEP 668). 
 module has no ensurepip, as on Debian without its `python3-venv` package, the target installs
 that package with apt first.
 
-The search, trim and sweep runs simulate the core as drawn once `layout/core.py` exists. Each
-such run then draws and extracts the core once (`make layout`, then
-`signoff extract signoff/core.toml core`) and stops if either step fails. Until the core is
-drawn they use its schematic with the wire loads estimated in
-`cells/estimates/core_wires.spice`. The first line of each record names the netlist it used.
+The search, trim and sweep runs simulate the core and the output buffer as drawn once
+`layout/core.py` and `layout/output_buffer.py` exist. Each such run then draws both blocks once
+(`make layout`), extracts each (`signoff extract signoff/core.toml core`, then
+`signoff extract signoff/output_buffer.toml output_buffer`) and stops if any step fails. Until
+the core is drawn they use its schematic with the wire loads estimated in
+`cells/estimates/core_wires.spice`. The wire from the core's hold port to the buffer is in
+neither layout, so `cells/column.spice` keeps an estimated load for it. The first line of each
+record names the netlists it used.
 
 Other targets:
 
@@ -125,11 +128,11 @@ Other targets:
 | `make offset-samples` | the column's offset at 0.8, 1.65 and 2.8 V before and after trim at test, over 20 fixed-seed mismatch samples at tt, writes `runs/offset_samples.csv` |
 | `make model-sweep` | the column model at every corner and code, video in 10 mV steps, with its parameters from block runs, writes `runs/model_sweep.csv`; transistor writes between the model's table levels go into `runs/model_between.csv` (about 42 minutes with 8 runs at once) |
 | `make plots` | datasheet plots in `doc/figures/` from the records, and the step, loop and turn-off runs it makes itself |
-| `make layout` | draws the core with `layout/core.py` into `build/gds/core.gds` |
-| `make picture` | `doc/figures/core.png` from the drawn core |
+| `make layout` | draws the core with `layout/core.py` and the output buffer with `layout/output_buffer.py` into `build/gds/` |
+| `make picture` | `doc/figures/core.png` and `doc/figures/output_buffer.png` from the drawn blocks |
 | `make signoff` | the whole sign-off run of the column, as CI makes it |
 
-CI (`.ci/run`) installs Icarus Verilog if it is missing and its Python packages into `build/venv`, runs `make test`, draws the core (`make layout`),
+CI (`.ci/run`) installs Icarus Verilog if it is missing and its Python packages into `build/venv`, runs `make test`, draws both blocks (`make layout`),
 then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-25 it took 1022 s on 8
 cores, from a clean clone with an empty HOME and Debian's `python3` 3.13 first on PATH (commit 249baa2).
 
