@@ -109,7 +109,7 @@ nulling resistor, with 20 uA in the first stage and 100 uA in the second. Beside
 an auxiliary pair with a 5 uA tail, its gates across a resistor ladder, trims the buffer's offset
 by a 5-bit code (see Production trim).
 
-.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit 249baa2, 2026-12-25, extracted core)
+.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit 205707c, 2026-12-25, extracted core and buffer)
    :header-rows: 1
 
    * - Interval
@@ -128,8 +128,8 @@ by a 5-bit code (see Production trim).
      - from the strobe to 100 ns after it
      - the next pixel's level may follow
    * - Line within 5 mV of its level after a 2 V step
-     - 0.48 to 0.97 us
-     - step bench, schematic buffer
+     - 0.48 to 0.98 us
+     - step bench, extracted buffer
    * - Line period
      - 2.5 us
      - one sample a line
@@ -162,19 +162,22 @@ then measured too, and the code with the smaller offset is kept.
 The auxiliary pair's drains sit on the first stage's two loads. One gate is held halfway between
 taps 15 and 16 of a ladder of equal res_high_po rungs and the other takes the tap that the code
 picks, so code c unbalances the pair by c − 15.5 rungs. The referred step is the rung voltage
-times the ratio of the two pairs' g_m. Both pairs are built of the same 3/1 um finger at one
+times the ratio of the two pairs' g_m. Both pairs are built of the same 1.5/1 um finger at one
 current density, so the ratio does not move with temperature, and the ladder hangs from a
 reference that does not either, so a trim set at 27 C holds from −20 to 85 C. The step is
-2.27 to 2.35 mV at tt and 2.18 to 2.47 mV over the corners, every step of one sign, and code 0
-reads −34.40 to −37.55 mV and code 31 +34.32 to +38.10 mV over the corners (``make
-buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-24, schematic buffer). That covers
-±3.5σ of the buffer's random offset (σ 9.66 mV over 60 samples at tt), and the trim leaves at
-most about half a step. From code 0 to code 31 the span moves from its value at 27 C and 5.0 V
-by at most 1.03 % at each corner's own conditions, 0.79 % at −20 and 85 C and 0.41 % at 4.5 and
-5.5 V at tt (rows ``trim_span``, ``trim_span_temperature`` and ``trim_span_supply``, sign-off
-run of CI at commit 249baa2), and by at most 1.52 % at −20 and 85 C and 1.13 % at 4.5 and
-5.5 V when those are run at every corner (span bench, ``signoff sim`` at the five corners,
-2026-12-24).
+2.27 to 2.35 mV at tt and 2.19 to 2.47 mV over the corners, every step of one sign, and code 0
+reads −34.45 to −37.58 mV and code 31 +34.35 to +38.18 mV over the corners (``make
+buffer-codes``, ``runs/buffer_codes.csv``, run of 2026-12-25, extracted buffer). The buffer's
+random offset has σ 9.82 mV over the 20 samples of tt on the extracted buffer (row
+``buffer_offset``), so ±3.5σ is ±34.39 mV. Code 31 falls 0.04 mV short of it at sf_hot and
+reaches it by under 0.01 mV at ff_hot, and every other end of the range covers it. The trim
+leaves at most about half a step. From code 0 to
+code 31 the span moves from its value at 27 C and 5.0 V by at most 1.09 % at each corner's own
+conditions, 0.80 % at −20 and 85 C and 0.42 % at 4.5 and 5.5 V at tt (rows ``trim_span``,
+``trim_span_temperature`` and ``trim_span_supply``, sign-off run of CI at commit 205707c), and
+by at most 1.52 % at −20 and 85 C and 1.13 % at 4.5 and 5.5 V when those are run at every corner
+(span bench, ``signoff sim`` at the five corners, 2026-12-24, schematic buffer before the pair
+was drawn in halves).
 
 The switch is trimmed next, at the offset code just found. The line is read in track and again
 after the turn-off edge, and the difference is the pedestal, in which the buffer's offset
@@ -183,7 +186,7 @@ negative, since a negative pedestal calls for a wider PMOS. The code above (belo
 then measured too, and the code with the smaller pedestal is kept. One LSB moves the 1.65 V pedestal by 0.65
 to 0.75 mV at tt on the extracted core (row ``trim_step``).
 
-.. list-table:: Trim at every corner (``make trim``, run of 2026-12-25, extracted core, schematic buffer)
+.. list-table:: Trim at every corner (``make trim``, run of 2026-12-25, extracted core and buffer)
    :header-rows: 1
 
    * - Corner
@@ -194,41 +197,40 @@ to 0.75 mV at tt on the extracted core (row ``trim_step``).
      - Pedestal after trim (mV)
    * - tt (5.0 V, 27 C)
      - 15
-     - −1.120
+     - −1.113
      - 7
-     - 0.355
-     - −0.230
+     - 0.351
+     - −0.229
    * - ss_cold (4.5 V, −20 C)
      - 16
-     - 1.238
+     - 1.247
      - 8
-     - 0.324
-     - 0.324
+     - 0.322
+     - 0.322
    * - ff_hot (5.5 V, 85 C)
      - 16
-     - 1.003
+     - 1.004
      - 7
-     - 0.573
+     - 0.567
      - −0.164
    * - sf_hot (4.5 V, 85 C)
      - 16
-     - 1.074
+     - 1.072
      - 8
-     - 0.509
-     - 0.509
+     - 0.504
+     - 0.504
    * - fs_hot (4.5 V, 85 C)
      - 15
-     - −0.959
+     - −0.936
      - 7
-     - 1.383
-     - 0.794
+     - 1.371
+     - 0.787
 
-Without mismatch the buffer alone reads +1.00 to +1.51 mV at code 16 and −0.96 to −1.24 mV at
+Without mismatch the buffer alone reads +1.00 to +1.53 mV at code 16 and −0.94 to −1.24 mV at
 code 15 over the corners (``runs/buffer_codes.csv``), half a step each way, since the codes'
-centre sits between them. In the column the trim keeps the
-nearer and leaves 0.96 to 1.24 mV. The codes are found at 5.0 V and 27 C and then held at the
+centre sits between them. In the column the trim keeps the nearer and leaves 0.94 to 1.25 mV. The codes are found at 5.0 V and 27 C and then held at the
 corner's own supply and temperature, so the trimmed pedestal is not zero at the corners. It
-stays inside ±2 mV. On the extracted core the pedestal at code 8 is 0.32 to 1.38 mV, since the
+stays inside ±2 mV. On the extracted core the pedestal at code 8 is 0.32 to 1.37 mV, since the
 shielded switch row leaves 0.016 fF from hold to video, and the switch trim settles at codes 7
 and 8, one code from the design point.
 
@@ -238,13 +240,13 @@ and 8, one code from the design point.
 
 The second figure shows the pedestal at 1.65 V under test conditions for each of the 16 codes,
 with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv``, run of
-2026-12-25, extracted core). It rises steadily with the code, from −5.30 to −3.86 mV at code 0 to
-+3.90 to +5.97 mV at code 15, in steps of 0.49 to 0.81 mV.
+2026-12-25, extracted core and buffer). It rises steadily with the code, from −5.26 to −3.84 mV
+at code 0 to +3.88 to +5.92 mV at code 15, in steps of 0.49 to 0.80 mV.
 
 Characteristics
 ---------------
 
-.. list-table:: Sign-off run of CI at commit 249baa2, 2026-12-25, worst over the five corners
+.. list-table:: Sign-off run of CI at commit 205707c, 2026-12-25, worst over the five corners
    :header-rows: 1
 
    * - Parameter
@@ -254,156 +256,169 @@ Characteristics
      - Source
    * - RPV after trim, typical corner alone, both next levels
      - 99 to 101 %
-     - 99.55 %
+     - 99.54 %
      - tt
-     - extracted core
+     - extracted core and buffer
    * - RPV after trim, 0.8 to 2.8 V, both feeding directions, both next levels
      - 99 to 101 %
-     - 99.55 %
+     - 99.54 %
      - tt
-     - extracted core
+     - extracted core and buffer
    * - RPV after trim within 100 ± 0.5 % (stretch)
      - 99.5 to 100.5 %
-     - 99.55 %
+     - 99.54 %
      - tt
-     - extracted core
+     - extracted core and buffer
    * - Pedestal after trim at 1.65 V
      - ±2 mV
      - 0.79 mV
      - fs_hot
-     - extracted core
+     - extracted core and buffer
    * - SMP fall against SMPB rise, 50 % points
      - ±150 ps
      - −29.5 ps
      - sf_hot
-     - extracted core
+     - extracted core and buffer
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
      - 0.39 ns
+     - fs_hot
+     - extracted core and buffer
+   * - SMP fall time, core alone driven by the sampling buffer (core's own sign-off)
+     - ≤ 2 ns
+     - 0.40 ns
      - fs_hot
      - extracted core
    * - Finger gate rise against SMPB rise, codes 7 and 8 (project row)
      - ±150 ps
      - +59.5 ps (g2)
      - fs_hot
-     - extracted core
+     - extracted core and buffer
    * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes (project row)
      - 0.2 to 1.0 mV
-     - 0.81 mV (least 0.49 mV)
+     - 0.80 mV (least 0.49 mV)
      - ff_hot
-     - extracted core
+     - extracted core and buffer
    * - Hold move for a 2 V video step with the switch open (project row)
      - ±0.2 mV
      - −0.036 mV
      - ff_hot
-     - extracted core
+     - extracted core and buffer
    * - Hold to video coupling, extracted (stretch)
      - ≤ 0.1 fF
      - 0.016 fF
      - every corner
-     - extracted core
+     - extracted core and buffer
    * - SMP fall end after the strobe
      - ≤ 98 ns
      - 84.8 ns
      - ss_cold
-     - extracted core
+     - extracted core and buffer
    * - SMP fall end, high capacitance at 5.5 V
      - ≤ 98 ns
      - 81.8 ns
      - ss_cold at 5.5 V
-     - extracted core
+     - extracted core and buffer
    * - Sampling pulse width t_w (stretch, reported)
      - none
-     - 61.4 to 83.8 ns
+     - 61.5 to 83.8 ns
      - ff_hot to ss_cold
-     - extracted core
+     - extracted core and buffer
    * - Pedestal at code 8, before trim (stretch, reported)
      - none
-     - 0.32 to 1.38 mV
+     - 0.32 to 1.37 mV
      - ss_cold to fs_hot
-     - extracted core
+     - extracted core and buffer
    * - Switch trim code (stretch, reported)
      - none
      - 7, 8 at ss_cold and sf_hot
      - every corner
-     - extracted core
+     - extracted core and buffer
    * - Offset code (stretch, reported)
      - none
      - 15 at tt and fs_hot, 16 elsewhere
      - every corner
-     - extracted core, schematic buffer
+     - extracted core and buffer
    * - Line less video in track at 1.65 V after the offset trim (stretch, reported)
      - none
-     - −1.12 to +1.24 mV
+     - −1.11 to +1.25 mV
      - tt, ss_cold
-     - extracted core, schematic buffer
+     - extracted core and buffer
    * - Buffer error 2 us after a 0.8 to 2.8 V step into 20 pF
      - ≤ 5 mV
      - under 0.0001 mV
      - every corner
-     - schematic
+     - extracted buffer
+   * - Buffer error 2 us after the step, buffer alone (buffer's own sign-off, row ``settle_drawn``)
+     - ≤ 5 mV
+     - under 0.0001 mV
+     - every corner
+     - extracted buffer
    * - Line within 5 mV after a 0.8 to 2.8 V step and back (stretch)
      - ≤ 2 us
-     - 0.97 us
+     - 0.98 us
      - ff_hot
-     - schematic
+     - extracted buffer
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
-     - 67.5°
+     - 67.1°
      - ff_hot
-     - schematic
+     - extracted buffer
    * - Buffer phase margin at offset codes 0 and 31 (project row)
      - ≥ 55°
-     - 70.3°
+     - 69.9°
      - ff_hot
-     - schematic
+     - extracted buffer
    * - Offset trim span, code 0 to 31, against the same process at 27 C and 5.0 V (stretch)
      - ±2.5 %
-     - +1.03 %
+     - +1.09 %
      - fs_hot
-     - schematic buffer
+     - extracted buffer
    * - Offset trim span at −20 and 85 C against 27 C (stretch)
      - ±2.5 %
-     - −0.79 %
+     - −0.80 %
      - tt at −20 C
-     - schematic buffer
+     - extracted buffer
    * - Offset trim span at 4.5 and 5.5 V against 5.0 V (stretch)
      - ±2.5 %
-     - +0.41 %
+     - +0.42 %
      - tt at 4.5 V
-     - schematic buffer
+     - extracted buffer
    * - Power at 5.0 V, one sample a line, bias reference included
      - ≤ 1.2 mW
      - 0.91 mW
      - tt
-     - schematic
+     - extracted core and buffer
    * - Line noise, rms, estimate from .noise plus kT/C (stretch, reported)
      - none
-     - 129.0 uV (115.3 uV at ss_cold)
+     - 129.2 uV (115.8 uV at ss_cold)
      - tt
-     - schematic
+     - extracted buffer
    * - Model RPV less transistor RPV, twenty writes a corner
      - ±0.2 points
-     - −0.0127 points
+     - −0.0129 points
      - ff_hot
-     - model against extracted core
+     - model against extracted core and buffer
    * - Model RPV after trim, 0.8 to 2.8 V, both directions, both next levels (project row)
      - 99 to 101 %
-     - 99.54 %
+     - 99.53 %
      - tt
      - model
 
 Stretch rows are printed by the sign-off and gate nothing; every stretch row with a limit is met.
-The mismatch rows are in the Mismatch section below. In the column's rows only the core is
-extracted, and the other blocks are schematics. The core alone, driven by the sampling buffer,
-gives an SMP fall of 0.30 to 0.40 ns in the core's own sign-off. The pixel write sweep at every
-corner (``make sweep``, run of 2026-12-25, extracted core, schematic buffer) gives RPV from
-99.551 % (tt, minus write at 0.8 V, bus left at the target) to 100.308 % (sf_hot, plus write at
-2.8 V), on both next levels; no write moves by more than 0.0045 points between them. Plus writes
-read higher than minus writes by 0.08 to 0.21 points, which is the charge that the buffer's
-input pair draws from the isolated hold node while it is still slewing. The lowest writes are
-at tt and fs_hot, where the offset trim chooses code 15 and leaves −1.12 and −0.96 mV, half a
-step, on a part without mismatch.
+The mismatch rows are in the Mismatch section below. In the column's rows the core and the
+output buffer are both extracted (Magic, capacitance only), and the bias, pulse shaper and
+sampling buffer are schematics. The rows marked extracted buffer run the buffer alone with the
+bias cell. The core alone, driven by the sampling buffer, gives an SMP fall of 0.30 to 0.40 ns
+in the core's own sign-off. The pixel write sweep at every
+corner (``make sweep``, run of 2026-12-25, extracted core and buffer) gives RPV from 99.538 %
+(tt, minus write at 0.8 V, bus left at the target) to 100.311 % (sf_hot, plus write at 2.8 V,
+bus left at the target), on both next levels. No write moves by more than 0.0045 points
+between them. Plus writes read higher than minus writes by 0.08 to 0.21 points, which is the
+charge that the buffer's input pair draws from the isolated hold node while it is still
+slewing. The lowest writes are at tt and fs_hot, where the offset trim chooses code 15 and
+leaves −1.11 and −0.94 mV, half a step, on a part without mismatch. The design notes read the
+worst write's waveforms on the two extracted blocks.
 
 .. image:: figures/rpv.png
 
@@ -415,7 +430,7 @@ as a vertical line, so rows of the project's own run the kit's mismatch models a
 seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
 are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI at commit 249baa2, 2026-12-25)
+.. list-table:: Mismatch at tt (sign-off run of CI at commit 205707c, 2026-12-25)
    :header-rows: 1
 
    * - Figure
@@ -425,38 +440,38 @@ are printed.
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
      - 20
      - −14.6 to −8.2 ps
-     - extracted core
+     - extracted core and buffer
    * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
      - 20
      - −0.28 to −0.16 mV
-     - extracted core
+     - extracted core and buffer
    * - Output buffer input-referred offset at 1.65 V, code 16 (row buffer_offset)
      - 20
-     - σ 10.63 mV (σ 9.66 mV over 60 samples of seed 7, a run made while designing)
-     - schematic buffer
+     - σ 9.82 mV (σ 9.66 mV over 60 samples of seed 7 on the schematic, a run made while designing)
+     - extracted buffer
    * - Line less video in track at 1.65 V, offset code 16 (row offset_untrimmed_mismatch)
      - 20
-     - σ 9.39 mV, −17.75 to +15.81 mV
-     - extracted core, schematic buffer
+     - σ 11.07 mV, −19.36 to +21.98 mV
+     - extracted core and buffer
    * - Offset code chosen at test (row offset_code_mismatch)
      - 20
-     - 9 to 24
-     - extracted core, schematic buffer
+     - 6 to 24
+     - extracted core and buffer
    * - Line less video in track at 0.8, 1.65 and 2.8 V after both trims (row offset_trimmed, ±2.6 mV)
      - 20
-     - −0.93 to +1.11 mV in all 60 readings
-     - extracted core, schematic buffer
+     - −1.33 to +1.14 mV in all 60 readings
+     - extracted core and buffer
    * - The same at −20 and 85 C, codes found at 27 C and 5.0 V (row offset_trimmed_temperature, ±2.6 mV, stretch)
      - 20
-     - −1.02 to +1.15 mV in all 120 readings
-     - extracted core, schematic buffer
+     - −1.46 to +1.23 mV in all 120 readings
+     - extracted core and buffer
    * - RPV after both trims, both next levels (row rpv_mismatch, 99 to 101 %)
      - 10
-     - 99.60 to 100.24 %, every sample inside
-     - extracted core, schematic buffer
+     - 99.53 to 100.26 %, every sample inside
+     - extracted core and buffer
 
 The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
-1.65 V input. Without mismatch it is +1.23 mV at code 16 at tt, half a step, since the codes' centre
+1.65 V input. Without mismatch it is +1.24 mV at code 16 at tt, half a step, since the codes' centre
 sits between codes 15 and 16. The trimmed-offset bench runs both
 trims at test on each sample and then reads the line against the video in track at the ends and
 the middle of the range. The limit of ±2.6 mV is a third of one 8-bit grey step of the 2 V
@@ -465,22 +480,19 @@ range (7.8 mV), so 3σ of what the trim leaves stays under one step at every lev
 .. image:: figures/offset.png
 
 The figure is made by ``make plots`` from ``make offset-samples`` (``runs/offset_samples.csv``,
-run of 2026-12-25, tt, seeds 1 to 20, extracted core, schematic buffer), which repeats the
-trimmed-offset bench's steps on the same seeds. Before trim the offset spans −17.75 to
-+15.81 mV (σ 9.39 mV), and no sample moves by more than 0.12 mV from its 1.65 V offset at 0.8 or
-2.8 V. After trim it spans −0.93 to +1.11 mV (σ 0.54 to 0.55 mV at each level), no sample moves
-by more than 0.12 mV from its 1.65 V offset, and the offset codes run from 9 to 24. The switch
-trim keeps code 7 in every sample, because its differential read does not see the offset. The
-column's 20 seeds give σ 9.39 mV, and the buffer alone gives σ 10.63 mV over the same seeds (a
-different draw, since the column holds more devices) and 9.66 mV over 60 samples of seed 7. The
-trim's range, ±34.3 mV at the narrowest corner, is 3.55σ of the 60-sample figure and 3.5σ of
-all 100 samples pooled (σ 9.81 mV): it just covers 3.5σ, with no margin beyond.
+run of 2026-12-25, tt, seeds 1 to 20, extracted core and buffer), which repeats the
+trimmed-offset bench's steps on the same seeds. Before trim the offset spans −19.38 to
++22.08 mV (σ 11.06 to 11.08 mV at each level), and no sample moves by more than 0.10 mV from its
+1.65 V offset at 0.8 or 2.8 V. After trim it spans −1.33 to +1.14 mV (σ 0.78 to 0.79 mV at each
+level), no sample moves by more than 0.16 mV from its 1.65 V offset, and the offset codes run
+from 6 to 24. The switch trim keeps code 7 in every sample, because its differential read does
+not see the offset. The column's 20 seeds give σ 11.07 mV, and the buffer alone gives σ 9.82 mV
+over the same seeds, a different draw, since the column holds more devices. The largest offset
+of the 20, +22.1 mV, is well inside the trim's range of ±34.4 mV.
 
 The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
-``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.019 to
-+1.147 mV at −20, 27 and 85 C (``signoff sim signoff/thrensa.toml offset_trim --corner tt
---samples 20 --at temp=-20,27,85``, run of 2026-12-24), and −1.02 to +1.15 mV at −20 and 85 C in
-the sign-off run of CI.
+``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.46 to +1.23 mV
+at −20 and 85 C in the sign-off run of CI at commit 205707c, on the extracted core and buffer.
 
 Crossings
 ---------
@@ -490,8 +502,8 @@ supply and temperature ranges that the five corners leave out, and holds every p
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-25 (``runs/crossings.csv``, extracted core, schematic buffer, 67 s with eight benches
-at once) meets every row.
+2026-12-25 (``runs/crossings.csv``, extracted core and buffer, 220 s with three benches at
+once) meets every row.
 
 .. list-table:: Worst over the seven crossings
    :header-rows: 1
@@ -502,11 +514,11 @@ at once) meets every row.
      - Crossing
    * - SMP fall against SMPB rise
      - ±150 ps
-     - −38.4 ps
+     - −38.5 ps
      - sf at 4.5 V, −20 C
    * - Finger gate against SMPB, codes 7 and 8
      - ±150 ps
-     - +69.1 ps
+     - +69.3 ps
      - ss at 4.5 V, 85 C
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
@@ -514,11 +526,11 @@ at once) meets every row.
      - ss at 4.5 V, 85 C
    * - SMP fall end after the strobe
      - ≤ 98 ns
-     - 79.3 ns
+     - 79.4 ns
      - ff_hot with high R and C
    * - Pedestal after trim at 1.65 V
      - ±2 mV
-     - +0.83 mV
+     - +0.82 mV
      - ss at 4.5 V, 85 C
    * - Buffer error 2 us after a step
      - ≤ 5 mV
@@ -526,26 +538,26 @@ at once) meets every row.
      - every crossing
    * - Buffer phase margin into the 20 pF line
      - ≥ 55°
-     - 71.8°
+     - 71.5°
      - ss_cold with low R and C
    * - Buffer phase margin at offset codes 0 and 31
      - ≥ 55°
-     - 73.9°
+     - 73.5°
      - ff at 4.5 V, 85 C
 
-On that extracted core the pedestal at code 8 is 0.03 to 1.08 mV, the trim picks switch code 7
-or 8 and offset code 15 or 16 at every crossing, and the trimmed offset is within −1.04 to
-+1.23 mV, half a step either way. Earlier runs of the same target, on the schematic core with
+On the extracted core and buffer the pedestal at code 8 is 0.02 to 1.07 mV, the trim picks
+switch code 7 or 8 and offset code 15 or 16 at every crossing, and the trimmed offset is within
+−1.02 to +1.24 mV, half a step either way. Earlier runs of the same target, on the schematic core with
 estimated wire loads before the core was drawn, and on the first drawing with the current-DAC
 trim, also met every row.
 
 Block figures
 -------------
 
-The pulse figures come from the edges bench on the extracted core, and the settle times from
-the step bench, the loop figures from the loop bench (schematic buffer), and the slew, kick,
-feedthrough, R_on and C_H figures from the model bench's block runs, all in the sign-off run of
-CI at commit 249baa2 (2026-12-25), with the core extracted and the buffer as a schematic.
+The pulse figures come from the edges bench, the settle times from the step bench, the loop
+figures from the loop bench, and the slew, kick, feedthrough, R_on and C_H figures from the
+model bench's block runs, all in the sign-off run of CI at commit 205707c (2026-12-25), with the
+core and the output buffer extracted.
 
 .. list-table::
    :header-rows: 1
@@ -559,14 +571,14 @@ CI at commit 249baa2 (2026-12-25), with the core extracted and the buffer as a s
    * - Pulse width t_w (ns), edges bench
      - 72.3
      - 83.8
-     - 61.4
+     - 61.5
      - 69.6
      - 78.3
    * - Strobe to SMP at 90 % (ns), edges bench
      - 0.99
      - 1.02
      - 0.98
-     - 1.18
+     - 1.19
      - 1.22
    * - SMP fall, 90 to 10 % (ns), edges bench
      - 0.30
@@ -576,34 +588,34 @@ CI at commit 249baa2 (2026-12-25), with the core extracted and the buffer as a s
      - 0.39
    * - Finger gates g3 (code 8) and g0, g1, g2 (code 7) against SMPB (ps), edges bench
      - +21.9, −14.2, +5.5, +41.9
-     - +21.6, −8.5, +17.8, +49.4
-     - +22.8, −21.6, −9.7, +35.5
-     - +27.9, −17.4, +12.6, +54.7
-     - +36.3, −10.1, +19.4, +59.5
+     - +21.5, −8.5, +17.8, +49.4
+     - +21.8, −21.2, −9.8, +35.5
+     - +28.0, −17.4, +12.6, +54.7
+     - +36.3, −10.0, +19.4, +59.5
    * - Line within 5 mV after the step, up / down (us), step bench
      - 0.85 / 0.48
      - 0.86 / 0.55
-     - 0.97 / 0.56
-     - 0.89 / 0.51
-     - 0.91 / 0.50
+     - 0.98 / 0.56
+     - 0.89 / 0.50
+     - 0.91 / 0.49
    * - Buffer unity-gain frequency (MHz), loop bench, line ladder
-     - 1.83
-     - 1.86
-     - 1.89
-     - 1.60
-     - 1.62
+     - 1.81
+     - 1.82
+     - 1.88
+     - 1.57
+     - 1.59
    * - Buffer DC gain at 1.65 V (dB), loop bench
-     - 89.8
-     - 91.3
-     - 87.0
-     - 88.1
-     - 87.7
+     - 89.5
+     - 90.8
+     - 86.9
+     - 87.8
+     - 87.3
    * - Phase margin at offset codes 0 / 31 (deg), loop bench, line ladder
-     - 76.2 / 76.2
-     - 81.6 / 81.6
-     - 70.3 / 70.3
-     - 74.4 / 74.3
-     - 73.9 / 73.9
+     - 75.9 / 75.9
+     - 81.3 / 81.3
+     - 69.9 / 69.9
+     - 74.0 / 74.0
+     - 73.6 / 73.6
    * - Buffer slew up / down (V/us), model bench
      - 3.9 / 5.8
      - 3.9 / 5.5
@@ -611,14 +623,14 @@ CI at commit 249baa2 (2026-12-25), with the core extracted and the buffer as a s
      - 3.7 / 5.5
      - 3.6 / 5.6
    * - Buffer input kick after a 2 V step, plus / minus (mV), model bench
-     - 2.56 / −1.02
-     - 2.10 / −0.86
-     - 3.25 / −1.35
-     - 2.74 / −1.16
-     - 2.73 / −1.15
+     - 2.69 / −1.13
+     - 2.23 / −0.95
+     - 3.38 / −1.47
+     - 2.87 / −1.28
+     - 2.86 / −1.26
    * - Line noise, rms: buffer / kT/C / total (uV), noise bench
-     - 111.8 / 64.4 / 129.0
-     - 100.9 / 55.8 / 115.3
+     - 112.0 / 64.4 / 129.2
+     - 101.5 / 55.8 / 115.8
      - not run
      - not run
      - not run
@@ -632,9 +644,9 @@ its kT/C, sampled at turn-off and carried to the line at unity gain.
 .. image:: figures/loop.png
 
 Both figures are made by ``make plots`` (run of 2026-12-25) from the step and loop benches'
-circuits at the five corners, with the buffer as a schematic. The loop bench's line-ladder
-case crosses unity gain at 1.60 to 1.89 MHz with 70.3 to 81.6° of margin. The phase-margin row
-takes the worse of that case and a lumped 20 pF load, 67.5° at ff_hot.
+circuits at the five corners, with the buffer extracted. The loop bench's line-ladder case
+crosses unity gain at 1.57 to 1.88 MHz with 69.8 to 81.3° of margin. The phase-margin row takes
+the worse of that case and a lumped 20 pF load, 67.1° at ff_hot.
 
 Column model
 ------------
@@ -687,7 +699,7 @@ compile it with the chip's testbench, and pass the parameter file of the wanted 
 ``python3 -m thrensa.model_bench`` writes as ``model_parameters.txt`` in its run folder.
 
 The parameters come from block runs that the model bench makes at each corner on the column's
-own netlists (extracted core, other blocks as schematics):
+own netlists (extracted core and output buffer, the other blocks as schematics):
 
 - The core and output buffer, driven by their own sampling path into the 20 pF line, at every
   write level from itself and at each write with a step. The switch opens while the buffer
@@ -704,7 +716,7 @@ the twenty transistor writes of the write bench itself, each with the next level
 and at the target, and prints ``rpv_delta_pts``, the model's RPV less the transistors', for each
 of them.
 
-.. list-table:: Model against transistors (sign-off run of CI at commit 249baa2, 2026-12-25, extracted core, twenty writes a corner)
+.. list-table:: Model against transistors (sign-off run of CI at commit 205707c, 2026-12-25, extracted core and buffer, twenty writes a corner)
    :header-rows: 1
 
    * - Corner
@@ -714,36 +726,37 @@ of them.
      - Model less transistors (points)
    * - tt
      - 7
-     - 99.55 to 100.18
      - 99.54 to 100.18
+     - 99.53 to 100.18
      - −0.010 to −0.001
    * - ss_cold
      - 8
-     - 99.98 to 100.27
-     - 99.98 to 100.27
+     - 99.97 to 100.28
+     - 99.96 to 100.27
      - −0.008 to −0.000
    * - ff_hot
      - 7
-     - 99.72 to 100.30
-     - 99.71 to 100.29
+     - 99.70 to 100.30
+     - 99.69 to 100.30
      - −0.013 to −0.001
    * - sf_hot
      - 8
-     - 99.88 to 100.31
-     - 99.88 to 100.31
+     - 99.87 to 100.31
+     - 99.86 to 100.31
      - −0.009 to −0.000
    * - fs_hot
      - 7
-     - 99.63 to 100.24
-     - 99.62 to 100.23
+     - 99.62 to 100.24
+     - 99.61 to 100.24
      - −0.009 to −0.000
 
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
 row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
-``mirror_output_half_width`` draws the buffer's mirror output at half width. It gives the buffer
-an offset of −186 to −217 mV at code 16 over the corners, and code 31 still leaves −147 mV or
-more (``make buffer-codes`` on a copy with the patch applied, run of 2026-12-24). The block runs hand what remains to the model, and the model's RPV row fails, as the
-sign-off run shows.
+``mirror_output_half_width`` draws the buffer's mirror output at half width, in the schematic
+and so in the layout. It gives the buffer an offset of −193 to −217 mV at code 16 over the
+corners, and code 31 still leaves −155 to −181 mV (``buffer_codes.measure`` at codes 16 and 31 on
+a copy with the patch applied, extracted core and buffer, 2026-12-25). The block runs hand what
+remains to the model, and the model's RPV row fails, at 76.27 to 94.84 % in the sign-off run.
 
 .. list-table:: Model parameters from the block runs of the same run
    :header-rows: 1
@@ -755,11 +768,11 @@ sign-off run shows.
      - sf_hot
      - fs_hot
    * - C_H (pF)
-     - 1.019
-     - 1.144
-     - 0.901
-     - 1.019
-     - 1.019
+     - 1.023
+     - 1.147
+     - 0.905
+     - 1.023
+     - 1.023
    * - R_on at 0.8 / 1.6 / 2.8 V (kohm)
      - 1.25 / 1.43 / 1.46
      - 1.22 / 1.52 / 1.88
@@ -767,29 +780,29 @@ sign-off run shows.
      - 1.56 / 1.84 / 1.97
      - 1.70 / 1.87 / 2.29
    * - Pedestal at 0.8 / 1.65 / 2.8 V, trimmed code (mV)
-     - −1.54 / −0.28 / +3.51
-     - −0.59 / +0.29 / +4.18
-     - −1.98 / −0.23 / +3.97
-     - −0.89 / +0.46 / +4.75
-     - −1.05 / +0.75 / +4.85
+     - −1.53 / −0.28 / +3.48
+     - −0.59 / +0.28 / +4.15
+     - −1.97 / −0.23 / +3.93
+     - −0.89 / +0.46 / +4.71
+     - −1.04 / +0.75 / +4.81
    * - Feedthrough (mV/V)
      - 0.0147
-     - 0.0139
-     - 0.0156
-     - 0.0149
-     - 0.0147
+     - 0.0138
+     - 0.0154
+     - 0.0145
+     - 0.0144
    * - Kick after a 2 V step, plus / minus (mV)
-     - 2.56 / −1.02
-     - 2.10 / −0.86
-     - 3.25 / −1.35
-     - 2.74 / −1.16
-     - 2.73 / −1.15
+     - 2.69 / −1.13
+     - 2.23 / −0.95
+     - 3.38 / −1.47
+     - 2.87 / −1.28
+     - 2.86 / −1.26
    * - Buffer offset at 0.8 / 1.6 / 2.8 V, trimmed offset code (mV)
-     - −1.08 / −1.12 / −1.14
-     - +1.26 / +1.24 / +1.28
-     - +1.00 / +1.00 / +1.02
+     - −1.07 / −1.11 / −1.14
+     - +1.27 / +1.25 / +1.28
+     - +1.01 / +1.00 / +1.02
      - +1.09 / +1.07 / +1.09
-     - −0.82 / −0.95 / −1.02
+     - −0.79 / −0.93 / −1.00
    * - Slew up / down (V/us)
      - 3.9 / 5.8
      - 3.9 / 5.5
@@ -797,11 +810,11 @@ sign-off run shows.
      - 3.7 / 5.5
      - 3.6 / 5.6
    * - Line pole τ (ns)
-     - 68
-     - 74
-     - 61
-     - 76
+     - 69
      - 75
+     - 61
+     - 77
+     - 76
    * - t_w (ns)
      - 72.2
      - 83.7
@@ -812,7 +825,7 @@ sign-off run shows.
 The pedestal in this table is read on the hold node 5 ns after SMP falls, before the video
 moves. The trim reads the line after the video has moved 1.15 V, which with the shielded row
 adds under 0.02 mV, so at 1.65 V it nulls this pedestal nearly alone, to within the switch
-code's step. The turn-off term is within −60 to +64 uV at every corner.
+code's step. The turn-off term is within −52 to +65 uV at every corner.
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the

@@ -130,7 +130,9 @@ Trim that follows the pair's gm
    code picks through a binary tree of NMOS switches. The referred step is
    V_rung · g_m,aux/g_m1. Each side of the auxiliary pair is four of the pair's own 3/1 um fingers
    in series, a quarter of the pair's W/L at a quarter of its tail current, so g_m,aux/g_m1 is a
-   ratio of like devices at one density and the mobility cancels in it. V_rung is vref/131, and
+   ratio of like devices at one density and the mobility cancels in it. (Since the layout, the
+   pair is drawn in 1.5/1 um halves and the auxiliary pair in the same finger, two strings of four
+   a side; see Output buffer layout.) V_rung is vref/131, and
    vref is an NMOS diode at the density where its V_GS does not move with temperature, so the
    rungs' own temperature coefficient cancels too and no current needs to follow the resistor.
    The main tail (eight units), the auxiliary tail (two) and their diode (four) are one 32/4 um
@@ -751,3 +753,10 @@ CI over 25 minutes after the next-level writes
    2.8 V), its pedestal reads by 1 uV and the model bench's hold runs at tt by 11 uV, and a write
    took about 60 % of the time. The next run of CI, at commit 249baa2, took 1022 s (787 s of
    rows, 181 s of faults).
+
+The extracted buffer in every transient
+   With the output buffer drawn, its extraction (969 wiring capacitors, 1.19 pF in all, figure
+   ``output_buffer.wiring_fF``) stands in for its schematic in every column and buffer bench. The
+   sign-off run of CI at commit 205707c took 1624 s on 8 cores, against the 30 minutes allowed:
+   1263 s of the column's rows, 277 s of its planted faults, and under a minute for the core's
+   and the buffer's own configurations together.

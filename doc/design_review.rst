@@ -287,8 +287,11 @@ now trims the offset at test instead.
      - A vss shield runs between the inp strap and inn, out and x. The extracted coupling of
        inp to line, out, x and video is reported and must stay within 0.1 fF in all. The hold
        wire between the blocks keeps an estimated load.
-     - Open. The extracted coupling printed by the drawn buffer's run and row ``rpv`` on the
-       extracted buffer come with the drawn buffer, which is not drawn yet.
+     - The extracted coupling of inp: 0.053 fF to inn and 0.042 fF to x, none to out, and video
+       is not in the buffer's layout, 0.094 fF in all (``signoff extract
+       signoff/output_buffer.toml output_buffer``, 2026-12-25). The hold wire between the
+       blocks keeps 4 fF in ``cells/column.spice``. Row ``rpv`` on the extracted core and
+       buffer in the sign-off run of CI at commit 205707c
    * - 20
      - The patch of the planted fault ``mirror_output_half_width`` takes XMM, XMX and XMD as
        its context lines. A changed mirror makes the patch fail to apply, and a check that
@@ -296,7 +299,8 @@ now trims the offset at test instead.
      - low
      - The patch is regenerated against the new netlist, with ``build = "make layout"`` once
        the buffer is drawn.
-     - ``signoff run signoff/thrensa.toml --only faults``
+     - The patch regenerated against the drawn buffer's netlist, with ``build = "make layout"``,
+       and caught by row ``model_rpv`` in the sign-off run of CI at commit 205707c
 
 Finding 16 was also checked at tt on the writes at code 4, with the pair at 12/4 um (16 times
 the area) in place of 3/1 um, in a run made while designing (extracted core, schematic buffer).

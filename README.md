@@ -34,55 +34,60 @@ voltage over the video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every cor
 
 ## Results
 
-All figures come from the sign-off run of CI on 2026-12-25 at commit 249baa2 (`bash .ci/run` on
+All figures come from the sign-off run of CI on 2026-12-25 at commit 205707c (`bash .ci/run` on
 a clean clone with an empty HOME and the distribution's `python3` first on PATH, `signoff run`
-on `signoff/core.toml` and `signoff/thrensa.toml`), after both trims and without mismatch unless
-stated. The core is simulated as extracted from its layout (Magic, capacitance only), and the
-other blocks as schematics. The model rows compare the real-number model in `model/column.sv`,
-with its parameters from block runs at the same corner, with the transistor writes. Every RPV
-row takes each write twice, with the next pixel's level on the video bus at the far end of the
-range and at the target. The core's configuration (DRC clean in the KLayout deck and Magic's
-rules, LVS match) and the column's both end SIGNOFF PASS, and every row below is met, the
-stretch rows included.
+on `signoff/core.toml`, `signoff/output_buffer.toml` and `signoff/thrensa.toml`), after both
+trims and without mismatch unless stated. The core and the output buffer are simulated as
+extracted from their layouts (Magic, capacitance only), and the bias, pulse shaper and sampling
+buffer as schematics. The rows marked extracted buffer run the buffer alone with its bias cell.
+The model rows compare the real-number model in `model/column.sv`, with its parameters from
+block runs at the same corner, with the transistor writes. Every RPV row takes each write twice,
+with the next pixel's level on the video bus at the far end of the range and at the target. The
+core's and the buffer's configurations (DRC clean in the KLayout deck and Magic's rules, LVS
+match) and the column's all end SIGNOFF PASS, and every row below is met, the stretch rows
+included. The extracted coupling of the buffer's inp (the hold node) to the line, out, x and
+video is 0.094 fF in all, against the 0.1 fF that the error budget allows (datasheet, Layout).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| RPV, typical corner | 99 to 101 % | 99.55 % | tt | extracted core |
-| RPV, every corner | 99 to 101 % | 99.55 % | tt | extracted core |
-| Pedestal after trim at 1.65 V | ±2 mV | 0.79 mV | fs_hot | extracted core |
-| SMP fall against SMPB rise | ±150 ps | −29.5 ps | sf_hot | extracted core |
-| SMP fall time, 90 to 10 % | ≤ 2 ns | 0.39 ns | fs_hot | extracted core |
+| RPV, typical corner | 99 to 101 % | 99.54 % | tt | extracted core and buffer |
+| RPV, every corner | 99 to 101 % | 99.54 % | tt | extracted core and buffer |
+| Pedestal after trim at 1.65 V | ±2 mV | 0.79 mV | fs_hot | extracted core and buffer |
+| SMP fall against SMPB rise | ±150 ps | −29.5 ps | sf_hot | extracted core and buffer |
+| SMP fall time, 90 to 10 % | ≤ 2 ns | 0.39 ns | fs_hot | extracted core and buffer |
 | SMP fall time, core alone driven by the sampling buffer | ≤ 2 ns | 0.40 ns | fs_hot | extracted core |
-| Buffer error 2 us after a 0.8 to 2.8 V step | ≤ 5 mV | under 0.0001 mV | every corner | schematic |
-| Buffer phase margin, 20 pF line | ≥ 55° | 67.5° | ff_hot | schematic |
-| Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.91 mW | tt | schematic |
-| Model RPV against the transistors | ±0.2 points | −0.0127 points | ff_hot | model against extracted core |
-| Model RPV after trim (project row) | 99 to 101 % | 99.54 % | tt | model |
-| Trim step at 1.65 V, all 16 codes (project row) | 0.2 to 1.0 mV | 0.81 mV | ff_hot | extracted core |
-| Hold move for a 2 V video step with the switch open (project row) | ±0.2 mV | −0.036 mV | ff_hot | extracted core |
-| Every enabled finger gate against SMPB, codes 7 and 8 (project row) | ±150 ps | +59.5 ps | fs_hot | extracted core |
-| Buffer phase margin at offset codes 0 and 31 (project row) | ≥ 55° | 70.3° | ff_hot | schematic |
-| SMP fall end before the video moves (project row) | ≤ 98 ns | 84.8 ns | ss_cold | extracted core |
-| SMP fall end, high capacitance at 5.5 V (project row) | ≤ 98 ns | 81.8 ns | ss_cold, 5.5 V | extracted core |
-| Offset after trim, 0.8, 1.65 and 2.8 V, 20 mismatch samples (project row) | ±2.6 mV | +1.11 mV | tt | extracted core, schematic buffer |
-| RPV after both trims, 10 mismatch samples (project row) | 99 to 101 % | 99.60 % | tt | extracted core, schematic buffer |
-| RPV within 100 ± 0.5 % (stretch) | 99.5 to 100.5 % | 99.55 % | tt | extracted core |
-| Hold to video coupling (stretch) | ≤ 0.1 fF | 0.016 fF | every corner | extracted core |
-| Offset trim span against 27 C and 5.0 V, each corner's own conditions (stretch) | ±2.5 % | +1.03 % | fs_hot | schematic buffer |
-| Offset trim span at −20 and 85 C (stretch) | ±2.5 % | −0.79 % | tt, −20 C | schematic buffer |
-| Offset trim span at 4.5 and 5.5 V (stretch) | ±2.5 % | +0.41 % | tt, 4.5 V | schematic buffer |
-| Offset after trim at −20 and 85 C, trimmed at 27 C, 20 mismatch samples (stretch) | ±2.6 mV | +1.15 mV | tt, 85 C | extracted core, schematic buffer |
-| Pedestal after trim, 20 mismatch samples (stretch) | ±2 mV | −0.28 mV | tt | extracted core |
-| SMP skew, 20 mismatch samples (stretch) | ±150 ps | −14.6 ps | tt | extracted core |
-| Settle time within 5 mV (stretch) | ≤ 2 us | 0.97 us | ff_hot | schematic |
-| Buffer offset at code 16, σ of 20 samples (printed) | none | 10.63 mV | tt | schematic |
-| Offset code chosen at test, 20 samples (printed) | none | 9 to 24 | tt | extracted core, schematic buffer |
-| Line noise, rms, estimate from .noise and kT/C (printed) | none | 129.0 uV | tt (115.3 uV at ss_cold) | schematic |
+| Buffer error 2 us after a 0.8 to 2.8 V step | ≤ 5 mV | under 0.0001 mV | every corner | extracted buffer |
+| Buffer error 2 us after the step, buffer alone (its own sign-off) | ≤ 5 mV | under 0.0001 mV | every corner | extracted buffer |
+| Buffer phase margin, 20 pF line | ≥ 55° | 67.1° | ff_hot | extracted buffer |
+| Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.91 mW | tt | extracted core and buffer |
+| Model RPV against the transistors | ±0.2 points | −0.0129 points | ff_hot | model against extracted core and buffer |
+| Model RPV after trim (project row) | 99 to 101 % | 99.53 % | tt | model |
+| Trim step at 1.65 V, all 16 codes (project row) | 0.2 to 1.0 mV | 0.80 mV | ff_hot | extracted core and buffer |
+| Hold move for a 2 V video step with the switch open (project row) | ±0.2 mV | −0.036 mV | ff_hot | extracted core and buffer |
+| Every enabled finger gate against SMPB, codes 7 and 8 (project row) | ±150 ps | +59.5 ps | fs_hot | extracted core and buffer |
+| Buffer phase margin at offset codes 0 and 31 (project row) | ≥ 55° | 69.9° | ff_hot | extracted buffer |
+| SMP fall end before the video moves (project row) | ≤ 98 ns | 84.8 ns | ss_cold | extracted core and buffer |
+| SMP fall end, high capacitance at 5.5 V (project row) | ≤ 98 ns | 81.8 ns | ss_cold, 5.5 V | extracted core and buffer |
+| Offset after trim, 0.8, 1.65 and 2.8 V, 20 mismatch samples (project row) | ±2.6 mV | −1.33 mV | tt | extracted core and buffer |
+| RPV after both trims, 10 mismatch samples (project row) | 99 to 101 % | 99.53 % | tt | extracted core and buffer |
+| RPV within 100 ± 0.5 % (stretch) | 99.5 to 100.5 % | 99.54 % | tt | extracted core and buffer |
+| Hold to video coupling (stretch) | ≤ 0.1 fF | 0.016 fF | every corner | extracted core and buffer |
+| Offset trim span against 27 C and 5.0 V, each corner's own conditions (stretch) | ±2.5 % | +1.09 % | fs_hot | extracted buffer |
+| Offset trim span at −20 and 85 C (stretch) | ±2.5 % | −0.80 % | tt, −20 C | extracted buffer |
+| Offset trim span at 4.5 and 5.5 V (stretch) | ±2.5 % | +0.42 % | tt, 4.5 V | extracted buffer |
+| Offset after trim at −20 and 85 C, trimmed at 27 C, 20 mismatch samples (stretch) | ±2.6 mV | −1.46 mV | tt, −20 C | extracted core and buffer |
+| Pedestal after trim, 20 mismatch samples (stretch) | ±2 mV | −0.28 mV | tt | extracted core and buffer |
+| SMP skew, 20 mismatch samples (stretch) | ±150 ps | −14.6 ps | tt | extracted core and buffer |
+| Settle time within 5 mV (stretch) | ≤ 2 us | 0.98 us | ff_hot | extracted buffer |
+| Buffer offset at code 16, σ of 20 samples (printed) | none | 9.82 mV | tt | extracted buffer |
+| Offset code chosen at test, 20 samples (printed) | none | 6 to 24 | tt | extracted core and buffer |
+| Line noise, rms, estimate from .noise and kT/C (printed) | none | 129.2 uV | tt (115.8 uV at ss_cold) | extracted buffer |
 
 The sign-off tool labels every row of the column's configuration as met "on the schematic".
-The core that it simulates is Magic's extraction all the same (the run's `netlists/core.spice`),
-so the Source column above is taken from the run folders. This stands in `signoff/pending`.
-The open items are listed in `signoff/pending`, which CI prints.
+The core and buffer that it simulates are Magic's extractions all the same (the run's
+`netlists/core.spice` and `netlists/output_buffer.spice`), so the Source column above is taken
+from the run folders. This stands in `signoff/pending`. The open items are listed in
+`signoff/pending`, which CI prints.
 
 ## Use
 
@@ -133,8 +138,8 @@ Other targets:
 | `make signoff` | the whole sign-off run of the column, as CI makes it |
 
 CI (`.ci/run`) installs Icarus Verilog if it is missing and its Python packages into `build/venv`, runs `make test`, draws both blocks (`make layout`),
-then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-25 it took 1022 s on 8
-cores, from a clean clone with an empty HOME and Debian's `python3` 3.13 first on PATH (commit 249baa2).
+then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 2026-12-25 it took 1624 s on 8
+cores, from a clean clone with an empty HOME and Debian's `python3` 3.13 first on PATH (commit 205707c).
 
 The files in `runs/` are generated by the scripts named in their first line and are committed
 with them.
@@ -147,6 +152,7 @@ with them.
 | `benches/` | ngspice decks for the edges, step, loop, offset, noise and power benches |
 | `model/` | the real-number SystemVerilog model of the column and its testbench |
 | `thrensa/` | the search, production trim, the trim, write and model benches, block runs, records and plots |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `layout/` | the klayout.db scripts that draw the core and the output buffer, and the picture script |
+| `signoff/` | sign-off configurations of the column, the core and the output buffer, their locked limits and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design notes |
