@@ -143,7 +143,7 @@ pixel at the far end of the video range and with the bus left at the target.
 .. image:: figures/turnoff.png
 
 The turn-off figure is made by ``make plots`` from the edges bench's circuit on the extracted
-core at tt, code 8 (run of 2026-12-25). SMP falls from 90 % to 10 % in 0.30 ns, SMPB rises with
+core and buffer at tt, code 8 (run of 2026-12-25). SMP falls from 90 % to 10 % in 0.30 ns, SMPB rises with
 it, and the hold node dips by about 1.5 mV while the NMOS still conducts, then settles about
 0.3 mV above 1.65 V.
 
@@ -829,19 +829,19 @@ code's step. The turn-off term is within −52 to +65 uV at every corner.
 
 The hold runs are taken at the write bench's five video levels, so at those points the model
 checks how the error is split and how the buffer's part is modelled. Between the levels the
-model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-25, 2509 s
-with eight runs at once, extracted core, schematic buffer) also compares it with transistor
-writes at 1.0, 1.45, 1.9 and 2.5 V, both directions, both next levels and every corner. There
-the model is within −0.0101 to +0.0073 points of the transistors.
+model interpolates. ``make model-sweep`` (``runs/model_between.csv``, run of 2026-12-25, 2486 s
+with eight runs at once, extracted core and buffer) also compares it with transistor writes at
+1.0, 1.45, 1.9 and 2.5 V, both directions, both next levels and every corner. There the model
+is within −0.0099 to +0.0067 points of the transistors.
 
 .. image:: figures/model.png
 
 The model figure shows the model's RPV from ``make model-sweep`` (``runs/model_sweep.csv``, run
 of 2026-12-25, video in 10 mV steps, parameters from block runs at each corner) at the trimmed
 code, with the next level at the far end and at the target, and the write bench's transistor
-points from ``make sweep`` (``runs/write.csv``, extracted core). Over the whole range the model
-gives 99.544 % (tt, minus write at 0.8 V, bus left at the target) to 100.307 % (sf_hot, plus
-write at 2.8 V). With the next level at the far end the next pixel's level jumps from 2.8 to
+points from ``make sweep`` (``runs/write.csv``, extracted core and buffer). Over the whole range
+the model gives 99.532 % (tt, minus write at 0.8 V, bus left at the target) to 100.310 % (sf_hot,
+plus write at 2.8 V, bus left at the target). With the next level at the far end the next pixel's level jumps from 2.8 to
 0.8 V at 1.8 V; with 0.016 fF from hold to video that moves the held level by a few tens of uV,
 so the step that the first drawing showed there is gone.
 
