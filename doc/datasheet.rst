@@ -6,14 +6,15 @@ column's 100 ns video interval, holds the sample for the rest of the 2.5 us line
 20 pF column line through a unity-gain buffer. It is built in SKY130 on g5v0d10v5 devices and
 runs from one 5.0 V ±10 % supply from −20 to 85 C.
 
-The core (switch, trim fingers, last sampling stage and hold capacitor) is drawn and
-extracted, and the rows that the specification sets on the extracted core are judged on its
-extraction. The other blocks are simulated as schematics. A real-number SystemVerilog model of
+The core (switch, trim fingers, last sampling stage and hold capacitor) and the output buffer
+are drawn and extracted, and every row is judged on their extractions. The bias cell, pulse
+shaper and sampling buffer are simulated as schematics. A real-number SystemVerilog model of
 the column (``model/column.sv``) takes its parameters from block runs and is held to the
 transistors at every corner. Each table names its run and whether its figures come from the
-model, the schematic or the extracted core, and figures are without mismatch unless stated.
+model, a schematic or the extracted blocks, and figures are without mismatch unless stated.
 The sign-off run of CI that the tables name is ``bash .ci/run`` on a clean clone of commit
-cc91102 on 2026-12-24, which ended SIGNOFF PASS for both configurations.
+205707c on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
+core and the output buffer).
 
 Pins
 ----
