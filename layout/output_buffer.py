@@ -259,8 +259,7 @@ def input_stage(drawing):
     upper = quad["nets"]["upper"]
     drawing.wire("m2", [(min(upper), up_mirror), (mirror_x, up_mirror), (mirror_x, bar)])
     drawing.stack(mirror_x, bar, "m1", "m2")
-    drawing.wire("m2", [(max(upper), up_x), (min(c for c, n in upper.items() if n == "x"), up_x)])
-    drawing.wire("m2", [(max(upper), up_x), (x_x, up_x), (x_x, X_BUS)])
+    drawing.wire("m2", [(min(c for c, n in upper.items() if n == "x"), up_x), (x_x, up_x), (x_x, X_BUS)])
     drawing.stack(x_x, X_BUS, "m2", "m3")
     tail_column = [c for c, n in upper.items() if n == "tail"][0]
     drawing.wire("m2", [(tail_column, up_tail), (tail_x, up_tail), (tail_x, TAIL_HOP)])
@@ -1254,7 +1253,7 @@ def main():
     second = place(drawing, lambda d: stage2(d, 0.0, 0.0), STAGE2_X, STAGE2_Y)
 
     # trim to the auxiliary pair and the ladder reference
-    (select_x, _), (tapmid_x, _), (vref_x, _) = trim_pins["select"][0], trim_pins["tapmid"][0], trim_pins["vref"][0]
+    vref_x = trim_pins["vref"][0][0]
     line = {"vref": bottom + 0.64, "select": bottom + 1.44, "tapmid": bottom + 2.24}
     for net in ("select", "tapmid"):
         start, end = trim_pins[net][0], stage[net][0]
@@ -1318,7 +1317,6 @@ def main():
 
     drawing.save(OUTPUT)
     print(f"{OUTPUT}: {bound.width():.2f} x {bound.height():.2f} um")
-    return {"trim": trim_pins, "stage": stage, "tails": tail_pins, "second": second}
 
 
 if __name__ == "__main__":

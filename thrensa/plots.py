@@ -64,6 +64,11 @@ def source(name):
     raise ValueError(f"runs/{name} does not name its netlist on its first line")
 
 
+def netlist_label(note):
+    """The short name of a netlist note from corners, as the figures' titles give it."""
+    return {corners.BOTH_NOTE: "extracted core and buffer", corners.EXTRACTED_NOTE: "extracted core"}.get(note, "schematic")
+
+
 def number(row, column, name):
     try:
         return float(row[column])
@@ -268,8 +273,7 @@ def loop_plot():
 def turnoff_plot():
     plt = pyplot()
     result = figures.turnoff(corners.typical())
-    label = {corners.BOTH_NOTE: "extracted core and buffer", corners.EXTRACTED_NOTE: "extracted core"}.get(
-        result["source"], "schematic")
+    label = netlist_label(result["source"])
     nanoseconds = [1e9 * t for t in result["time"]]
     level = result["hold"][0]
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
@@ -301,8 +305,7 @@ def write_plot():
     start = column.HIGH if row["direction"] == "minus" else column.LOW
     codes = (int(row["code"]), int(row["offset_code"]))
     result = figures.write_wave(corner, codes, target, start, row["next_level"])
-    label = {corners.BOTH_NOTE: "extracted core and buffer", corners.EXTRACTED_NOTE: "extracted core"}.get(
-        result["source"], "schematic")
+    label = netlist_label(result["source"])
     microseconds = [1e6 * t for t in result["time"]]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     upper.plot(microseconds, result["video"], label="video bus", color="0.5")
