@@ -10,6 +10,7 @@ Ibias vdd ibias pwl(0 0 200n 10u)
 Vclk clk_source 0 pulse(0 {vdd} 500n 1n 1n 99n 2.5u)
 Rclk clk_source clk 100
 Rtrack track 0 10k
+Rdouble double 0 10k
 Vvideo video_source 0 1.65
 Rvideo video_source video 1k
 Rtrim0 trim0 0 10k
@@ -24,7 +25,7 @@ Roffset4 vdd offset4 10k
 
 * SAMPLING PATH, CODE 8
 Xbias ibias vbn vbp vdd 0 bias
-Xpulse clk track vbn vbp smp_pre vdd_pulse 0 pulse_shaper
+Xpulse clk track double vbn vbp smp_pre vdd_pulse 0 pulse_shaper
 Xbuffer smp_pre a b vdd 0 sampling_buffer
 Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core
 
@@ -57,6 +58,7 @@ C10 l10 0 2p
 Ibias7 vdd ibias7 pwl(0 0 200n 10u)
 Rclk7 clk_source clk7 100
 Rtrack7 track7 0 10k
+Rdouble7 double7 0 10k
 Rvideo7 video_source video7 1k
 Rtrim7_0 vdd trim7_0 10k
 Rtrim7_1 vdd trim7_1 10k
@@ -68,7 +70,7 @@ Roffset7_2 offset7_2 0 10k
 Roffset7_3 offset7_3 0 10k
 Roffset7_4 vdd offset7_4 10k
 Xbias7 ibias7 vbn7 vbp7 vdd 0 bias
-Xpulse7 clk7 track7 vbn7 vbp7 smp_pre7 vdd 0 pulse_shaper
+Xpulse7 clk7 track7 double7 vbn7 vbp7 smp_pre7 vdd 0 pulse_shaper
 Xbuffer7 smp_pre7 a7 b7 vdd 0 sampling_buffer
 Xcore7 a7 b7 trim7_0 trim7_1 trim7_2 trim7_3 video7 hold7 vdd 0 core
 Xoutput7 hold7 line7 line7 vbn7 vbp7 offset7_0 offset7_1 offset7_2 offset7_3 offset7_4 vdd 0 output_buffer

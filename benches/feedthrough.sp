@@ -11,6 +11,7 @@ Ibias vdd ibias 10u
 Vclk clk_source 0 pulse(0 {vdd} 0.2u 1n 1n 99n 10u)
 Rclk clk_source clk 100
 Rtrack track 0 10k
+Rdouble double 0 10k
 Vvideo video_source 0 pwl(0 0.8 3u 0.8 3.001u 2.8 4u 2.8 4.001u 0.8)
 Rvideo video_source video 1k
 
@@ -27,7 +28,7 @@ Roffset4 vdd offset4 10k
 
 * SAMPLING PATH, CORE AND OUTPUT BUFFER
 Xbias ibias vbn vbp vdd 0 bias
-Xpulse clk track vbn vbp smp_pre vdd 0 pulse_shaper
+Xpulse clk track double vbn vbp smp_pre vdd 0 pulse_shaper
 Xbuffer smp_pre a b vdd 0 sampling_buffer
 Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core
 Xoutput hold line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer

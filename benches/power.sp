@@ -12,6 +12,7 @@ Rvideo video_source video 1k
 Vclk clk_source 0 PULSE(0 {vdd} 0.2u 1n 1n 99n 2.5u)
 Rclk clk_source clk 100
 Rtrack track 0 100
+Rdouble double 0 100
 
 * mid-scale trim code
 Rtrim0 trim0 0 1k
@@ -48,7 +49,7 @@ Cl8 line9 0 2p
 Rl9 line9 line10 200
 Cl9 line10 0 2p
 
-Xdut video clk track trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset4 ibias line0 vdd 0 column
+Xdut video clk track double trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset4 ibias line0 vdd 0 column
 
 .options method=gear
 .tran 0.5n 10.2u

@@ -1,7 +1,7 @@
-.subckt column video clk track trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset4 ibias line vdd vss
+.subckt column video clk track double trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset4 ibias line vdd vss
 
 Xbias ibias vbn vbp vdd vss bias
-Xpulse clk track vbn vbp smp_pre vdd vss pulse_shaper
+Xpulse clk track double vbn vbp smp_pre vdd vss pulse_shaper
 Xbuffer smp_pre a b vdd vss sampling_buffer
 Xcore a b trim0 trim1 trim2 trim3 video hold vdd vss core
 Xout hold line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd vss output_buffer

@@ -1,4 +1,4 @@
-.subckt pulse_shaper clk track vbn vbp smp_pre vdd vss
+.subckt pulse_shaper clk track double vbn vbp smp_pre vdd vss
 
 * CLOCK INPUT
 XMN1 clkb clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,6 +13,15 @@ XMW1 ramp clkb source_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMW2 ramp clkb source_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 source_n vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
+* DOUBLE SAMPLING
+* In double mode a second MIM joins the ramp, so that the pulse spans most of two intervals. In
+* single mode its plate is held at vss, so the ramp sees only the open switch's drain.
+XMN10 single double vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP10 single double vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMX1 ramp double ramp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMX2 ramp2 single vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
 
 * TRIP DETECTOR
 * An NMOS against a 10 uA load trips near 1.1 V whatever the supply, where an inverter would trip

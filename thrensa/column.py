@@ -71,7 +71,7 @@ def _video_steps(steps):
     return _pwl(points)
 
 
-def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step=STEP):
+def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step=STEP, double=False):
     code, offset = codes
     pins = {"trim": trim.bits(code), "offset": trim.bits(offset, trim.OFFSET_BITS)}
     sources = [f"V{name}{bit} {name}{bit}_source 0 {{vdd*{name}bit{bit}}}\nR{name}{bit} {name}{bit}_source {name}{bit} 1k"
@@ -94,12 +94,14 @@ def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step
         "Rclk clk_source clk 100",
         f"Vtrack track_source 0 {track}",
         "Rtrack track_source track 100",
+        f"Vdouble double_source 0 {'{vdd}' if double else 0}",
+        "Rdouble double_source double 1k",
         *sources,
         "",
         "* line: 10-section RC ladder, 20 pF and 2 kohm",
         *LINE_LADDER,
         "",
-        "Xdut video clk track " + " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
+        "Xdut video clk track double " + " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
         + " ibias line0 vdd 0 column",
         "",
         ".options method=gear",

@@ -1,0 +1,69 @@
+Thrensa sampling edges in double mode: pulse shaper, sampling buffer and core at trim code 8, second line measured
+.param vdd=5
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+
+* INPUTS
+* The strobe is two intervals wide in double mode, once per 2.5 us line.
+Vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 199n 2.5u)
+Rclk clk_source clk 100
+Rtrack track 0 10k
+Rdouble double vdd 10k
+Vvideo video_source 0 1.65
+Rvideo video_source video 1k
+Rtrim0 trim0 0 10k
+Rtrim1 trim1 0 10k
+Rtrim2 trim2 0 10k
+Rtrim3 vdd trim3 10k
+Roffset0 offset0 0 10k
+Roffset1 offset1 0 10k
+Roffset2 offset2 0 10k
+Roffset3 offset3 0 10k
+Roffset4 vdd offset4 10k
+
+* SAMPLING PATH
+Xbias ibias vbn vbp vdd 0 bias
+Xpulse clk track double vbn vbp smp_pre vdd 0 pulse_shaper
+Xbuffer smp_pre a b vdd 0 sampling_buffer
+Xcore a b trim0 trim1 trim2 trim3 video hold vdd 0 core
+
+* OUTPUT BUFFER AND LINE
+Xoutput hold line line vbn vbp offset0 offset1 offset2 offset3 offset4 vdd 0 output_buffer
+R1 line l1 200
+C1 l1 0 2p
+R2 l1 l2 200
+C2 l2 0 2p
+R3 l2 l3 200
+C3 l3 0 2p
+R4 l3 l4 200
+C4 l4 0 2p
+R5 l4 l5 200
+C5 l5 0 2p
+R6 l5 l6 200
+C6 l6 0 2p
+R7 l6 l7 200
+C7 l7 0 2p
+R8 l7 l8 200
+C8 l8 0 2p
+R9 l8 l9 200
+C9 l9 0 2p
+R10 l9 l10 200
+C10 l10 0 2p
+
+.save v(clk) v(xcore.smp) v(xcore.smpb)
+.tran 10p 2.9u 0 1n
+
+* SECOND LINE
+.meas tran t_clk when v(clk)={vdd/2} rise=1 from=2.5u
+.meas tran t_smp_rise when v(xcore.smp)={vdd/2} rise=1 from=2.5u
+.meas tran t_smp_fall when v(xcore.smp)={vdd/2} fall=1 from=2.5u
+.meas tran t_smp_fall10 when v(xcore.smp)={0.1*vdd} fall=1 from=2.5u
+.meas tran t_smpb_rise when v(xcore.smpb)={vdd/2} rise=1 from=2.5u
+.meas tran smp_fall_mid_ns param='(t_smp_fall-t_clk)*1e9'
+.meas tran smp_fall_end_ns param='(t_smp_fall10-t_clk)*1e9'
+.meas tran tw_ns param='(t_smp_fall-t_smp_rise)*1e9'
+.meas tran smp_skew_ps param='(t_smp_fall-t_smpb_rise)*1e12'
+
+.end
