@@ -95,7 +95,9 @@ C7_9 line7_9 0 2p
 R7_10 line7_9 line7_10 200
 C7_10 line7_10 0 2p
 
-.tran 10p 5.4u 0 1n
+* A 5 ns largest step against 1 ns moved the skews by under 0.2 ps and t_w by 15 ps at tt, in a
+* third of the time; the edges themselves are resolved by the error control.
+.tran 10p 5.4u 0 5n
 
 * FIRST LINE, FROM POWER-UP
 .meas tran t_first_rise when v(xcore.smp)={vdd/2} rise=1 from=400n to=2.9u

@@ -53,7 +53,7 @@ R10 l9 l10 200
 C10 l10 0 2p
 
 .save v(clk) v(xcore.smp) v(xcore.smpb)
-.tran 10p 2.9u 0 1n
+.tran 10p 2.9u 0 5n
 
 * SECOND LINE
 .meas tran t_clk when v(clk)={vdd/2} rise=1 from=2.5u

@@ -1,0 +1,133 @@
+"""Double sampling: three adjacent columns on one video bus, strobes one interval apart and two wide."""
+
+from pathlib import Path
+
+from . import column, ngspice, trim
+
+STROBE = 2 * column.INTERVAL  # strobe width in double mode, s
+MIDDLE = 0.2e-6               # middle column's strobe; the left one comes an interval earlier
+TRACK_READ = 0.1e-6           # pedestal run: track falls here, line read just before
+COLUMNS = ("left", "middle", "right")
+
+# Write cases as (name, previous level a, neighbour's previous level b) for a target v. The
+# residual goes as (a + b - 2v)/2, so a and b on the same side of v is the worst, and a = v with b
+# at the far end is the case that leaves the neighbour alone to pull the bus.
+CASES = {
+    "plus": lambda target: (column.LOW, column.LOW),
+    "minus": lambda target: (column.HIGH, column.HIGH),
+    "own": lambda target: (target, column.far_end(target)),
+}
+
+
+def levels(case, target):
+    """(a, b) of one write case at a target level."""
+    if case not in CASES:
+        raise ValueError(f"unknown double-mode write case '{case}': give one of {', '.join(CASES)}")
+    return CASES[case](target)
+
+
+def bus(previous, target, following):
+    """The video bus in the middle column's frame, as (time, level) changes.
+
+    The left column's own interval holds a, the middle column's holds v, and the right column's
+    holds the next level, each one interval long from the middle strobe on.
+    """
+    steps = [(0, previous), (MIDDLE + column.INTERVAL, target)]
+    after = column.next_level(target, following)
+    if after != target:
+        steps.append((MIDDLE + 2 * column.INTERVAL, after))
+    return steps
+
+
+def _ladder(name):
+    nodes = [f"line_{name}"] + [f"line_{name}{section}" for section in range(1, 11)]
+    return [f"Rline_{name}{section} {nodes[section]} {nodes[section + 1]} 200\nCline_{name}{section} {nodes[section + 1]} 0 2p"
+            for section in range(10)]
+
+
+def deck(header, netlist, codes, target, previous, neighbour, following="far", track_read=False):
+    """Three columns on one bus through the 1 kohm source, the middle one read at the end of its line.
+
+    Each hold node starts at its previous line's level: the left and middle ones at a, the right
+    one at b. With track_read the middle column tracks the bus from t = 0 until TRACK_READ, and
+    its line is read there too.
+    """
+    code, offset = codes
+    pins = {"trim": trim.bits(code), "offset": trim.bits(offset, trim.OFFSET_BITS)}
+    strobes = {"left": MIDDLE - column.INTERVAL, "middle": MIDDLE, "right": MIDDLE + column.INTERVAL}
+    starts = {"left": previous, "middle": previous, "right": neighbour}
+    read = MIDDLE + column.LINE - 2 * column.WINDOW
+    pin_names = " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
+    lines = [
+        f"* double sampling, {target:g} V from {previous:g} V, neighbour from {neighbour:g} V, "
+        f"next level at {column.NEXT_LEVELS[following]}, codes {code} and {offset}",
+        header.rstrip(),
+        f".include {netlist}",
+        f".include {column.COLUMN}",
+        *[".param " + " ".join(f"{name}bit{bit}={value}" for bit, value in enumerate(values)) for name, values in pins.items()],
+        "",
+        "* SUPPLY AND PINS",
+        "Vdd vdd 0 {vdd}",
+        "Vdouble double_source 0 {vdd}",
+        "Rdouble double_source double 1k",
+        *[f"V{name}{bit} {name}{bit}_source 0 {{vdd*{name}bit{bit}}}\nR{name}{bit} {name}{bit}_source {name}{bit} 1k"
+          for name, values in pins.items() for bit in range(len(values))],
+        "",
+        "* VIDEO BUS",
+        f"Vvideo video_source 0 {column._video_steps(bus(previous, target, following))}",
+        "Rvideo video_source video 1k",
+    ]
+    for name in COLUMNS:
+        clk = f"PULSE(0 {{vdd}} {strobes[name]:.6g} {column.EDGE:.6g} {column.EDGE:.6g} {STROBE - column.EDGE:.6g} 1)"
+        track = "0"
+        if name == "middle" and track_read:
+            track = f"PWL(0 {{vdd}} {TRACK_READ:.6g} {{vdd}} {TRACK_READ + column.EDGE:.6g} 0)"
+        lines += [
+            "",
+            f"* {name.upper()} COLUMN",
+            f"Iref_{name} vdd ibias_{name} 10u",
+            f"Vclk_{name} clk_{name}_source 0 {clk}",
+            f"Rclk_{name} clk_{name}_source clk_{name} 100",
+            f"Vtrack_{name} track_{name}_source 0 {track}",
+            f"Rtrack_{name} track_{name}_source track_{name} 100",
+            f"X{name} video clk_{name} track_{name} double {pin_names} ibias_{name} line_{name} vdd 0 column",
+            *_ladder(name),
+            f".ic v(x{name}.hold)={starts[name]:g}",
+        ]
+    measures = [f".meas tran line_end avg v(line_middle) from={read:.6g} to={read + column.WINDOW:.6g}"]
+    if track_read:
+        start = TRACK_READ - 2 * column.WINDOW
+        measures.append(f".meas tran line_track avg v(line_middle) from={start:.6g} to={start + column.WINDOW:.6g}")
+    lines += [
+        "",
+        ".options method=gear",
+        f".tran {column.STEP} {read + column.WINDOW:.6g}",
+        *measures,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _name(kind, target, previous, neighbour, following):
+    return f"{kind}_{target:g}_from_{previous:g}_{neighbour:g}_next_{following}".replace(".", "p")
+
+
+def rpv(header, netlist, codes, target, previous, neighbour, folder, following="far"):
+    """RPV in percent of the middle column in double mode."""
+    name = _name("double", target, previous, neighbour, following)
+    figures = ngspice.run(deck(header, netlist, codes, target, previous, neighbour, following), Path(folder) / name, name,
+                          ("line_end",))
+    return 100 * figures["line_end"][-1] / target
+
+
+def pedestal(header, netlist, codes, folder):
+    """The double-mode pedestal at 1.65 V in volts: the line at the end of the line less the line in track.
+
+    Every level on the bus and both neighbours are at 1.65 V, so nothing settles but the turn-off
+    with the right column still on the bus; the bus then moves to the far end.
+    """
+    level = column.TRIM_VIDEO
+    name = _name("double_pedestal", level, level, level, "far")
+    figures = ngspice.run(deck(header, netlist, codes, level, level, level, "far", track_read=True), Path(folder) / name,
+                          name, ("line_end", "line_track"))
+    return figures["line_end"][-1] - figures["line_track"][-1]
