@@ -8,6 +8,9 @@ STROBE = 2 * column.INTERVAL  # strobe width in double mode, s
 MIDDLE = 0.2e-6               # middle column's strobe; the left one comes an interval earlier
 TRACK_READ = 0.1e-6           # pedestal run: track falls here, line read just before
 COLUMNS = ("left", "middle", "right")
+# Three columns make a run about four times as long as one, and the error control sets the step
+# near every edge anyway: 5 ns against 2 ns moved two writes at tt by under 1 uV.
+STEP = "5n"
 
 # Write cases as (name, previous level a, neighbour's previous level b) for a target v. The
 # residual goes as (a + b - 2v)/2, so a and b on the same side of v is the worst, and a = v with b
@@ -101,7 +104,7 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
     lines += [
         "",
         ".options method=gear",
-        f".tran {column.STEP} {read + column.WINDOW:.6g}",
+        f".tran {STEP} {read + column.WINDOW:.6g}",
         *measures,
         ".end",
     ]

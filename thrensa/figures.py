@@ -4,7 +4,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import column, corners, ngspice
+from . import column, corners, double, ngspice
 
 FOLDER = corners.ROOT / "build" / "figures"
 BENCHES = corners.ROOT / "benches"
@@ -153,6 +153,31 @@ def write_wave(corner, codes, target, start, following):
             "hold": [hold[index] for index in chosen], "line": [line[index] for index in chosen],
             "rpv_pct": 100 * figures["line_end"][-1] / target,
             "source": corners.source_note()}
+
+
+# DOUBLE SAMPLING
+
+def double_wave(corner, codes, case, target, following):
+    """Strobes, SMP lines, bus, hold nodes and the middle line of one double-mode write on three columns."""
+    previous, neighbour = double.levels(case, target)
+    name = f"{corner['name']}_{case}_{target:g}_next_{following}".replace(".", "p")
+    folder = FOLDER / "double" / name
+    data = folder / "double.txt"
+    netlist = corners.netlist(folder)
+    lines = double.deck(corners.header(corner), netlist, codes, target, previous, neighbour, following).rstrip().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError("the double-mode deck does not close with .end")
+    vectors = [f"v(clk_{name})" for name in double.COLUMNS] + [f"v(x{name}.xcore.smp)" for name in double.COLUMNS]
+    vectors += ["v(video)", "v(xmiddle.hold)", "v(xright.hold)", "v(line_middle)"]
+    control = [".control", "run", *writer(data, vectors), "quit", ".endc"]
+    figures = ngspice.run("\n".join(lines[:-1] + control + [".end"]) + "\n", folder, "double", ("line_end",))
+    table = read_table(data, len(vectors) + 1)
+    keys = [f"clk_{name}" for name in double.COLUMNS] + [f"smp_{name}" for name in double.COLUMNS]
+    keys += ["video", "hold", "neighbour", "line"]
+    wave = dict(zip(["time"] + keys, table))
+    wave.update(previous=previous, neighbour_start=neighbour, rpv_pct=100 * figures["line_end"][-1] / target,
+                source=corners.source_note())
+    return wave
 
 
 def at_corners(run, chosen=None):

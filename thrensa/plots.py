@@ -5,7 +5,7 @@ import csv
 import sys
 import tomllib
 
-from . import column, corners, figures, ngspice
+from . import column, corners, double, figures, ngspice
 from .column import NEXT_LEVELS
 from .corners import ROOT
 
@@ -420,6 +420,47 @@ def offset_plot():
     save(figure, "offset")
 
 
+def double_plot():
+    plt = pyplot()
+    row = next((row for row in rows("write.csv") if row["corner"] == "tt"), None)
+    if row is None:
+        raise ValueError("runs/write.csv holds no tt row, so the trimmed codes at tt are unknown")
+    codes = (int(row["code"]), int(row["offset_code"]))
+    target = column.TRIM_VIDEO
+    result = figures.double_wave(corners.typical(), codes, "minus", target, "far")
+    label = netlist_label(result["source"])
+    nanoseconds = [1e9 * t for t in result["time"]]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for offset, name in enumerate(reversed(double.COLUMNS)):
+        vdd = max(result[f"clk_{name}"])
+        upper.plot(nanoseconds, [1.5 * offset + volts / vdd for volts in result[f"clk_{name}"]], color="0.6",
+                   linestyle="--", linewidth=0.8, label="strobe" if offset == 0 else None)
+        upper.plot(nanoseconds, [1.5 * offset + volts / vdd for volts in result[f"smp_{name}"]], linewidth=1.2,
+                   label=f"SMP, {name} column")
+    upper.set_yticks([])
+    upper.legend(fontsize=6, loc="upper right")
+    lower.plot(nanoseconds, result["video"], color="0.5", label="video bus")
+    lower.plot(nanoseconds, result["hold"], color="C3", label="hold, middle column")
+    lower.plot(nanoseconds, result["neighbour"], color="C2", linestyle="--", label="hold, right column")
+    lower.plot(nanoseconds, result["line"], color="C0", label="line, middle column")
+    start = 1e9 * double.MIDDLE
+    interval = 1e9 * column.INTERVAL
+    for index, text in enumerate(("video i-1", "video i", "video i+1")):
+        lower.axvspan(start + index * interval, start + (index + 1) * interval, color=f"C{index + 4}", alpha=0.08)
+        lower.text(start + (index + 0.5) * interval, 0.02, text, transform=lower.get_xaxis_transform(), fontsize=6,
+                   ha="center")
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("V")
+    lower.legend(fontsize=6, loc="center right")
+    lower.set_xlim(0, 800)
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    upper.set_title(f"Double mode on three columns, tt, {target:g} V after {result['previous']:g} V, right column from "
+                    f"{result['neighbour_start']:g} V\ncodes {codes[0]} and {codes[1]}, RPV {result['rpv_pct']:.3f} %, "
+                    f"{label} (make plots)", fontsize=8)
+    save(figure, "double")
+
+
 PLOTS = {
     "rpv": (rpv_plot, ("write.csv",)),
     "trim": (trim_plot, ("trim.csv",)),
@@ -431,6 +472,7 @@ PLOTS = {
     "model_codes": (model_codes_plot, ("model_sweep.csv",)),
     "offset": (offset_plot, ("offset_samples.csv",)),
     "worst_write": (write_plot, ("write.csv",)),
+    "double": (double_plot, ("write.csv",)),
 }
 
 
