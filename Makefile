@@ -6,7 +6,7 @@ READY := $(VENV)/ready
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thrensa.toml
 
-.PHONY: all venv layout picture test search trim sweep crossings thresholds codes buffer-codes plots signoff write model-sweep offset-samples clean
+.PHONY: all venv layout picture test search search-double trim sweep crossings thresholds codes buffer-codes plots signoff write model-sweep offset-samples clean
 
 all: test
 
@@ -39,6 +39,9 @@ picture: layout
 
 search: $(READY)
 	$(PYTHON) -m thrensa.search
+
+search-double: $(READY)
+	$(PYTHON) -m thrensa.search --double
 
 thresholds: $(READY)
 	$(PYTHON) -m thrensa.thresholds

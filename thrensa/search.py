@@ -78,6 +78,7 @@ class Budget:
     strobe_to_video: float = 2e-9  # SMP 50 % fall to the next video change
     skew: float = 0.15e-9
     fall_reach: float = 1.7e-9     # (1 + e_f) t_f aimed at on the extracted core
+    intervals: int = 1             # video intervals that one pulse spans, 2 in double mode
 
     def fall_bound(self):
         """Longest t_f: SMPB must be up before the video moves, and the core's fall reach."""
@@ -86,7 +87,8 @@ class Budget:
     def width(self, rise, fall):
         if not 0 < fall <= self.fall_bound() * (1 + 1e-9):
             raise SearchError(f"t_f = {fall * 1e9:g} ns is outside 0 to {self.fall_bound() * 1e9:.3f} ns")
-        spare = self.period * (1 - self.period_spread) - (1 + self.rise_spread) * rise - (1 + self.fall_spread) * fall
+        span = self.intervals * self.period * (1 - self.period_spread)
+        spare = span - (1 + self.rise_spread) * rise - (1 + self.fall_spread) * fall
         if spare <= 0 or rise <= 0:
             raise SearchError(f"t_r = {rise * 1e9:g} ns leaves no t_w in the pulse budget")
         return spare / (1 + self.width_spread)
@@ -681,11 +683,18 @@ def summary_rows(result, budget=BUDGET):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thrensa.search")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
-    parser.add_argument("--output", default=str(RESULT), help="CSV record of the search")
-    parser.add_argument("--work", default=str(WORK), help="run folders, one per worker")
+    parser.add_argument("--double", action="store_true", help="double sampling: the built switch at the built edges")
+    parser.add_argument("-j", "--jobs", type=int, help="parallel ngspice runs (all cores, or 3 in double mode)")
+    parser.add_argument("--output", help="CSV record of the search")
+    parser.add_argument("--work", help="run folders, one per worker")
     options = parser.parse_args(argv)
     command = "python3 -m thrensa.search " + " ".join(sys.argv[1:] if argv is None else argv)
+    if options.double:
+        from . import search_double
+        return search_double.main(options, command.strip())
+    options.jobs = os.cpu_count() if options.jobs is None else options.jobs
+    options.output = options.output or str(RESULT)
+    options.work = options.work or str(WORK)
 
     began = time.monotonic()
     simulator = Simulator(corners(), max(1, options.jobs), options.work)
