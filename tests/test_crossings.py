@@ -1,6 +1,6 @@
 import pytest
 
-from thrensa import column, crossings, ngspice, trim_bench
+from thrensa import column, corners, crossings, ngspice, trim_bench
 
 LOCKED = [
     {"name": "tt", "process": "tt", "vdd": 5.0, "temp": 27},
@@ -87,3 +87,26 @@ def test_configuration_joins_the_included_rows(tmp_path):
     benches, rows = crossings.configuration(config)
     assert list(benches) == ["edges"]
     assert [(row["name"], row.get("min")) for row in rows] == [("smp_skew", -150.0), ("pulse_width", None)]
+
+
+def test_every_bench_has_rows_in_the_project_configuration():
+    benches, rows = crossings.configuration()
+    for bench in crossings.BENCHES:
+        assert bench in benches
+        assert crossings.rows_for(bench, rows)
+
+
+def test_double_mode_rows_hold_both_ends_of_the_pulse():
+    _, rows = crossings.configuration()
+    found = {row["name"]: row for row in crossings.rows_for("edges_double", rows)}
+    assert (found["double_fall_mid"]["min"], found["double_fall_end"]["max"]) == (130.0, 196.0)
+    assert crossings.judge(found["double_fall_mid"], {"smp_fall_mid_ns": [136.2]})[1] == "pass"
+    assert crossings.judge(found["double_fall_mid"], {"smp_fall_mid_ns": [129.9]})[1] == "miss"
+    assert crossings.judge(found["double_fall_end"], {"smp_fall_end_ns": [196.3]})[1] == "miss"
+
+
+def test_double_mode_deck_takes_the_crossing_supply():
+    deck = (corners.ROOT / "benches" / "edges_double.sp").read_text()
+    text = crossings.deck_at(deck, ".temp -20\n.param vdd=5.5\n", "/tmp/cells.spice")
+    assert ".param vdd=5\n" not in text and ".param vdd=5.5\n.include /tmp/cells.spice\n" in text
+    assert "Rdouble double vdd" in text

@@ -11,7 +11,7 @@ from . import corners, ngspice
 from .trim_bench import trim_and_hold
 
 WORK = corners.ROOT / "runs" / "work" / "crossings"
-BENCHES = ("edges", "step", "loop", "trim")
+BENCHES = ("edges", "edges_double", "step", "loop", "trim")
 JOBS = 3
 
 
