@@ -174,13 +174,51 @@ def test_next_level_is_the_far_end_or_the_target():
 
 
 @pytest.mark.parametrize("following, video", [
-    ("far", "PWL(0 2.8 3e-07 2.8 3.01e-07 0.8 2.7e-06 0.8 2.701e-06 1.2 2.8e-06 1.2 2.801e-06 2.8)"),
-    ("target", "PWL(0 2.8 3e-07 2.8 3.01e-07 0.8 2.7e-06 0.8 2.701e-06 1.2)"),
+    ("far", "PWL(0 0.8 1e-07 0.8 1.01e-07 1.2 2e-07 1.2 2.01e-07 2.8)"),
+    ("target", "PWL(0 0.8 1e-07 0.8 1.01e-07 1.2)"),
 ])
 def test_write_deck_puts_the_next_level_on_the_bus(following, video):
     deck = column.write_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (4, 16), 1.2, 2.8, following)
     assert f"Vvideo video_source 0 {video}\n" in deck
     assert f"next level at {column.NEXT_LEVELS[following]}" in deck
+
+
+def test_write_deck_starts_with_the_start_level_held():
+    deck = column.write_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (4, 16), 1.2, 2.8)
+    assert ".ic v(xdut.hold)=2.8\n.meas tran hold_start find v(xdut.hold) at=0\n" in deck
+    assert "Vclk clk_source 0 PULSE(0 {vdd} 1e-07 1e-09 1e-09 9.9e-08 2.5e-06)" in deck
+    assert "Vtrack track_source 0 0\n" in deck
+    assert ".meas tran line_end avg v(line0) from=2.56e-06 to=2.58e-06" in deck
+    assert ".tran 2n 2.58e-06\n" in deck
+
+
+def fake_ngspice(tmp_path, monkeypatch, output):
+    """An ngspice on PATH that prints the text given, whatever the deck."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tmp_path / "output.txt").write_text(output)
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat '{tmp_path / 'output.txt'}'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_write_reads_the_line_over_the_target(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "hold_start = 2.8\nline_end = 1.206\n")
+    rpv = column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
+    assert rpv == pytest.approx(100.5)
+
+
+def test_write_whose_hold_node_starts_elsewhere_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "hold_start = 0.8\nline_end = 1.2\n")
+    with pytest.raises(ngspice.SimulationError, match="starts at 0.8 V"):
+        column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
+
+
+def test_write_from_a_transient_operating_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nhold_start = 2.8\nline_end = 1.2\n")
+    with pytest.raises(ngspice.SimulationError, match="transient"):
+        column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
 
 
 # TRIM STEPS

@@ -14,8 +14,12 @@ TEST_VDD, TEST_TEMP = 5.0, 27  # trim is done once, at test
 LINE = 2.5e-6                 # line period, s
 INTERVAL = 100e-9             # video interval, s
 EDGE = 1e-9                   # clk, track and video edges, s
-FIRST = 0.2e-6                # first strobe, after power-up
+# A write starts from an operating point that already holds the start level on the hold node, so
+# the target's strobe comes soon.
+LEAD = 0.1e-6
+STROBE = LEAD                 # the target's strobe in a write
 TRACK_END = 1.5e-6            # track falls here in a trim run
+START_TOLERANCE = 10e-6       # hold node at t = 0 against the write's start level, V
 VIDEO_GAP = 10e-9             # video moves this long after track falls, once the switch is open
 HOLD_READ = 1.0e-6            # line read this long after track falls
 WINDOW = 20e-9                # averaging window of a line read
@@ -112,6 +116,18 @@ def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step
     return "\n".join(lines) + "\n"
 
 
+def _run(deck, folder, name, wanted):
+    """Figures of a column run that starts from its operating point.
+
+    ngspice falls back to a transient when the operating point fails, and such a start is not
+    known to be settled, so the run is refused.
+    """
+    figures = ngspice.run(deck, Path(folder) / name, name, wanted)
+    if "Transient op started" in (Path(folder) / name / f"{name}.log").read_text():
+        raise ngspice.SimulationError(f"{Path(folder) / name / name}.sp: no operating point, only a transient one")
+    return figures
+
+
 def _read(name, start):
     return f".meas tran {name} avg v(line0) from={start:.6g} to={start + WINDOW:.6g}"
 
@@ -132,24 +148,34 @@ def pedestal(header, netlist, codes, folder, name):
 
 
 def write_deck(header, netlist, codes, target, start, following="far"):
-    """Two lines: the first writes the start level, the second the target, read at the end of the line.
+    """One line writing the target from the start level, read at the end of the line.
 
-    After the target's interval the bus takes the next column's level, given by following.
+    The .ic holds the hold node at the start level in the operating point only, with SMP low, so
+    the buffer and the line begin settled there. The bus waits at the far end of the start until
+    the strobe, and after the target's interval it takes the next column's level, given by
+    following.
+
+    A line that wrote the start would also have left its pedestal and the bus step's feedthrough
+    on the hold node, up to about 3 mV. Without them the RPV differs from that of a two-line run
+    by at most 0.0008 points over the five corners.
     """
-    second = FIRST + LINE
-    steps = [(0, start), (FIRST + INTERVAL, far_end(start)), (second, target)]
+    steps = [(0, far_end(start)), (STROBE, target)]
     if next_level(target, following) != target:
-        steps.append((second + INTERVAL, next_level(target, following)))
+        steps.append((STROBE + INTERVAL, next_level(target, following)))
     video = _video_steps(steps)
-    clk = f"PULSE(0 {{vdd}} {FIRST:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
-    read = second + LINE - 2 * WINDOW
+    clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
+    read = STROBE + LINE - 2 * WINDOW
     title = f"pixel write, {target:g} V from {start:g} V, next level at {NEXT_LEVELS[following]}, codes {codes[0]} and {codes[1]}"
-    return _deck(title, header, netlist, codes, video, "0", clk, read + WINDOW, [_read("line_end", read)])
+    measures = [f".ic v(xdut.hold)={start:.6g}", ".meas tran hold_start find v(xdut.hold) at=0", _read("line_end", read)]
+    return _deck(title, header, netlist, codes, video, "0", clk, read + WINDOW, measures)
 
 
 def rpv(header, netlist, codes, target, start, folder, name, following="far"):
     """RPV in percent: the settled line over the video voltage."""
-    figures = ngspice.run(write_deck(header, netlist, codes, target, start, following), Path(folder) / name, name, ("line_end",))
+    figures = _run(write_deck(header, netlist, codes, target, start, following), folder, name, ("hold_start", "line_end"))
+    if abs(figures["hold_start"][-1] - start) > START_TOLERANCE:
+        raise ngspice.SimulationError(f"{Path(folder) / name / name}.sp: the hold node starts at {figures['hold_start'][-1]:.6g} V, "
+                                      f"not at the start level of {start:g} V")
     return 100 * figures["line_end"][-1] / target
 
 
