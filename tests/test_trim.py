@@ -160,9 +160,19 @@ def test_offset_deck_reads_each_level_in_track():
     assert ".param offsetbit0=0 offsetbit1=0 offsetbit2=0 offsetbit3=0 offsetbit4=1" in deck
     assert ".param trimbit0=0 trimbit1=0 trimbit2=0 trimbit3=1" in deck
     assert "offset0 offset1 offset2 offset3 offset4 ibias line0 vdd 0 column" in deck
-    assert "PWL(0 0.8 1.5e-06 0.8 1.501e-06 1.65 3e-06 1.65 3.001e-06 2.8)" in deck
-    for index, end in enumerate((1.5e-6, 3e-6, 4.5e-6)):
+    assert "PWL(0 0.8 1e-07 0.8 1.01e-07 1.65 1.6e-06 1.65 1.601e-06 2.8)" in deck
+    for index, end in enumerate((0.1e-6, 1.6e-6, 3.1e-6)):
         assert f".meas tran line_{index} avg v(line0) from={end - 40e-9:.6g} to={end - 20e-9:.6g}" in deck
+    assert ".tran 2n 3.1e-06\n" in deck
+
+
+def test_pedestal_deck_turns_off_soon_after_the_start_in_track():
+    deck = column.pedestal_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (8, 16))
+    assert "Vtrack track_source 0 PWL(0 {vdd} 1e-07 {vdd} 1.01e-07 0)" in deck
+    assert "Vvideo video_source 0 PWL(0 1.65 1.1e-07 1.65 1.11e-07 2.8)" in deck
+    assert ".meas tran line_track avg v(line0) from=6e-08 to=8e-08" in deck
+    assert ".meas tran line_held avg v(line0) from=1.08e-06 to=1.1e-06" in deck
+    assert ".tran 2n 1.12e-06\n" in deck
 
 
 def test_next_level_is_the_far_end_or_the_target():
@@ -219,6 +229,12 @@ def test_write_from_a_transient_operating_point_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nhold_start = 2.8\nline_end = 1.2\n")
     with pytest.raises(ngspice.SimulationError, match="transient"):
         column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
+
+
+def test_trim_run_from_a_transient_operating_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nline_track = 1.65\nline_held = 1.6502\n")
+    with pytest.raises(ngspice.SimulationError, match="transient"):
+        column.pedestal(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (8, 16), tmp_path, "trim")
 
 
 # TRIM STEPS

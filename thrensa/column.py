@@ -14,11 +14,11 @@ TEST_VDD, TEST_TEMP = 5.0, 27  # trim is done once, at test
 LINE = 2.5e-6                 # line period, s
 INTERVAL = 100e-9             # video interval, s
 EDGE = 1e-9                   # clk, track and video edges, s
-# A write starts from an operating point that already holds the start level on the hold node, so
-# the target's strobe comes soon.
+# Each column run starts from an operating point that already holds the state before its first
+# event, either the start level on the hold node or the switch in track, so the event comes soon.
 LEAD = 0.1e-6
 STROBE = LEAD                 # the target's strobe in a write
-TRACK_END = 1.5e-6            # track falls here in a trim run
+TRACK_END = LEAD              # track falls here in a trim run
 START_TOLERANCE = 10e-6       # hold node at t = 0 against the write's start level, V
 VIDEO_GAP = 10e-9             # video moves this long after track falls, once the switch is open
 HOLD_READ = 1.0e-6            # line read this long after track falls
@@ -143,7 +143,7 @@ def pedestal_deck(header, netlist, codes):
 
 def pedestal(header, netlist, codes, folder, name):
     """The pedestal at 1.65 V in volts: line after turn-off less line in track."""
-    figures = ngspice.run(pedestal_deck(header, netlist, codes), Path(folder) / name, name, ("line_track", "line_held"))
+    figures = _run(pedestal_deck(header, netlist, codes), folder, name, ("line_track", "line_held"))
     return figures["line_held"][-1] - figures["line_track"][-1]
 
 
@@ -180,18 +180,23 @@ def rpv(header, netlist, codes, target, start, folder, name, following="far"):
 
 
 def offset_deck(header, netlist, codes, levels):
-    """The switch held in track while the video dwells at each level in turn, line and video read at each."""
-    video = _video_steps([(index * OFFSET_DWELL, level) for index, level in enumerate(levels)])
+    """The switch held in track while the video dwells at each level in turn, line and video read at each.
+
+    The operating point is already settled in track at the first level, so only the later levels
+    dwell for OFFSET_DWELL.
+    """
+    ends = [LEAD + index * OFFSET_DWELL for index in range(len(levels))]
+    video = _video_steps([(0, levels[0]), *zip(ends, levels[1:])])
     measures = []
-    for index in range(len(levels)):
-        start = (index + 1) * OFFSET_DWELL - 2 * WINDOW
+    for index, end in enumerate(ends):
+        start = end - 2 * WINDOW
         measures += [_read(f"line_{index}", start), f".meas tran video_{index} avg v(video) from={start:.6g} to={start + WINDOW:.6g}"]
     return _deck(f"offset run in track, codes {codes[0]} and {codes[1]}", header, netlist, codes, video, "{vdd}", "0",
-                 len(levels) * OFFSET_DWELL, measures, step="2n")
+                 ends[-1], measures, step="2n")
 
 
 def offset(header, netlist, codes, folder, name, levels=(TRIM_VIDEO,)):
     """Line less video in track at each level, in volts: the buffer's offset, since the hold node follows the video."""
     wanted = [f"{kind}_{index}" for index in range(len(levels)) for kind in ("line", "video")]
-    figures = ngspice.run(offset_deck(header, netlist, codes, levels), Path(folder) / name, name, wanted)
+    figures = _run(offset_deck(header, netlist, codes, levels), folder, name, wanted)
     return [figures[f"line_{index}"][-1] - figures[f"video_{index}"][-1] for index in range(len(levels))]
