@@ -25,9 +25,10 @@ HOLD_READ = 1.0e-6            # line read this long after track falls
 WINDOW = 20e-9                # averaging window of a line read
 OFFSET_DWELL = 1.5e-6         # track at one video level until the line has settled to a few uV
 # Largest time step of a column transient. 1 ns moved the ten writes at tt and ff_hot by at most
-# 0.00025 points against 0.2 ns, in a third of the time. 2 ns moved the twenty writes at tt, ff_hot
-# and fs_hot by at most 10 uV against 1 ns (0.0004 points at 2.8 V), the pedestals by 1 uV and the
-# model's hold runs at tt by 11 uV, in about 60 % of the time, which keeps CI under 25 minutes.
+# 0.00025 points against 0.2 ns, in a third of the time. 2 ns moved the twenty two-line writes at
+# tt, ff_hot and fs_hot by at most 10 uV against 1 ns (0.0004 points at 2.8 V), the pedestals by
+# 1 uV and the model's hold runs at tt by 11 uV, in about 60 % of the time. On the one-line writes
+# at tt it still moves them by at most 10 uV (0.00045 points), and the shorter trim runs by 2 uV.
 STEP = "2n"
 LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
                for section in range(10)]
