@@ -160,9 +160,19 @@ def test_offset_deck_reads_each_level_in_track():
     assert ".param offsetbit0=0 offsetbit1=0 offsetbit2=0 offsetbit3=0 offsetbit4=1" in deck
     assert ".param trimbit0=0 trimbit1=0 trimbit2=0 trimbit3=1" in deck
     assert "offset0 offset1 offset2 offset3 offset4 ibias line0 vdd 0 column" in deck
-    assert "PWL(0 0.8 1.5e-06 0.8 1.501e-06 1.65 3e-06 1.65 3.001e-06 2.8)" in deck
-    for index, end in enumerate((1.5e-6, 3e-6, 4.5e-6)):
+    assert "PWL(0 0.8 1e-07 0.8 1.01e-07 1.65 1.6e-06 1.65 1.601e-06 2.8)" in deck
+    for index, end in enumerate((0.1e-6, 1.6e-6, 3.1e-6)):
         assert f".meas tran line_{index} avg v(line0) from={end - 40e-9:.6g} to={end - 20e-9:.6g}" in deck
+    assert ".tran 2n 3.1e-06\n" in deck
+
+
+def test_pedestal_deck_turns_off_soon_after_the_start_in_track():
+    deck = column.pedestal_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (8, 16))
+    assert "Vtrack track_source 0 PWL(0 {vdd} 1e-07 {vdd} 1.01e-07 0)" in deck
+    assert "Vvideo video_source 0 PWL(0 1.65 1.1e-07 1.65 1.11e-07 2.8)" in deck
+    assert ".meas tran line_track avg v(line0) from=6e-08 to=8e-08" in deck
+    assert ".meas tran line_held avg v(line0) from=1.08e-06 to=1.1e-06" in deck
+    assert ".tran 2n 1.12e-06\n" in deck
 
 
 def test_next_level_is_the_far_end_or_the_target():
@@ -174,13 +184,57 @@ def test_next_level_is_the_far_end_or_the_target():
 
 
 @pytest.mark.parametrize("following, video", [
-    ("far", "PWL(0 2.8 3e-07 2.8 3.01e-07 0.8 2.7e-06 0.8 2.701e-06 1.2 2.8e-06 1.2 2.801e-06 2.8)"),
-    ("target", "PWL(0 2.8 3e-07 2.8 3.01e-07 0.8 2.7e-06 0.8 2.701e-06 1.2)"),
+    ("far", "PWL(0 0.8 1e-07 0.8 1.01e-07 1.2 2e-07 1.2 2.01e-07 2.8)"),
+    ("target", "PWL(0 0.8 1e-07 0.8 1.01e-07 1.2)"),
 ])
 def test_write_deck_puts_the_next_level_on_the_bus(following, video):
     deck = column.write_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (4, 16), 1.2, 2.8, following)
     assert f"Vvideo video_source 0 {video}\n" in deck
     assert f"next level at {column.NEXT_LEVELS[following]}" in deck
+
+
+def test_write_deck_starts_with_the_start_level_held():
+    deck = column.write_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (4, 16), 1.2, 2.8)
+    assert ".ic v(xdut.hold)=2.8\n.meas tran hold_start find v(xdut.hold) at=0\n" in deck
+    assert "Vclk clk_source 0 PULSE(0 {vdd} 1e-07 1e-09 1e-09 9.9e-08 2.5e-06)" in deck
+    assert "Vtrack track_source 0 0\n" in deck
+    assert ".meas tran line_end avg v(line0) from=2.56e-06 to=2.58e-06" in deck
+    assert ".tran 2n 2.58e-06\n" in deck
+
+
+def fake_ngspice(tmp_path, monkeypatch, output):
+    """An ngspice on PATH that prints the text given, whatever the deck."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tmp_path / "output.txt").write_text(output)
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat '{tmp_path / 'output.txt'}'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_write_reads_the_line_over_the_target(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "hold_start = 2.8\nline_end = 1.206\n")
+    rpv = column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
+    assert rpv == pytest.approx(100.5)
+
+
+def test_write_whose_hold_node_starts_elsewhere_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "hold_start = 0.8\nline_end = 1.2\n")
+    with pytest.raises(ngspice.SimulationError, match="starts at 0.8 V"):
+        column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
+
+
+def test_write_from_a_transient_operating_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nhold_start = 2.8\nline_end = 1.2\n")
+    with pytest.raises(ngspice.SimulationError, match="transient"):
+        column.rpv(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (4, 16), 1.2, 2.8, tmp_path, "write")
+
+
+def test_trim_run_from_a_transient_operating_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nline_track = 1.65\nline_held = 1.6502\n")
+    with pytest.raises(ngspice.SimulationError, match="transient"):
+        column.pedestal(".temp 27\n.param vdd=5.0\n", tmp_path / "cells.spice", (8, 16), tmp_path, "trim")
 
 
 # TRIM STEPS

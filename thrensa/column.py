@@ -14,16 +14,21 @@ TEST_VDD, TEST_TEMP = 5.0, 27  # trim is done once, at test
 LINE = 2.5e-6                 # line period, s
 INTERVAL = 100e-9             # video interval, s
 EDGE = 1e-9                   # clk, track and video edges, s
-FIRST = 0.2e-6                # first strobe, after power-up
-TRACK_END = 1.5e-6            # track falls here in a trim run
+# Each column run starts from an operating point that already holds the state before its first
+# event, either the start level on the hold node or the switch in track, so the event comes soon.
+LEAD = 0.1e-6
+STROBE = LEAD                 # the target's strobe in a write
+TRACK_END = LEAD              # track falls here in a trim run
+START_TOLERANCE = 10e-6       # hold node at t = 0 against the write's start level, V
 VIDEO_GAP = 10e-9             # video moves this long after track falls, once the switch is open
 HOLD_READ = 1.0e-6            # line read this long after track falls
 WINDOW = 20e-9                # averaging window of a line read
 OFFSET_DWELL = 1.5e-6         # track at one video level until the line has settled to a few uV
 # Largest time step of a column transient. 1 ns moved the ten writes at tt and ff_hot by at most
-# 0.00025 points against 0.2 ns, in a third of the time. 2 ns moved the twenty writes at tt, ff_hot
-# and fs_hot by at most 10 uV against 1 ns (0.0004 points at 2.8 V), the pedestals by 1 uV and the
-# model's hold runs at tt by 11 uV, in about 60 % of the time, which keeps CI under 25 minutes.
+# 0.00025 points against 0.2 ns, in a third of the time. 2 ns moved the twenty two-line writes at
+# tt, ff_hot and fs_hot by at most 10 uV against 1 ns (0.0004 points at 2.8 V), the pedestals by
+# 1 uV and the model's hold runs at tt by 11 uV, in about 60 % of the time. On the one-line writes
+# at tt it still moves them by at most 10 uV (0.00045 points), and the shorter trim runs by 2 uV.
 STEP = "2n"
 LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
                for section in range(10)]
@@ -112,6 +117,18 @@ def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step
     return "\n".join(lines) + "\n"
 
 
+def _run(deck, folder, name, wanted):
+    """Figures of a column run that starts from its operating point.
+
+    ngspice falls back to a transient when the operating point fails, and such a start is not
+    known to be settled, so the run is refused.
+    """
+    figures = ngspice.run(deck, Path(folder) / name, name, wanted)
+    if "Transient op started" in (Path(folder) / name / f"{name}.log").read_text():
+        raise ngspice.SimulationError(f"{Path(folder) / name / name}.sp: no operating point, only a transient one")
+    return figures
+
+
 def _read(name, start):
     return f".meas tran {name} avg v(line0) from={start:.6g} to={start + WINDOW:.6g}"
 
@@ -127,45 +144,60 @@ def pedestal_deck(header, netlist, codes):
 
 def pedestal(header, netlist, codes, folder, name):
     """The pedestal at 1.65 V in volts: line after turn-off less line in track."""
-    figures = ngspice.run(pedestal_deck(header, netlist, codes), Path(folder) / name, name, ("line_track", "line_held"))
+    figures = _run(pedestal_deck(header, netlist, codes), folder, name, ("line_track", "line_held"))
     return figures["line_held"][-1] - figures["line_track"][-1]
 
 
 def write_deck(header, netlist, codes, target, start, following="far"):
-    """Two lines: the first writes the start level, the second the target, read at the end of the line.
+    """One line writing the target from the start level, read at the end of the line.
 
-    After the target's interval the bus takes the next column's level, given by following.
+    The .ic holds the hold node at the start level in the operating point only, with SMP low, so
+    the buffer and the line begin settled there. The bus waits at the far end of the start until
+    the strobe, and after the target's interval it takes the next column's level, given by
+    following.
+
+    A line that wrote the start would also have left its pedestal and the bus step's feedthrough
+    on the hold node, up to about 3 mV. Without them the RPV differs from that of a two-line run
+    by at most 0.0008 points over the five corners.
     """
-    second = FIRST + LINE
-    steps = [(0, start), (FIRST + INTERVAL, far_end(start)), (second, target)]
+    steps = [(0, far_end(start)), (STROBE, target)]
     if next_level(target, following) != target:
-        steps.append((second + INTERVAL, next_level(target, following)))
+        steps.append((STROBE + INTERVAL, next_level(target, following)))
     video = _video_steps(steps)
-    clk = f"PULSE(0 {{vdd}} {FIRST:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
-    read = second + LINE - 2 * WINDOW
+    clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {EDGE:.6g} {EDGE:.6g} {INTERVAL - EDGE:.6g} {LINE:.6g})"
+    read = STROBE + LINE - 2 * WINDOW
     title = f"pixel write, {target:g} V from {start:g} V, next level at {NEXT_LEVELS[following]}, codes {codes[0]} and {codes[1]}"
-    return _deck(title, header, netlist, codes, video, "0", clk, read + WINDOW, [_read("line_end", read)])
+    measures = [f".ic v(xdut.hold)={start:.6g}", ".meas tran hold_start find v(xdut.hold) at=0", _read("line_end", read)]
+    return _deck(title, header, netlist, codes, video, "0", clk, read + WINDOW, measures)
 
 
 def rpv(header, netlist, codes, target, start, folder, name, following="far"):
     """RPV in percent: the settled line over the video voltage."""
-    figures = ngspice.run(write_deck(header, netlist, codes, target, start, following), Path(folder) / name, name, ("line_end",))
+    figures = _run(write_deck(header, netlist, codes, target, start, following), folder, name, ("hold_start", "line_end"))
+    if abs(figures["hold_start"][-1] - start) > START_TOLERANCE:
+        raise ngspice.SimulationError(f"{Path(folder) / name / name}.sp: the hold node starts at {figures['hold_start'][-1]:.6g} V, "
+                                      f"not at the start level of {start:g} V")
     return 100 * figures["line_end"][-1] / target
 
 
 def offset_deck(header, netlist, codes, levels):
-    """The switch held in track while the video dwells at each level in turn, line and video read at each."""
-    video = _video_steps([(index * OFFSET_DWELL, level) for index, level in enumerate(levels)])
+    """The switch held in track while the video dwells at each level in turn, line and video read at each.
+
+    The operating point is already settled in track at the first level, so only the later levels
+    dwell for OFFSET_DWELL.
+    """
+    ends = [LEAD + index * OFFSET_DWELL for index in range(len(levels))]
+    video = _video_steps([(0, levels[0]), *zip(ends, levels[1:])])
     measures = []
-    for index in range(len(levels)):
-        start = (index + 1) * OFFSET_DWELL - 2 * WINDOW
+    for index, end in enumerate(ends):
+        start = end - 2 * WINDOW
         measures += [_read(f"line_{index}", start), f".meas tran video_{index} avg v(video) from={start:.6g} to={start + WINDOW:.6g}"]
     return _deck(f"offset run in track, codes {codes[0]} and {codes[1]}", header, netlist, codes, video, "{vdd}", "0",
-                 len(levels) * OFFSET_DWELL, measures, step="2n")
+                 ends[-1], measures, step="2n")
 
 
 def offset(header, netlist, codes, folder, name, levels=(TRIM_VIDEO,)):
     """Line less video in track at each level, in volts: the buffer's offset, since the hold node follows the video."""
     wanted = [f"{kind}_{index}" for index in range(len(levels)) for kind in ("line", "video")]
-    figures = ngspice.run(offset_deck(header, netlist, codes, levels), Path(folder) / name, name, wanted)
+    figures = _run(offset_deck(header, netlist, codes, levels), folder, name, wanted)
     return [figures[f"line_{index}"][-1] - figures[f"video_{index}"][-1] for index in range(len(levels))]
