@@ -96,6 +96,7 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
             f"X{name} video clk_{name} track_{name} double {pin_names} ibias_{name} line_{name} vdd 0 column",
             *_ladder(name),
             f".ic v(x{name}.hold)={starts[name]:g}",
+            f".meas tran hold_start_{name} find v(x{name}.hold) at=0",
         ]
     measures = [f".meas tran line_end avg v(line_middle) from={read:.6g} to={read + column.WINDOW:.6g}"]
     if track_read:
@@ -111,6 +112,17 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
     return "\n".join(lines) + "\n"
 
 
+def _run(deck_text, folder, name, wanted, starts):
+    """Figures of a three-column run, refused unless each hold node starts at its previous level."""
+    figures = column._run(deck_text, folder, name, (*wanted, *(f"hold_start_{column_name}" for column_name in COLUMNS)))
+    for column_name, level in zip(COLUMNS, starts):
+        found = figures[f"hold_start_{column_name}"][-1]
+        if abs(found - level) > column.START_TOLERANCE:
+            raise ngspice.SimulationError(f"{Path(folder) / name / name}.sp: the {column_name} hold node starts at {found:.6g} V, "
+                                          f"not at {level:g} V")
+    return figures
+
+
 def _name(kind, target, previous, neighbour, following):
     return f"{kind}_{target:g}_from_{previous:g}_{neighbour:g}_next_{following}".replace(".", "p")
 
@@ -118,8 +130,8 @@ def _name(kind, target, previous, neighbour, following):
 def rpv(header, netlist, codes, target, previous, neighbour, folder, following="far"):
     """RPV in percent of the middle column in double mode."""
     name = _name("double", target, previous, neighbour, following)
-    figures = ngspice.run(deck(header, netlist, codes, target, previous, neighbour, following), Path(folder) / name, name,
-                          ("line_end",))
+    figures = _run(deck(header, netlist, codes, target, previous, neighbour, following), folder, name, ("line_end",),
+                   (previous, previous, neighbour))
     return 100 * figures["line_end"][-1] / target
 
 
@@ -131,6 +143,6 @@ def pedestal(header, netlist, codes, folder):
     """
     level = column.TRIM_VIDEO
     name = _name("double_pedestal", level, level, level, "far")
-    figures = ngspice.run(deck(header, netlist, codes, level, level, level, "far", track_read=True), Path(folder) / name,
-                          name, ("line_end", "line_track"))
+    figures = _run(deck(header, netlist, codes, level, level, level, "far", track_read=True), folder, name,
+                   ("line_end", "line_track"), (level, level, level))
     return figures["line_end"][-1] - figures["line_track"][-1]

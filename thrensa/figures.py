@@ -136,7 +136,7 @@ def turnoff(corner):
 # PIXEL WRITE
 
 def write_wave(corner, codes, target, start, following):
-    """Video, hold node and driven line end of one write of the write bench, over its second line."""
+    """Video, hold node and driven line end of one write of the write bench, over its line."""
     name = f"{corner['name']}_{target:g}_from_{start:g}_next_{following}".replace(".", "p")
     folder = FOLDER / "write" / name
     data = folder / "write.txt"
@@ -147,9 +147,9 @@ def write_wave(corner, codes, target, start, following):
     control = [".control", "run", *writer(data, ["v(video)", "v(xdut.hold)", "v(line0)"]), "quit", ".endc"]
     figures = ngspice.run("\n".join(lines[:-1] + control + [".end"]) + "\n", folder, "write", ("line_end",))
     time, video, hold, line = read_table(data, 4)
-    second = column.FIRST + column.LINE
-    chosen = [index for index, moment in enumerate(time) if moment >= second - 50e-9]
-    return {"time": [time[index] - second for index in chosen], "video": [video[index] for index in chosen],
+    strobe = column.STROBE
+    chosen = [index for index, moment in enumerate(time) if moment >= strobe - 50e-9]
+    return {"time": [time[index] - strobe for index in chosen], "video": [video[index] for index in chosen],
             "hold": [hold[index] for index in chosen], "line": [line[index] for index in chosen],
             "rpv_pct": 100 * figures["line_end"][-1] / target,
             "source": corners.source_note()}
