@@ -7,7 +7,10 @@ module column #(
     input  real        video,
     input  logic       clk,
     input  logic       track,
+    input  logic       double,
     input  logic [3:0] trim,
+    input  logic       neighbour_clk,    // right-hand column's strobe
+    input  real        neighbour_start,  // its hold node before it samples, V
     output real        line
 );
 
@@ -25,11 +28,13 @@ module column #(
 
   // SCALARS
   localparam integer C_HOLD = 0, SMP_DELAY = 1, SMP_WIDTH = 2, FEEDTHROUGH = 3, SLEW_RISE = 4,
-                     SLEW_FALL = 5, TAU_LINE = 6, SCALARS = 7;
+                     SLEW_FALL = 5, TAU_LINE = 6, DOUBLE_SMP_DELAY = 7, DOUBLE_SMP_WIDTH = 8, SCALARS = 9;
+  localparam integer REQUIRED = 7;  // the double-mode pulse is needed only with the double pin high
 
   real scalar [0:SCALARS-1];
   bit  given  [0:SCALARS-1];
   real c_hold, smp_delay, smp_width, feedthrough, slew_rise, slew_fall, tau_line;
+  real double_smp_delay, double_smp_width;
 
   // PARAMETER FILE
   string path;
@@ -45,6 +50,8 @@ module column #(
     if (keyword == "slew_rise") return SLEW_RISE;
     if (keyword == "slew_fall") return SLEW_FALL;
     if (keyword == "tau_line") return TAU_LINE;
+    if (keyword == "double_smp_delay") return DOUBLE_SMP_DELAY;
+    if (keyword == "double_smp_width") return DOUBLE_SMP_WIDTH;
     return -1;
   endfunction
 
@@ -56,7 +63,9 @@ module column #(
       FEEDTHROUGH: return "feedthrough";
       SLEW_RISE: return "slew_rise";
       SLEW_FALL: return "slew_fall";
-      default: return "tau_line";
+      TAU_LINE: return "tau_line";
+      DOUBLE_SMP_DELAY: return "double_smp_delay";
+      default: return "double_smp_width";
     endcase
   endfunction
 
@@ -167,7 +176,7 @@ module column #(
     end
     $fclose(file);
 
-    for (index = 0; index < SCALARS; index++)
+    for (index = 0; index < REQUIRED; index++)
       if (!given[index]) $fatal(1, "%s: no %s", path, scalar_name(index));
     if (rows[RON] == 0) $fatal(1, "%s: no ron rows", path);
     if (rows[OFFSET] == 0) $fatal(1, "%s: no offset rows", path);
@@ -186,6 +195,12 @@ module column #(
     tau_line = scalar[TAU_LINE];
     if (c_hold <= 0 || smp_width <= 0 || smp_delay < 0 || tau_line <= 0 || slew_rise <= 0 || slew_fall <= 0)
       $fatal(1, "%s: c_hold, smp_width, tau_line and the slew rates must be positive, smp_delay not negative", path);
+    if (given[DOUBLE_SMP_DELAY] != given[DOUBLE_SMP_WIDTH])
+      $fatal(1, "%s: double_smp_delay and double_smp_width go together", path);
+    double_smp_delay = scalar[DOUBLE_SMP_DELAY];
+    double_smp_width = scalar[DOUBLE_SMP_WIDTH];
+    if (given[DOUBLE_SMP_WIDTH] && (double_smp_width <= 0 || double_smp_delay < 0))
+      $fatal(1, "%s: double_smp_width must be positive, double_smp_delay not negative", path);
   endtask
 
   // LOOK-UP
@@ -213,13 +228,29 @@ module column #(
   end
 
   // SAMPLE PULSE
-  logic smp_pulse = 0, smp_tail = 0;
+  logic smp_pulse = 0, smp_tail = 0, neighbour_pulse = 0;
   wire  smp = smp_pulse | track === 1'b1 | smp_tail;
+  real  pulse_delay, pulse_width;  // ns
+
+  // The pulse shaper's timing in the mode that the double pin selects.
+  task automatic pulse_timing();
+    if ($isunknown(double)) $fatal(1, "double pin is %b at a strobe", double);
+    if (double && !given[DOUBLE_SMP_WIDTH]) $fatal(1, "%s: no double_smp_delay or double_smp_width", path);
+    pulse_delay = (double ? double_smp_delay : smp_delay) * 1e9;
+    pulse_width = (double ? double_smp_width : smp_width) * 1e9;
+  endtask
 
   // The pulse edges are nonblocking, so a time step at the same instant still sees the old level.
   always @(posedge clk) begin
-    smp_pulse <= #(smp_delay * 1e9) 1'b1;
-    smp_pulse <= #((smp_delay + smp_width) * 1e9) 1'b0;
+    pulse_timing();
+    smp_pulse <= #(pulse_delay) 1'b1;
+    smp_pulse <= #(pulse_delay + pulse_width) 1'b0;
+  end
+
+  always @(posedge neighbour_clk) begin
+    pulse_timing();
+    neighbour_pulse <= #(pulse_delay) 1'b1;
+    neighbour_pulse <= #(pulse_delay + pulse_width) 1'b0;
   end
 
   always @(negedge track) begin
@@ -231,7 +262,8 @@ module column #(
   real hold = 0, held = 0, kick = 0;  // held: hold after the fall plus feedthrough, V
   real hold_at_rise = 0, step = 0, tau, target, change;
   real line_at_fall = 0, target_at_fall = 0, video_last;
-  bit  smp_last = 0, started = 0;
+  real ron, neighbour = 0, common, difference;
+  bit  smp_last = 0, neighbour_last = 0, started = 0;
   initial line = 0;
 
   function automatic real progress();
@@ -245,9 +277,23 @@ module column #(
     if (!started) video_last = video;  // no feedthrough from the first value
     started = 1;
 
-    if (smp) begin
+    ron = lookup(RON, video);
+    tau = (SOURCE_OHMS + ron) * c_hold;
+    if (neighbour_pulse && !neighbour_last) neighbour = neighbour_start;
+    if (neighbour_pulse && !smp) neighbour += (video - neighbour) * (1 - $exp(-DT / tau));
+
+    // Two holds on the source settle as their mean, through both source and switch, and as their
+    // half difference, through the two switches alone.
+    if (smp && neighbour_pulse) begin
       if (!smp_last) hold_at_rise = hold;
-      tau = (SOURCE_OHMS + lookup(RON, video)) * c_hold;
+      common = (hold + neighbour) / 2 - video;
+      difference = (hold - neighbour) / 2;
+      common *= $exp(-DT / ((2 * SOURCE_OHMS + ron) * c_hold));
+      difference *= $exp(-DT / (ron * c_hold));
+      hold = video + common + difference;
+      neighbour = video + common - difference;
+    end else if (smp) begin
+      if (!smp_last) hold_at_rise = hold;
       hold += (video - hold) * (1 - $exp(-DT / tau));
     end else begin
       if (smp_last) begin
@@ -262,6 +308,7 @@ module column #(
       hold = held + kick * progress();
     end
     smp_last = smp;
+    neighbour_last = neighbour_pulse;
     video_last = video;
 
     target = hold + lookup(OFFSET, hold);

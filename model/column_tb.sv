@@ -6,16 +6,18 @@ module column_tb;
   localparam real FIRST = 200.0;     // first clk rise, ns
   localparam real LINE = 2500.0;     // line period, ns
   localparam real INTERVAL = 100.0;  // video interval, ns
-  localparam real CLK_HIGH = 99.0;   // ns
+  localparam real CLK_HIGH = 99.0;   // ns, two intervals longer in double mode
   localparam real WINDOW = 20.0;     // line read, ns
 
   real video, line, start, low, high, spacing, target, base, sum, line_v, probe;
-  logic clk = 0, track = 0;
+  real previous, neighbour, lead = 0;  // lead: the target's interval after the strobe, ns
+  logic clk = 0, track = 0, double = 0, neighbour_clk = 0;
   logic [3:0] trim;
   integer code, points, point;
   bit next_far;
 
-  column dut (.video(video), .clk(clk), .track(track), .trim(trim), .line(line));
+  column dut (.video(video), .clk(clk), .track(track), .double(double), .trim(trim), .neighbour_clk(neighbour_clk),
+              .neighbour_start(neighbour), .line(line));
 
   function automatic real far_end(input real volts);
     return volts < 1.8 ? 2.8 : 0.8;
@@ -39,8 +41,16 @@ module column_tb;
   // which is read at the end of its line. The bus then holds the next level given by +next. After the first point the start level goes on the
   // video bus as soon as the previous point has been read, 20 ns before its strobe. Reads fall
   // midway between the model's time steps, so they never race its update.
+  // With +double=A,B the strobe is two intervals wide and the target's interval is the second
+  // of them. The bus holds A in the first, and the right-hand column samples from the second on,
+  // its hold starting at B. The first line keeps the start level on the bus throughout.
   initial begin
     string text, rest;
+    if ($value$plusargs("double=%s", text)) begin
+      if ($sscanf(text, "%f,%f%s", previous, neighbour, rest) != 2) $fatal(1, "+double=%s is not A,B in volts", text);
+      double = 1;
+      lead = INTERVAL;
+    end
     start = plusarg_number("start");
     low = plusarg_number("low");
     high = plusarg_number("high");
@@ -59,9 +69,10 @@ module column_tb;
       base = point * 2 * LINE;
       target = low + point * spacing;
       video <= start;
-      #(base + FIRST + INTERVAL - $realtime) video <= far_end(start);
-      #(base + FIRST + LINE - $realtime) video <= target;
-      #(base + FIRST + LINE + INTERVAL - $realtime) video <= next_level(target);
+      if (!double) #(base + FIRST + INTERVAL - $realtime) video <= far_end(start);
+      else #(base + FIRST + LINE - $realtime) video <= previous;
+      #(base + FIRST + LINE + lead - $realtime) video <= target;
+      #(base + FIRST + LINE + lead + INTERVAL - $realtime) video <= next_level(target);
       #(base + FIRST + 2 * LINE - 2 * WINDOW + 0.25 - $realtime);
       sum = 0;
       repeat (40) begin
@@ -80,9 +91,20 @@ module column_tb;
     #(FIRST);
     forever begin
       clk = 1;
-      #(CLK_HIGH) clk = 0;
-      #(LINE - CLK_HIGH);
+      #(CLK_HIGH + lead) clk = 0;
+      #(LINE - CLK_HIGH - lead);
     end
+  end
+
+  // The right-hand column's strobe comes one interval later, in the second line of each point.
+  initial begin
+    #(FIRST + LINE + INTERVAL);
+    if (double)
+      forever begin
+        neighbour_clk = 1;
+        #(CLK_HIGH + lead) neighbour_clk = 0;
+        #(2 * LINE - CLK_HIGH - lead);
+      end
   end
 
   initial

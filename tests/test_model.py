@@ -1,4 +1,5 @@
 import copy
+import math
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from thrensa.column import far_end, next_level
 
 CASES = Path(__file__).parent / "cases"
 TOLERANCE = 1e-3  # percent of RPV
+SOURCE = 1000.0   # ohm
+INTERVAL = 100e-9  # s
 
 IDEAL = {
     "c_hold": 1.05e-12, "smp_delay": 3e-9, "smp_width": 72e-9, "feedthrough": 0.0,
@@ -71,6 +74,23 @@ def reference(params, start, target, code, following="far"):
 
 def agrees(value, expected):
     return abs(value - expected) < TOLERANCE
+
+
+def double_reference(params, previous, neighbour, target):
+    """RPV of a double-mode write with no turn-off terms and a constant on-resistance, hold starting at a.
+
+    The hold settles alone toward the target until the neighbour's switch closes, then the two
+    holds settle as their mean and their half difference until the hold's switch opens.
+    """
+    c_hold, ron = params["c_hold"], params["ron"][0][1]
+    delay, width = params["double_smp_delay"], params["double_smp_width"]
+    error = (previous - target) * math.exp(-delay / ((SOURCE + ron) * c_hold))
+    common = (error + neighbour - target) / 2
+    difference = (error - neighbour + target) / 2
+    overlap = width - INTERVAL
+    error = (common * math.exp(-overlap / ((2 * SOURCE + ron) * c_hold))
+             + difference * math.exp(-overlap / (ron * c_hold)))
+    return 100 * (target + error) / target
 
 
 # KNOWN ANSWERS
@@ -145,6 +165,56 @@ def test_hand_written_file_matches_the_equations(vvp, tmp_path):
         assert agrees(model.rpv(vvp, written, start, target, code), expected)
 
 
+# DOUBLE MODE
+DOUBLE = with_changes(double_smp_delay=3e-9, double_smp_width=160e-9)
+SHORT = with_changes(double_smp_delay=3e-9, double_smp_width=110e-9, ron=[(0.8, 2000.0), (2.8, 2000.0)])
+
+
+@pytest.mark.parametrize("target", [0.8, 1.65, 2.8])
+def test_double_mode_with_every_level_at_the_target_writes_exactly(vvp, tmp_path, target):
+    assert agrees(model.rpv(vvp, write(tmp_path, DOUBLE), target, target, 4, double=(target, target)), 100.0)
+
+
+def test_short_double_window_leaves_the_shared_residual(vvp, tmp_path):
+    path = write(tmp_path, SHORT)
+    # a = b = 0.8 V below a 2.2 V target: about (a + b - 2v)/2 = -1.4 V, times exp(-10 ns / 4.2 ns)
+    value = model.rpv(vvp, path, 0.8, 2.2, 4, double=(0.8, 0.8))
+    assert agrees(value, double_reference(SHORT, 0.8, 0.8, 2.2))
+    assert -5.0 < value - 100 < -3.0
+    value = model.rpv(vvp, path, 2.8, 1.2, 4, double=(2.8, 2.8))
+    assert agrees(value, double_reference(SHORT, 2.8, 2.8, 1.2))
+    assert 5.0 < value - 100 < 15.0
+
+
+def test_neighbour_pulls_toward_its_own_level(vvp, tmp_path):
+    path = write(tmp_path, SHORT)
+    above = model.rpv(vvp, path, 1.65, 1.65, 4, double=(1.65, 2.8))
+    below = model.rpv(vvp, path, 1.65, 1.65, 4, double=(1.65, 0.8))
+    assert agrees(above, double_reference(SHORT, 1.65, 2.8, 1.65))
+    assert agrees(below, double_reference(SHORT, 1.65, 0.8, 1.65))
+    assert above > 101.0 and below < 99.0
+    # from a level below the target, a neighbour above it pulls the other way
+    alone = model.rpv(vvp, path, 0.8, 1.8, 4, double=(0.8, 1.8))
+    opposed = model.rpv(vvp, path, 0.8, 1.8, 4, double=(0.8, 2.2))
+    assert agrees(opposed, double_reference(SHORT, 0.8, 2.2, 1.8))
+    assert alone < 99.0 < opposed
+
+
+def test_double_mode_keeps_the_turn_off_terms(vvp, tmp_path):
+    params = copy.deepcopy(EXAMPLE)
+    params.update(double_smp_delay=3e-9, double_smp_width=160e-9)
+    path = write(tmp_path, params)
+    for start, target in ((0.8, 2.2), (2.8, 1.2)):
+        assert agrees(model.rpv(vvp, path, start, target, 4, double=(start, start)), reference(params, start, target, 4))
+
+
+def test_single_mode_ignores_the_double_mode_pulse(vvp, tmp_path):
+    single = model.rpv(vvp, write(tmp_path, EXAMPLE), 0.8, 2.2, 4)
+    params = copy.deepcopy(EXAMPLE)
+    params.update(double_smp_delay=9e-9, double_smp_width=20e-9)
+    assert model.rpv(vvp, write(tmp_path, params, "double.txt"), 0.8, 2.2, 4) == single
+
+
 # BROKEN INPUTS
 def test_missing_parameter_file_raises(vvp, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="cannot open"):
@@ -201,6 +271,34 @@ def test_next_level_must_be_named(vvp, tmp_path):
         assert "rpv_pct" not in done.stdout
     with pytest.raises(ValueError, match="next level"):
         model.rpv(vvp, path, 0.8, 1.65, 4, "near")
+
+
+def test_double_mode_needs_its_pulse(vvp, tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no double_smp_delay or double_smp_width"):
+        model.rpv(vvp, write(tmp_path, IDEAL), 0.8, 1.65, 4, double=(0.8, 0.8))
+    params = copy.deepcopy(DOUBLE)
+    del params["double_smp_width"]
+    with pytest.raises(ngspice.SimulationError, match="go together"):
+        model.rpv(vvp, write(tmp_path, params), 0.8, 1.65, 4)
+
+
+@pytest.mark.parametrize("levels", [(0.8,), (0.8, 2.8, 1.65), "0.8,2.8", (0.8, "high"), (0.8, math.nan), None])
+def test_garbled_double_levels_are_refused(vvp, tmp_path, levels):
+    path = write(tmp_path, DOUBLE)
+    if levels is None:
+        with pytest.raises(TypeError):
+            model.rpv(vvp, path, 0.8, 1.65, 4, doubled=(0.8, 0.8))
+        return
+    with pytest.raises(ValueError, match="double must be"):
+        model.rpv(vvp, path, 0.8, 1.65, 4, double=levels)
+
+
+@pytest.mark.parametrize("argument", ["+double=0.8", "+double=0.8,", "+double=0.8,2.8x", "+double=high,low", "+double="])
+def test_vvp_refuses_garbled_double_levels(vvp, tmp_path, argument):
+    base = [f"+params={write(tmp_path, DOUBLE)}", "+start=0.8", "+low=1.65", "+high=1.65", "+spacing=1", "+code=4", "+next=far"]
+    done = subprocess.run(["vvp", "-n", str(vvp), *base, argument], capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "rpv_pct" not in done.stdout
 
 
 def test_unknown_parameter_name_is_refused(tmp_path):

@@ -1,5 +1,6 @@
 """The real-number column model in Icarus: compile, parameter file and pixel writes."""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -7,7 +8,8 @@ from . import column, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "column.sv", ROOT / "model" / "column_tb.sv"]
-SCALARS = ("c_hold", "smp_delay", "smp_width", "feedthrough", "slew_rise", "slew_fall", "tau_line")
+SCALARS = ("c_hold", "smp_delay", "smp_width", "feedthrough", "slew_rise", "slew_fall", "tau_line",
+           "double_smp_delay", "double_smp_width")
 TABLES = ("ron", "pedestal", "step", "offset")
 
 
@@ -48,16 +50,35 @@ def write_params(path, params, comment):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(vvp, params_path, start, low, high, spacing, code, probe=None, timeout=600, following="far"):
+def _levels(double):
+    """(a, b) of a double-mode write as two finite voltages."""
+    if isinstance(double, (str, bytes)):
+        raise ValueError(f"double must be a pair of levels (a, b), not '{double}'")
+    try:
+        levels = tuple(float(level) for level in double)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"double must be a pair of levels (a, b), not {double!r}") from error
+    if len(levels) != 2 or not all(map(math.isfinite, levels)):
+        raise ValueError(f"double must be a pair of finite levels (a, b), not {double!r}")
+    return levels
+
+
+def run(vvp, params_path, start, low, high, spacing, code, probe=None, timeout=600, following="far", double=None):
     """Figures printed by model writes from one start level to each video level from low to high; any failure raises.
 
     After each target's interval the bus holds the next level: the far end, or the target itself.
+    With double = (a, b) the writes are in double mode: the bus holds a in the interval before the
+    target's, and the right-hand column joins the bus in the target's interval from its own level b.
     """
     if following not in column.NEXT_LEVELS:
         raise ValueError(f"unknown next level '{following}'")
     what = f"model writes from {start:g} V to {low:g} to {high:g} V, next level at {column.NEXT_LEVELS[following]}, code {code}"
     command = ["vvp", "-n", str(vvp), f"+params={params_path}", f"+start={_number(start)}", f"+low={_number(low)}",
                f"+high={_number(high)}", f"+spacing={_number(spacing)}", f"+code={int(code)}", f"+next={following}"]
+    if double is not None:
+        previous, neighbour = _levels(double)
+        what += f", double mode from {previous:g} V with the neighbour from {neighbour:g} V"
+        command.append(f"+double={_number(previous)},{_number(neighbour)}")
     wanted = ["video_v", "rpv_pct", "line_v"]
     if probe is not None:
         command.append(f"+probe={_number(probe)}")
@@ -78,12 +99,12 @@ def run(vvp, params_path, start, low, high, spacing, code, probe=None, timeout=6
     return figures
 
 
-def rpv(vvp, params_path, start, target, code, following="far"):
+def rpv(vvp, params_path, start, target, code, following="far", double=None):
     """RPV in percent of one model write."""
-    return run(vvp, params_path, start, target, target, 1.0, code, following=following)["rpv_pct"][-1]
+    return run(vvp, params_path, start, target, target, 1.0, code, following=following, double=double)["rpv_pct"][-1]
 
 
-def sweep(vvp, params_path, start, low, high, spacing, code, following="far"):
+def sweep(vvp, params_path, start, low, high, spacing, code, following="far", double=None):
     """(video, RPV in percent) of model writes from one start level to every video level from low to high."""
-    figures = run(vvp, params_path, start, low, high, spacing, code, following=following)
+    figures = run(vvp, params_path, start, low, high, spacing, code, following=following, double=double)
     return list(zip(figures["video_v"], figures["rpv_pct"]))
