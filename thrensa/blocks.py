@@ -17,16 +17,17 @@ def _averages(*reads):
     return [f"meas tran {name} avg v(xdut.hold) from={start:.6g} to={start + column.WINDOW:.6g}" for name, start in reads]
 
 
-def hold_deck(header, netlist, codes, start, target):
+def hold_deck(header, netlist, codes, start, target, double=False):
     """Core and output buffer, driven by the sampling path: the hold node from start to target.
 
     Track holds SMP high from power-up, so the hold node and the line begin settled at the start
     level. The strobe then samples the target while the buffer is still at the start, so the switch
     opens in the middle of the slew, as in a pixel write.
     """
-    video = column._video_steps([(0, start), (VIDEO_MOVE, target), (STROBE + column.INTERVAL, column.far_end(target))])
+    width = (2 if double else 1) * column.INTERVAL  # strobe
+    video = column._video_steps([(0, start), (VIDEO_MOVE, target), (STROBE + width, column.far_end(target))])
     track = f"PWL(0 {{vdd}} {TRACK_END:.6g} {{vdd}} {TRACK_END + column.EDGE:.6g} 0)"
-    clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {column.EDGE:.6g} {column.EDGE:.6g} {column.INTERVAL - column.EDGE:.6g} 1)"
+    clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {column.EDGE:.6g} {column.EDGE:.6g} {width - column.EDGE:.6g} 1)"
     stop = STROBE + SETTLED + column.WINDOW
     measures = [
         ".save v(vdd) v(xdut.hold) v(xdut.xcore.smp)",
@@ -44,15 +45,16 @@ def hold_deck(header, netlist, codes, start, target):
         "print smp_delay smp_width",
         ".endc",
     ]
-    return column._deck(f"hold run, {target:g} V from {start:g} V, codes {codes[0]} and {codes[1]}", header, netlist, codes,
-                        video, track, clk, stop, measures)
+    mode = ", double mode" if double else ""
+    return column._deck(f"hold run, {target:g} V from {start:g} V, codes {codes[0]} and {codes[1]}{mode}", header, netlist,
+                        codes, video, track, clk, stop, measures, double=double)
 
 
-def hold_run(header, netlist, codes, start, target, folder):
+def hold_run(header, netlist, codes, start, target, folder, double=False):
     """Hold-node voltages and SMP timing of one hold run, in volts and seconds."""
-    name = f"hold_code{codes[0]:02d}_{start:g}_to_{target:g}".replace(".", "p")
+    name = f"hold_{'double_' if double else ''}code{codes[0]:02d}_{start:g}_to_{target:g}".replace(".", "p")
     wanted = ("hold_isolated", "hold_before", "hold_off", "hold_end", "smp_delay", "smp_width")
-    figures = ngspice.run(hold_deck(header, netlist, codes, start, target), Path(folder) / name, name, wanted)
+    figures = ngspice.run(hold_deck(header, netlist, codes, start, target, double), Path(folder) / name, name, wanted)
     return {key: figures[key][-1] for key in wanted}
 
 

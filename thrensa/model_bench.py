@@ -52,19 +52,35 @@ def fit(runs, codes):
     }
 
 
-def block_parameters(header, netlist, folder, codes, offset, jobs):
+def double_timing(runs):
+    """SMP delay and width in double mode, from hold runs in that mode."""
+    if not runs:
+        raise ngspice.SimulationError("no hold run in double mode, so the double-mode pulse is unknown")
+    return {
+        "double_smp_delay": mean(run["smp_delay"] for run in runs),
+        "double_smp_width": mean(run["smp_width"] for run in runs),
+    }
+
+
+def block_parameters(header, netlist, folder, codes, offset, jobs, double=False):
     """Every parameter of the model at one corner, from block runs at the trim codes given (the first is the column's)
-    and at the column's offset code."""
+    and at the column's offset code. With double, the pulse in double mode too."""
     code = codes[0]
     cases = [(code, start, target) for start, target in hold_cases()]
     cases += [(other, level, level) for other in codes[1:] for level in LEVELS]
+    # The double-mode pulse hardly moves with the level (20 ps across the range at tt), so one run gives it.
+    doubled = [(code, column.TRIM_VIDEO, column.TRIM_VIDEO)] if double else []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         holds = pool.map(lambda case: blocks.hold_run(header, netlist, (case[0], offset), case[1], case[2], folder), cases)
+        double_holds = pool.map(lambda case: blocks.hold_run(header, netlist, (case[0], offset), case[1], case[2], folder,
+                                                             double=True), doubled)
         ron = pool.submit(blocks.on_resistance, header, netlist, (code, offset), folder, RON_LEVELS)
         c_hold = pool.submit(blocks.hold_capacitance, header, netlist, (code, offset), folder)
         offsets = pool.submit(blocks.buffer_offset, header, netlist, offset, folder, OFFSET_LEVELS)
         slew = pool.submit(blocks.buffer_slew, header, netlist, offset, folder)
         parameters = fit(dict(zip(cases, holds)), codes)
+        if double:
+            parameters.update(double_timing(list(double_holds)))
         parameters.update(ron=ron.result(), c_hold=c_hold.result(), offset=offsets.result(), **slew.result())
     return parameters
 
