@@ -177,7 +177,7 @@ def test_double_mode_with_every_level_at_the_target_writes_exactly(vvp, tmp_path
 
 def test_short_double_window_leaves_the_shared_residual(vvp, tmp_path):
     path = write(tmp_path, SHORT)
-    # a = b = 0.8 V below a 2.2 V target: about (a + b - 2v)/2 = -1.4 V, times exp(-10 ns / 4.2 ns)
+    # a and b below the target leave a residual that decays with (2 kohm + R_on) C = 4.2 ns over the 10 ns overlap
     value = model.rpv(vvp, path, 0.8, 2.2, 4, double=(0.8, 0.8))
     assert agrees(value, double_reference(SHORT, 0.8, 0.8, 2.2))
     assert -5.0 < value - 100 < -3.0
@@ -282,15 +282,15 @@ def test_double_mode_needs_its_pulse(vvp, tmp_path):
         model.rpv(vvp, write(tmp_path, params), 0.8, 1.65, 4)
 
 
-@pytest.mark.parametrize("levels", [(0.8,), (0.8, 2.8, 1.65), "0.8,2.8", (0.8, "high"), (0.8, math.nan), None])
+@pytest.mark.parametrize("levels", [(0.8,), (0.8, 2.8, 1.65), "0.8,2.8", (0.8, "high"), (0.8, math.nan), 0.8])
 def test_garbled_double_levels_are_refused(vvp, tmp_path, levels):
-    path = write(tmp_path, DOUBLE)
-    if levels is None:
-        with pytest.raises(TypeError):
-            model.rpv(vvp, path, 0.8, 1.65, 4, doubled=(0.8, 0.8))
-        return
     with pytest.raises(ValueError, match="double must be"):
-        model.rpv(vvp, path, 0.8, 1.65, 4, double=levels)
+        model.rpv(vvp, write(tmp_path, DOUBLE), 0.8, 1.65, 4, double=levels)
+
+
+def test_misspelt_double_argument_is_refused(vvp, tmp_path):
+    with pytest.raises(TypeError):
+        model.rpv(vvp, write(tmp_path, DOUBLE), 0.8, 1.65, 4, doubled=(0.8, 0.8))
 
 
 @pytest.mark.parametrize("argument", ["+double=0.8", "+double=0.8,", "+double=0.8,2.8x", "+double=high,low", "+double="])
