@@ -1,4 +1,4 @@
-"""The double-mode bench: trim at test in single mode, then the three-column pedestal and writes in double mode."""
+"""The double-mode bench: trim at test in single mode, then the three-column pedestal and writes, with the column model's."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
