@@ -34,11 +34,12 @@ def pulses(deck):
 
 # CASES
 
-def test_cases_put_the_neighbour_beside_the_previous_level():
-    assert double.levels("plus", 1.65) == (0.8, 0.8)
-    assert double.levels("minus", 1.65) == (2.8, 2.8)
+def test_cases_put_the_neighbour_at_the_far_end():
+    assert double.levels("shared", 0.8) == (2.8, 2.8)
+    assert double.levels("shared", 1.65) == (2.8, 2.8)
+    assert double.levels("shared", 2.2) == (0.8, 0.8)
     assert double.levels("own", 1.2) == (1.2, 2.8)
-    assert double.levels("own", 2.2) == (2.2, 0.8)
+    assert double.levels("own", 2.8) == (2.8, 0.8)
 
 
 def test_unknown_case_fails():
@@ -47,7 +48,7 @@ def test_unknown_case_fails():
 
 
 def test_bench_points_cover_every_case_level_and_next_level_once():
-    assert len(double_bench.POINTS) == len(set(double_bench.POINTS)) == 3 * 5 * 2
+    assert len(double_bench.POINTS) == len(set(double_bench.POINTS)) == 2 * 5 * 2
 
 
 # DECK

@@ -13,11 +13,11 @@ COLUMNS = ("left", "middle", "right")
 STEP = "5n"
 
 # Write cases as (name, previous level a, neighbour's previous level b) for a target v. The
-# residual goes as (a + b - 2v)/2, so a and b on the same side of v is the worst, and a = v with b
-# at the far end is the case that leaves the neighbour alone to pull the bus.
+# residual goes as (a + b - 2v)/2, so b = a at the far end of v is the worst, and it also leaves
+# the buffer slewing at turn-off, which at tt reads 0.10 to 0.16 points farther from 100 % than
+# b = a at the near end. a = v with b at the far end leaves the neighbour alone to pull the bus.
 CASES = {
-    "plus": lambda target: (column.LOW, column.LOW),
-    "minus": lambda target: (column.HIGH, column.HIGH),
+    "shared": lambda target: (column.far_end(target), column.far_end(target)),
     "own": lambda target: (target, column.far_end(target)),
 }
 

@@ -427,7 +427,7 @@ def double_plot():
         raise ValueError("runs/write.csv holds no tt row, so the trimmed codes at tt are unknown")
     codes = (int(row["code"]), int(row["offset_code"]))
     target = column.TRIM_VIDEO
-    result = figures.double_wave(corners.typical(), codes, "minus", target, "far")
+    result = figures.double_wave(corners.typical(), codes, "shared", target, "far")
     label = netlist_label(result["source"])
     nanoseconds = [1e9 * t for t in result["time"]]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
