@@ -4,7 +4,8 @@ Thrensa column sample-and-hold
 Thrensa samples the video bus of an LCD source driver onto a 1 pF hold capacitor during its
 column's 100 ns video interval, holds the sample for the rest of the 2.5 us line, and drives the
 20 pF column line through a unity-gain buffer. It is built in SKY130 on g5v0d10v5 devices and
-runs from one 5.0 V ±10 % supply from −20 to 85 C.
+runs from one 5.0 V ±10 % supply from −20 to 85 C. With its ``double`` pin high it samples
+across two intervals, overlapping each neighbour by one (see Double sampling).
 
 The core (switch, trim fingers, last sampling stage and hold capacitor) and the output buffer
 are drawn and extracted, and every row is judged on their extractions. The bias cell, pulse
@@ -13,7 +14,7 @@ the column (``model/column.sv``) takes its parameters from block runs and is hel
 transistors at every corner. Each table names its run and whether its figures come from the
 model, a schematic or the extracted blocks, and figures are without mismatch unless stated.
 The sign-off run of CI that the tables name is ``bash .ci/run`` on a clean clone of commit
-205707c on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
+4f47545 on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
 core and the output buffer).
 
 Pins
@@ -37,11 +38,16 @@ Pins
    * - clk
      - input
      - 0 / vdd
-     - column strobe, rises at the start of the video interval, 100 ns wide, once a line
+     - column strobe, once a line. It rises at the start of the video interval and is 100 ns
+       wide, or in double mode rises one interval earlier and is 200 ns wide.
    * - track
      - input
      - 0 / vdd
      - holds the switch on, for production trim only
+   * - double
+     - input
+     - 0 / vdd, static
+     - double sampling when high
    * - trim0 to trim3
      - input
      - 0 / vdd, static
@@ -102,7 +108,9 @@ stage makes, so the pulse that the search chose is the one that is built.
 
 The chosen column is from ``runs/search.csv`` above, and the testbench column from
 ``signoff sim signoff/thrensa.toml edges --corner tt`` of 2026-12-24 on the extracted core of
-that day's layout. Each corner's writes were also checked at that corner's own edges and pulse
+that day's layout. The search record was remade on 2026-12-25 (``-j 4``, 378 s) after the
+double pin added its switch to the ramp, and it chose the same widths and edges, with the
+built t_w at tt now 72.4 ns. Each corner's writes were also checked at that corner's own edges and pulse
 width, with RPV from 99.72 % (ff_hot) to 100.19 % (fs_hot).
 
 The buffer is a PMOS-input two-stage amplifier with a 4 pF Miller capacitor and a 4 kohm
@@ -110,7 +118,7 @@ nulling resistor, with 20 uA in the first stage and 100 uA in the second. Beside
 an auxiliary pair with a 5 uA tail, its gates across a resistor ladder, trims the buffer's offset
 by a 5-bit code (see Production trim).
 
-.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit 205707c, 2026-12-25, extracted core and buffer)
+.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit 4f47545, 2026-12-25, extracted core and buffer)
    :header-rows: 1
 
    * - Interval
@@ -120,10 +128,10 @@ by a 5-bit code (see Production trim).
      - 0.98 to 1.22 ns
      - edges bench
    * - Sampling pulse t_w, SMP 50 % to 50 %
-     - 61.4 to 83.8 ns
+     - 61.6 to 84.0 ns
      - edges bench
    * - Strobe 50 % to SMP 10 % on its fall
-     - at most 84.7 ns (ss_cold)
+     - at most 84.9 ns (ss_cold)
      - must end before the video moves at 100 ns
    * - Video stable
      - from the strobe to 100 ns after it
@@ -175,7 +183,7 @@ reaches it by under 0.01 mV at ff_hot, and every other end of the range covers i
 leaves at most about half a step. From code 0 to
 code 31 the span moves from its value at 27 C and 5.0 V by at most 1.09 % at each corner's own
 conditions, 0.80 % at −20 and 85 C and 0.42 % at 4.5 and 5.5 V at tt (rows ``trim_span``,
-``trim_span_temperature`` and ``trim_span_supply``, sign-off run of CI at commit 205707c), and
+``trim_span_temperature`` and ``trim_span_supply``, sign-off run of CI at commit 4f47545), and
 by at most 1.52 % at −20 and 85 C and 1.13 % at 4.5 and 5.5 V when those are run at every corner
 (span bench, ``signoff sim`` at the five corners, 2026-12-24, schematic buffer before the pair
 was drawn in halves).
@@ -244,10 +252,184 @@ with each corner's process and offset code 16 (``make codes``, ``runs/codes.csv`
 2026-12-25, extracted core and buffer). It rises steadily with the code, from −5.26 to −3.84 mV
 at code 0 to +3.88 to +5.92 mV at code 15, in steps of 0.49 to 0.80 mV.
 
+Double sampling
+---------------
+
+With ``double`` high, each column's switch closes one interval early, while the bus still holds
+the previous column's pixel, and stays closed through its own interval, so the pulses of
+adjacent columns overlap by one interval. This is the double sampling of the sampling switch
+procedure (section 2.5, "Sampling Methods"). The shift register then gives each column a strobe
+200 ns wide that rises one interval before the column's own video interval. In the mode the
+pulse shaper switches a second ramp MIM (19.75 um square) in beside the first through an NMOS
+whose gate is the pin, and in single mode a second NMOS holds that plate at vss. Single mode is
+otherwise unchanged. Its pulse grew by 0.11 to 0.17 ns over the corners from the open switch's
+drain on the ramp (edges bench in the sign-off runs of CI at commits 205707c and 4f47545, the
+second also at a 5 ns largest step).
+
+During the first interval the hold node is precharged toward the previous column's level a.
+From T the next column closes onto the same bus, starting from its own level of the previous
+line b, and the two hold nodes settle together through the 1 kohm source. Their mean settles
+with τ ≈ (2 kohm + R_on)·C_H, about 3 to 5 ns, and leaves (a + b − 2v)/2 · e^(−window/τ) at
+turn-off, so the pulse must stay on well past T. The second MIM is sized to that window at both
+ends. SMP's 50 % fall must come at least T + 30 ns after the strobe in the shortest case (ff,
+5.5 V, low C, at −20 and 85 C), and its fall must end by 2T(1 − ε_T) = 196 ns in the longest
+(ss_cold at 4.5 V, and high C at 5.5 V). The switch code trimmed in single mode is kept, since the
+turn-off edge and the hold node are the same in both modes.
+
+.. list-table:: Timing in double mode (sign-off run of CI at commit 4f47545, 2026-12-25, bench ``edges_double``)
+   :header-rows: 1
+
+   * - Interval
+     - Value
+     - Note
+   * - Strobe width
+     - 200 ns
+     - rises one interval before the column's own interval
+   * - Strobe 50 % to SMP 50 % on its fall
+     - 136.9 ns (ff_hot at −20 C) to 189.0 ns (ss_cold)
+     - at least 130 ns
+   * - Strobe 50 % to SMP 10 % on its fall
+     - at most 189.1 ns (ss_cold), 183.3 ns with high C at 5.5 V
+     - at most 196 ns
+   * - Sampling pulse t_w, SMP 50 % to 50 %
+     - 136.2 to 188.2 ns
+     - 162.6 ns at tt
+   * - Over the seven crossings
+     - 50 % fall from 148.7 ns, fall end at most 177.3 ns
+     - ``runs/crossings.csv``
+
+.. image:: figures/double.png
+
+The timing diagram is made by ``make plots`` from the three-column bench's deck at tt, on the
+extracted core and buffer (run of 2026-12-25). It shows a write of 1.65 V after 2.8 V with the
+right column starting from 2.8 V and the bus moving to 0.8 V after the middle column's interval.
+Each strobe rises 100 ns after its left neighbour's, and SMP falls about 163 ns after its own
+strobe. Both hold nodes reach 1.65 V within a few ns of T, long before the middle column opens.
+
+The three-column bench (bench ``double``) puts three columns on one video bus through the
+1 kohm source, with strobes 100 ns apart and 200 ns wide, and reads the middle column at the end
+of its line. Each hold node starts at its level of the previous line, the left and middle ones at
+a and the right one at b. The writes take b = a at the far end of each target, which both leaves
+the largest residual and leaves the buffer slewing at turn-off, and a = v with b at the far end,
+where the neighbour alone pulls the bus. Each is taken with the next column's level at the far
+end and at the target, which gives twenty writes a corner at 0.8, 1.2, 1.65, 2.2 and 2.8 V. The
+pedestal is read on the same bench with every level at 1.65 V, as the line after turn-off less
+the line in track.
+
+.. list-table:: Three-column bench in double mode (sign-off run of CI at commit 4f47545, 2026-12-25, extracted core and buffer)
+   :header-rows: 1
+
+   * - Corner
+     - Switch code
+     - Pedestal (mV)
+     - RPV (%)
+     - Model less transistors (points)
+   * - tt
+     - 7
+     - −0.163
+     - 99.543 to 100.180
+     - −0.0125 to +0.0004
+   * - ss_cold
+     - 8
+     - +0.366
+     - 99.969 to 100.269
+     - −0.0043 to +0.0051
+   * - ff_hot
+     - 7
+     - −0.147
+     - 99.688 to 100.297
+     - −0.0129 to +0.0055
+   * - sf_hot
+     - 8
+     - +0.540
+     - 99.864 to 100.307
+     - −0.0071 to +0.0030
+   * - fs_hot
+     - 7
+     - +0.781
+     - 99.618 to 100.234
+     - −0.0060 to +0.0053
+
+The lowest write at every corner is b = a = 2.8 V at 0.8 V, and the highest b = a = 0.8 V at
+2.8 V, both with the bus left at the target. The window from T to turn-off is 39 ns at ff_hot
+and 63 ns at tt against τ of 3.1 to 3.5 ns, so nothing of the residual is left. Against the
+single-mode write with the same start and target (``runs/write.csv``, ``make sweep``, run of
+2026-12-25) RPV moves by at most 0.014 points, the most at ff_hot and 0.8 V, where double mode
+reads lower. The double-mode pedestal
+differs from the single-mode one by up to 0.07 mV (−0.163 against −0.229 mV at tt), since the
+next column's switch is still on the bus when the middle column opens.
+
+.. list-table:: Rows of double mode (sign-off run of CI at commit 4f47545, 2026-12-25)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - SMP 50 % fall after the strobe (``double_fall_mid``)
+     - ≥ 130 ns
+     - 139.2 ns
+     - ff_hot
+     - extracted core and buffer
+   * - The same at ff, 5.5 V, low C, −20 and 85 C (``double_fall_mid_temperature``)
+     - ≥ 130 ns
+     - 136.9 ns
+     - ff_hot at −20 C
+     - extracted core and buffer
+   * - SMP fall end after the strobe (``double_fall_end``)
+     - ≤ 196 ns
+     - 189.1 ns
+     - ss_cold
+     - extracted core and buffer
+   * - SMP fall end, high capacitance at 5.5 V (``double_fall_end_high_cap``)
+     - ≤ 196 ns
+     - 183.3 ns
+     - ss_cold at 5.5 V
+     - extracted core and buffer
+   * - RPV after trim, every write case (``double_rpv``)
+     - 99 to 101 %
+     - 99.543 %
+     - tt
+     - extracted core and buffer
+   * - Pedestal at 1.65 V, single-mode code (``double_pedestal``)
+     - ±2 mV
+     - +0.781 mV
+     - fs_hot
+     - extracted core and buffer
+   * - Power at 5.0 V, one sample a line (``double_power``)
+     - ≤ 1.2 mW
+     - 0.916 mW
+     - tt
+     - extracted core and buffer
+   * - Model RPV less transistor RPV (``double_model_agreement``)
+     - ±0.2 points
+     - −0.0129 points
+     - ff_hot
+     - model against extracted core and buffer
+
+In double mode the column model settles its hold node together with a neighbour hold that
+starts at b when the neighbour's pulse rises. The mean of the two settles with
+τ = (2 R_s + R_on)·C_H and half their difference with R_on·C_H, and the turn-off terms are those
+of single mode. The double-mode pulse (``double_smp_delay``, ``double_smp_width``) comes from one
+hold run in double mode at 1.65 V at the same corner, 162.6 ns at tt. The planted fault
+``second_ramp_on_inverted_select`` drives the second MIM's switch from the inverted select. The
+double-mode pulse then ends at 62.4 to 84.7 ns after the strobe, and the row ``double_fall_mid``
+fails at every corner.
+
+The pulse budget is a check here, not the source of the size. With the single mode's spreads
+(ε_w = 0.25) it allows 155.5 ns of t_w in the mode, and the built pulse is 162.6 ns at tt, so the
+budget is met at ff_hot alone (``runs/search_double.csv``, ``make search-double``, run of
+2026-12-25). A pulse sized to the budget would leave the shortest case about 130 ns, with no
+margin on T + 30 ns. The built spread over the corners is −16 to +16 %, inside the ±25 % that
+ε_w takes. The same record runs the built switch with the next column's switch and hold on the
+bus at each corner's built edges, and every case stays inside the search's 0.55 % band, with
+0.297 points left at the least (ff_hot, 0.8 V).
+
 Characteristics
 ---------------
 
-.. list-table:: Sign-off run of CI at commit 205707c, 2026-12-25, worst over the five corners
+.. list-table:: Sign-off run of CI at commit 4f47545, 2026-12-25, worst over the five corners
    :header-rows: 1
 
    * - Parameter
@@ -282,7 +464,7 @@ Characteristics
      - extracted core and buffer
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
-     - 0.39 ns
+     - 0.40 ns
      - fs_hot
      - extracted core and buffer
    * - SMP fall time, core alone driven by the sampling buffer (core's own sign-off)
@@ -292,7 +474,7 @@ Characteristics
      - extracted core
    * - Finger gate rise against SMPB rise, codes 7 and 8 (project row)
      - ±150 ps
-     - +59.5 ps (g2)
+     - +59.2 ps (g2)
      - fs_hot
      - extracted core and buffer
    * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes (project row)
@@ -312,17 +494,17 @@ Characteristics
      - extracted core and buffer
    * - SMP fall end after the strobe
      - ≤ 98 ns
-     - 84.8 ns
+     - 84.9 ns
      - ss_cold
      - extracted core and buffer
    * - SMP fall end, high capacitance at 5.5 V
      - ≤ 98 ns
-     - 81.8 ns
+     - 81.9 ns
      - ss_cold at 5.5 V
      - extracted core and buffer
    * - Sampling pulse width t_w (stretch, reported)
      - none
-     - 61.5 to 83.8 ns
+     - 61.6 to 84.0 ns
      - ff_hot to ss_cold
      - extracted core and buffer
    * - Pedestal at code 8, before trim (stretch, reported)
@@ -397,7 +579,7 @@ Characteristics
      - extracted buffer
    * - Model RPV less transistor RPV, twenty writes a corner
      - ±0.2 points
-     - −0.0129 points
+     - −0.0120 points
      - ff_hot
      - model against extracted core and buffer
    * - Model RPV after trim, 0.8 to 2.8 V, both directions, both next levels (project row)
@@ -407,14 +589,15 @@ Characteristics
      - model
 
 Stretch rows are printed by the sign-off and gate nothing; every stretch row with a limit is met.
-The mismatch rows are in the Mismatch section below. In the column's rows the core and the
+The rows of double mode are in the Double sampling section above, and the mismatch rows in the
+Mismatch section below. In the column's rows the core and the
 output buffer are both extracted (Magic, capacitance only), and the bias, pulse shaper and
 sampling buffer are schematics. The rows marked extracted buffer run the buffer alone with the
 bias cell. The core alone, driven by the sampling buffer, gives an SMP fall of 0.30 to 0.40 ns
 in the core's own sign-off. The pixel write sweep at every
 corner (``make sweep``, run of 2026-12-25, extracted core and buffer) gives RPV from 99.538 %
 (tt, minus write at 0.8 V, bus left at the target) to 100.311 % (sf_hot, plus write at 2.8 V,
-bus left at the target), on both next levels. No write moves by more than 0.0045 points
+bus left at the target), on both next levels. No write moves by more than 0.0044 points
 between them. Plus writes read higher than minus writes by 0.08 to 0.21 points, which is the
 charge that the buffer's input pair draws from the isolated hold node while it is still
 slewing. The lowest writes are at tt and fs_hot, where the offset trim chooses code 15 and
@@ -431,7 +614,7 @@ as a vertical line, so rows of the project's own run the kit's mismatch models a
 seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
 are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI at commit 205707c, 2026-12-25)
+.. list-table:: Mismatch at tt (sign-off run of CI at commit 4f47545, 2026-12-25)
    :header-rows: 1
 
    * - Figure
@@ -440,11 +623,11 @@ are printed.
      - Netlist
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
      - 20
-     - −14.6 to −8.2 ps
+     - −14.2 to −7.7 ps
      - extracted core and buffer
    * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
      - 20
-     - −0.28 to −0.16 mV
+     - −0.26 to −0.18 mV
      - extracted core and buffer
    * - Output buffer input-referred offset at 1.65 V, code 16 (row buffer_offset)
      - 20
@@ -452,23 +635,23 @@ are printed.
      - extracted buffer
    * - Line less video in track at 1.65 V, offset code 16 (row offset_untrimmed_mismatch)
      - 20
-     - σ 11.07 mV, −19.36 to +21.98 mV
+     - σ 10.33 mV
      - extracted core and buffer
    * - Offset code chosen at test (row offset_code_mismatch)
      - 20
-     - 6 to 24
+     - 7 to 26
      - extracted core and buffer
    * - Line less video in track at 0.8, 1.65 and 2.8 V after both trims (row offset_trimmed, ±2.6 mV)
      - 20
-     - −1.33 to +1.14 mV in all 60 readings
+     - −0.87 to +1.05 mV in all 60 readings
      - extracted core and buffer
    * - The same at −20 and 85 C, codes found at 27 C and 5.0 V (row offset_trimmed_temperature, ±2.6 mV, stretch)
      - 20
-     - −1.46 to +1.23 mV in all 120 readings
+     - −0.89 to +1.05 mV in all 120 readings
      - extracted core and buffer
    * - RPV after both trims, both next levels (row rpv_mismatch, 99 to 101 %)
      - 10
-     - 99.53 to 100.26 %, every sample inside
+     - 99.58 to 100.26 %, every sample inside
      - extracted core and buffer
 
 The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
@@ -482,29 +665,31 @@ range (7.8 mV), so 3σ of what the trim leaves stays under one step at every lev
 
 The figure is made by ``make plots`` from ``make offset-samples`` (``runs/offset_samples.csv``,
 run of 2026-12-25, tt, seeds 1 to 20, extracted core and buffer), which repeats the
-trimmed-offset bench's steps on the same seeds. Before trim the offset spans −19.38 to
-+22.08 mV (σ 11.06 to 11.08 mV at each level), and no sample moves by more than 0.10 mV from its
-1.65 V offset at 0.8 or 2.8 V. After trim it spans −1.33 to +1.14 mV (σ 0.78 to 0.79 mV at each
+trimmed-offset bench's steps on the same seeds. Before trim the offset spans −23.33 to
++21.36 mV (σ 10.33 mV at each level), and no sample moves by more than 0.09 mV from its
+1.65 V offset at 0.8 or 2.8 V. After trim it spans −0.87 to +1.05 mV (σ 0.59 to 0.60 mV at each
 level), no sample moves by more than 0.16 mV from its 1.65 V offset, and the offset codes run
-from 6 to 24. The switch trim keeps code 7 in every sample, because its differential read does
-not see the offset. The column's 20 seeds give σ 11.07 mV, and the buffer alone gives σ 9.82 mV
-over the same seeds, a different draw, since the column holds more devices. The largest offset
-of the 20, +22.1 mV, is well inside the trim's range of ±34.4 mV.
+from 7 to 26. The switch trim keeps code 7 in every sample, because its differential read does
+not see the offset. The column's 20 seeds give σ 10.33 mV, and the buffer alone gives σ 9.82 mV
+over the same seeds, a different draw, since the column holds more devices. The draws moved
+when the double pin added five devices to the pulse shaper, which comes before the buffer in the
+netlist, so these are not the samples of earlier records. The largest offset of the 20,
+−23.3 mV, is well inside the trim's range of ±34.4 mV.
 
 The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
-``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.46 to +1.23 mV
-at −20 and 85 C in the sign-off run of CI at commit 205707c, on the extracted core and buffer.
+``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −0.89 to +1.05 mV
+at −20 and 85 C in the sign-off run of CI at commit 4f47545, on the extracted core and buffer.
 
 Crossings
 ---------
 
-``make crossings`` runs the edges, step, loop and trim benches once at the crossings of the
+``make crossings`` runs the edges benches of both modes and the step, loop and trim benches once at the crossings of the
 supply and temperature ranges that the five corners leave out, and holds every printed figure
 to the rows that apply at every corner. Rows tied to named corners or to mismatch samples are
 not judged there. The crossings are ss and ff at 4.5 V and 85 C, ff at 5.5 V and −20 C, sf and
 fs at 4.5 V and −20 C, ss_cold with low R and C, and ff_hot with high R and C. The run of
-2026-12-25 (``runs/crossings.csv``, extracted core and buffer, 220 s with three benches at
-once) meets every row.
+2026-12-25 (``runs/crossings.csv``, extracted core and buffer, 275 s with three benches at
+once, on the pulse shaper with the double pin) meets every row.
 
 .. list-table:: Worst over the seven crossings
    :header-rows: 1
@@ -519,7 +704,7 @@ once) meets every row.
      - sf at 4.5 V, −20 C
    * - Finger gate against SMPB, codes 7 and 8
      - ±150 ps
-     - +69.3 ps
+     - +67.9 ps
      - ss at 4.5 V, 85 C
    * - SMP fall time, 90 to 10 %
      - ≤ 2 ns
@@ -527,7 +712,15 @@ once) meets every row.
      - ss at 4.5 V, 85 C
    * - SMP fall end after the strobe
      - ≤ 98 ns
-     - 79.4 ns
+     - 79.5 ns
+     - ff_hot with high R and C
+   * - SMP 50 % fall after the strobe, double mode
+     - ≥ 130 ns
+     - 148.7 ns
+     - ss_cold with low R and C
+   * - SMP fall end after the strobe, double mode
+     - ≤ 196 ns
+     - 177.3 ns
      - ff_hot with high R and C
    * - Pedestal after trim at 1.65 V
      - ±2 mV
@@ -557,7 +750,7 @@ Block figures
 
 The pulse figures come from the edges bench, the settle times from the step bench, the loop
 figures from the loop bench, and the slew, kick, feedthrough, R_on and C_H figures from the
-model bench's block runs, all in the sign-off run of CI at commit 205707c (2026-12-25), with the
+model bench's block runs, all in the sign-off run of CI at commit 4f47545 (2026-12-25), with the
 core and the output buffer extracted.
 
 .. list-table::
@@ -570,11 +763,11 @@ core and the output buffer extracted.
      - sf_hot
      - fs_hot
    * - Pulse width t_w (ns), edges bench
-     - 72.3
-     - 83.8
-     - 61.5
-     - 69.6
-     - 78.3
+     - 72.4
+     - 84.0
+     - 61.6
+     - 69.7
+     - 78.5
    * - Strobe to SMP at 90 % (ns), edges bench
      - 0.99
      - 1.02
@@ -589,10 +782,10 @@ core and the output buffer extracted.
      - 0.39
    * - Finger gates g3 (code 8) and g0, g1, g2 (code 7) against SMPB (ps), edges bench
      - +21.9, −14.2, +5.5, +41.9
-     - +21.5, −8.5, +17.8, +49.4
+     - +21.8, −8.2, +17.8, +49.3
      - +21.8, −21.2, −9.8, +35.5
      - +28.0, −17.4, +12.6, +54.7
-     - +36.3, −10.0, +19.4, +59.5
+     - +36.8, −9.3, +18.7, +59.2
    * - Line within 5 mV after the step, up / down (us), step bench
      - 0.85 / 0.48
      - 0.86 / 0.55
@@ -717,7 +910,7 @@ the twenty transistor writes of the write bench itself, each with the next level
 and at the target, and prints ``rpv_delta_pts``, the model's RPV less the transistors', for each
 of them.
 
-.. list-table:: Model against transistors (sign-off run of CI at commit 205707c, 2026-12-25, extracted core and buffer, twenty writes a corner)
+.. list-table:: Model against transistors (sign-off run of CI at commit 4f47545, 2026-12-25, extracted core and buffer, twenty writes a corner)
    :header-rows: 1
 
    * - Corner
@@ -729,27 +922,27 @@ of them.
      - 7
      - 99.54 to 100.18
      - 99.53 to 100.18
-     - −0.010 to −0.001
+     - −0.009 to −0.001
    * - ss_cold
      - 8
-     - 99.97 to 100.28
+     - 99.97 to 100.27
      - 99.96 to 100.27
-     - −0.008 to −0.000
+     - −0.007 to −0.000
    * - ff_hot
      - 7
      - 99.70 to 100.30
      - 99.69 to 100.30
-     - −0.013 to −0.001
+     - −0.012 to −0.001
    * - sf_hot
      - 8
      - 99.87 to 100.31
      - 99.86 to 100.31
-     - −0.009 to −0.000
+     - −0.008 to −0.001
    * - fs_hot
      - 7
      - 99.62 to 100.24
      - 99.61 to 100.24
-     - −0.009 to −0.000
+     - −0.009 to −0.001
 
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
 row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
@@ -783,7 +976,7 @@ remains to the model, and the model's RPV row fails, at 76.27 to 94.84 % in the 
    * - Pedestal at 0.8 / 1.65 / 2.8 V, trimmed code (mV)
      - −1.53 / −0.28 / +3.48
      - −0.59 / +0.28 / +4.15
-     - −1.97 / −0.23 / +3.93
+     - −1.97 / −0.24 / +3.93
      - −0.89 / +0.46 / +4.71
      - −1.04 / +0.75 / +4.81
    * - Feedthrough (mV/V)
@@ -817,11 +1010,11 @@ remains to the model, and the model's RPV row fails, at 76.27 to 94.84 % in the 
      - 77
      - 76
    * - t_w (ns)
-     - 72.2
-     - 83.7
-     - 61.4
-     - 69.5
-     - 78.2
+     - 72.3
+     - 83.8
+     - 61.5
+     - 69.6
+     - 78.3
 
 The pedestal in this table is read on the hold node 5 ns after SMP falls, before the video
 moves. The trim reads the line after the video has moved 1.15 V, which with the shielded row
@@ -925,3 +1118,9 @@ Limitations
   the column above the two drawn blocks is not drawn.
 - The column's noise is an estimate from ``.noise`` of the buffer and the kT/C of the hold
   node, not a transient or periodic analysis.
+- In double mode the switch keeps the code trimmed in single mode, and no trim is made in the
+  mode. The pulse budget of the mode is not met with the single mode's spreads, and the window
+  rows stand in its place (see Double sampling).
+- The three-column bench gives the two neighbours the middle column's codes and reads the middle
+  column alone, and its double-mode rows run at the five corners, not at the crossings, where
+  only the mode's pulse timing is run.

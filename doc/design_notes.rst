@@ -662,6 +662,9 @@ Worst write on the two extracted blocks
    settles at −3.69 mV, 1.08 mV below the hold node, which is the half step that the offset trim
    leaves at tt on a part without mismatch (−1.11 mV in track after the trim). The bus stays at
    the target, so no feedthrough enters this write.
+   These times were read on the two-line write of that record. The records and the figure were
+   remade on the one-line write of the settled start (see Sign-off run time), where this case
+   reads 99.5385 % again.
 
 .. image:: figures/worst_write.png
 
@@ -740,6 +743,40 @@ Line noise is an estimate
    kit's poly resistor does make noise, and the bench stops if it reads none. The bench selects the
    Sparse 1.3 solver, since KLU breaks ``.noise``, and no device's contribution is negative.
 
+Double sampling
+---------------
+
+Second ramp MIM sized by hand first
+   The first cut of the second MIM, 19.9 um square, put SMP's 50 % fall at 138.0 ns at ff_hot
+   and −20 C and the fall end at 190.7 ns at ss_cold, 8.0 and 5.3 ns inside the mode's limits
+   (``signoff sim`` of ``edges_double`` while designing, 2026-12-25). A second trial at 19.65 um
+   and a scaling for equal margins gave 19.75 um. The sign-off run of CI at commit 4f47545 reads 136.9 ns and 189.1 ns, 6.9 and
+   6.9 ns inside 130 and 196 ns.
+
+The pulse budget is not met in double mode
+   With the spreads of single mode (ε_r = ε_f = 0.3, ε_w = 0.25, ε_T = 0.02) the budget over
+   2T allows 155.5 ns of t_w, and the built pulse is 162.6 ns at tt, so ``make search-double``
+   reports the budget met at ff_hot alone and exits with an error by design. Shortening the
+   pulse by the 4.4 % that the budget asks would leave the shortest case at about 130 ns, with
+   nothing left on T + 30 ns. The two limits of the window only just fit inside ±25 % of t_w,
+   and the built spread is −16 to +16 %, so we keep the window rows and take the budget as a
+   check that is not met.
+
+Three columns cost four times one
+   A three-column write solves 4938 equations against 1645 for one column, and every column's
+   strobe, turn-off, strobe fall and re-arm forces short steps on all three, so a write took
+   about 27 s of analysis against 7 s. The first bench took b = a at both ends of the range for
+   every target and ran 30 writes a corner, 11 minutes for the five corners on a loaded machine.
+   b = a at the near end read 0.10 to 0.16 points nearer 100 % at tt than at the far end, so
+   the bench keeps the far end and runs 20 writes a corner. Its deck steps at most 5 ns, which
+   moved two writes at tt by under 1 uV against 2 ns.
+
+Double-mode pedestal is not the single-mode one
+   The next column's switch is still on the bus when the middle column opens, which is the one
+   difference at turn-off between the modes, and the pedestal at 1.65 V reads −0.163 mV against
+   −0.229 mV in single mode at tt (sign-off run of CI at commit 4f47545). It stays inside ±2 mV at every corner, so the single-mode code is kept, and the
+   model keeps the single-mode tables, which still agree within 0.013 points.
+
 Sign-off run time
 -----------------
 
@@ -760,3 +797,17 @@ The extracted buffer in every transient
    sign-off run of CI at commit 205707c took 1624 s on 8 cores, against the 30 minutes allowed:
    1263 s of the column's rows, 277 s of its planted faults, and under a minute for the core's
    and the buffer's own configurations together.
+
+Double mode on three columns over the 30 minutes
+   The three-column bench alone would have added about a third to the CPU of a sign-off run.
+   Two changes made room. The column runs now start from an operating point that already holds
+   the state before their first event: a write holds its start level on the hold node (.ic,
+   SMP low) and simulates only the target's line, and trim and offset runs leave track 0.1 us
+   after the start. Against the two-line runs, on the extracted blocks at the five corners, the
+   trim codes, pedestals and offsets are unchanged to 1 uV and the twenty writes move by at
+   most 0.00083 points (ff_hot), which is the pedestal that the first line left on the hold node.
+   The trim, write and offset-trim benches take 56, 44 and 53 % less CPU. The edges decks step at
+   most 5 ns instead of 1 ns, which moved the skews at tt by under 0.2 ps and t_w by 15 ps, in a
+   third of the time. The sign-off run of CI at commit 4f47545 took 1344 s on 8 cores: 1054 s of
+   the column's rows, with the three-column bench the longest at 586 s a corner, and 236 s of
+   planted faults.

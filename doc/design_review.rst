@@ -316,7 +316,8 @@ pulse shaper, core and write stimulus. It was worked by hand from a linear RC es
 nothing was simulated in it. In double mode each column's switch opens one interval T early,
 while the video still holds the previous column's level, and the pulse spans 2T. Below, v is a
 column's target, a its previous level (the previous column's video) and b the neighbour's
-previous level. Double sampling is not built yet, so every finding is open.
+previous level. Each finding is now covered by the built mode, in the sign-off run of CI at
+commit 4f47545 (2026-12-25) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -337,15 +338,20 @@ previous level. Double sampling is not built yet, so every finding is open.
      - A second ramp MIM, switched in by the mode, is sized so that SMP's 50 % fall comes at
        least T + 30 ns after the strobe at the shortest corner (about 2.25 times t_w) and its
        fall ends by 196 ns at the longest.
-     - Open. A row on the 50 % fall at every corner and at ff, 5.5 V, low C at both
-       temperatures, and the double-mode pedestal row on the three-column bench.
+     - Rows ``double_fall_mid`` (139.2 ns at ff_hot, the least of the five corners) and
+       ``double_fall_mid_temperature`` (136.9 ns at ff_hot and −20 C), against 130 ns. The
+       residual that the finding feared is gone: ``double_pedestal`` reads −0.16 to +0.78 mV on
+       the three-column bench.
    * - 22
      - Today's write stimulus moves the video to the far end after each interval, so b is at the
        far end from a. At 1.65 V this nearly cancels the residual (+0.3 mV in place of
        −2.1 mV), and the case of finding 21 would pass.
      - high
      - Write cases with b = a for every target, and with a = v and b at the far end.
-     - Open. The double-mode RPV and pedestal rows.
+     - Row ``double_rpv`` (99.543 to 100.31 %) on the three-column bench: b = a at the far end
+       of each target, and a = v with b at the far end, each with the next level at the far end
+       and at the target. b = a at the near end read 0.10 to 0.16 points nearer 100 % at tt
+       (``signoff sim`` of the double bench while designing), so the far end is kept.
    * - 23
      - The search's deck has one hold node and the target on the bus from t = 0. With a 2T
        period it tracks the column's own video for the whole pulse and records margin that does
@@ -353,7 +359,9 @@ previous level. Double sampling is not built yet, so every finding is open.
      - medium
      - The search's double-mode deck steps the video from a to v at T, adds the neighbour's
        switch and hold from T, and takes the built t_w.
-     - Open. The double-mode search record against the edges bench.
+     - ``runs/search_double.csv`` (``make search-double``): the built switch with the next
+       column's switch and hold on the bus from T and the built double-mode t_w. Every case is
+       inside the 0.55 % band, with 0.297 points left at the least (ff_hot, 0.8 V).
    * - 24
      - A model that starts from the previous column's level with τ = (1 kohm + R_on)·C_H gives
        0.1 mV at ff_hot and 0.8 V, where the transistors give 2.4 mV. That is 0.28 points
@@ -361,13 +369,15 @@ previous level. Double sampling is not built yet, so every finding is open.
      - high
      - The model settles both hold nodes together from T, with amplitude (a + b − 2v)/2 and
        window t_r + t_w − T.
-     - Open. The model's agreement in double mode at every corner.
+     - Row ``double_model_agreement``: −0.0129 to +0.0055 points over the 20 writes at each
+       corner, against ±0.2 points.
    * - 25
      - A fall-end row at 198 ns is 2 ns looser than the pulse budget, which ends the pulse at
        2T(1 − ε_T) = 196 ns.
      - low
      - The row is set at 196 ns.
-     - Open. The double-mode fall-end row.
+     - Rows ``double_fall_end`` (189.1 ns at ss_cold) and ``double_fall_end_high_cap``
+       (183.3 ns at ss_cold and 5.5 V), against 196 ns.
 
 Offset trim over temperature and the video bus
 ----------------------------------------------
@@ -375,9 +385,9 @@ Offset trim over temperature and the video bus
 A fifth reading took the landed offset trim and the write stimulus. It ran the trimmed-offset
 bench at −20 and 85 C and at 4.5 and 5.5 V (tt, 20 samples, trimmed at 27 C and 5.0 V), and
 reran the ff_hot writes of a sign-off run of CI with the video bus held at the target after
-turn-off. Findings 26 to 31 are built and listed below. Findings 32 to 36 belong to double
-sampling as a mode and to the joint sizing of the delay, sampling buffer and switch, which are
-not built yet, and stay open with them.
+turn-off. Findings 26 to 31 are built and listed below, with 32 and 33, which belong to double
+sampling as a mode. Findings 34 to 36 belong to the joint sizing of the delay, sampling buffer
+and switch, which is not built yet, and stay open with it.
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +470,24 @@ not built yet, and stay open with them.
        on all 100 samples drawn, so it just covers 3.5σ. The plan's
        ±38 mV is not reached: with the largest step under 2.5 mV, vref's spread over process
        leaves ±34.3 mV at sf_hot
+   * - 32
+     - A double-mode t_w taken from the pulse budget, 155.5 ns at the longest case, gives about
+       112 ns at the shortest (ff, 5.5 V, −20 C, low C), 18 ns short of T + 30 ns, and a 0.8 V
+       write from a = b = 2.8 V is then off by 43 mV.
+     - high
+     - The second ramp MIM is sized to the window at both ends, and the budget is only a check.
+     - Rows ``double_fall_mid_temperature`` (136.9 ns) and ``double_fall_end`` (189.1 ns). The
+       budget itself is not met: with ε_w = 0.25 it allows 155.5 ns of t_w, and the built pulse
+       is 162.6 ns at tt (``runs/search_double.csv``). The built spread is −16 % (ff_hot at
+       −20 C) to +16 % (ss_cold), inside the ±25 % that ε_w takes, so the window holds where the budget
+       does not.
+   * - 33
+     - The plan named high C at 5.5 V as the longest pulse. Since the current sources went to
+       L = 4 it is ss_cold at 4.5 V (83.8 ns against 80.7 ns), so a MIM sized at the named case
+       would end the pulse past 98 ns at ss_cold.
+     - medium
+     - The longest case is taken from the corners and the crossings.
+     - Rows ``sample_end`` (84.9 ns at ss_cold) and ``sample_end_high_cap`` (81.9 ns) in single
+       mode, ``double_fall_end`` (189.1 ns at ss_cold) and ``double_fall_end_high_cap``
+       (183.3 ns) in double mode. Over the crossings the longest double-mode pulse ends at
+       177.3 ns (ff_hot with high R and C, ``runs/crossings.csv``).
