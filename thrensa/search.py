@@ -681,6 +681,34 @@ def summary_rows(result, budget=BUDGET):
     return [dict(step="chosen", quantity=name, value=value) for name, value in rows]
 
 
+def run_recorded(simulator, run, summary, step, jobs, output, command, writer=None):
+    """(result, wall time) of run(simulator), its rows written to output by writer whether it failed or not.
+
+    A failed run gives a None result, with its error in the record and on stderr.
+    """
+    began = time.monotonic()
+    failure = result = None
+    try:
+        result = run(simulator)
+    except (ngspice.SimulationError, SearchError) as error:
+        failure = error
+    finally:
+        simulator.close()
+    wall = time.monotonic() - began
+
+    rows = simulator.rows
+    if failure is None:
+        rows += summary(result)
+    rows += [dict(step=step, quantity="wall_time_s", value=wall), dict(step=step, quantity="workers", value=jobs)]
+    if failure is not None:
+        rows.append(dict(step="failed", quantity="error", value=str(failure)))
+    (writer or write_rows)(output, rows, command)
+    if failure is not None:
+        print(f"search failed: {failure}", file=sys.stderr)
+        return None, wall
+    return result, wall
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thrensa.search")
     parser.add_argument("--double", action="store_true", help="double sampling: the built switch at the built edges")
@@ -696,26 +724,9 @@ def main(argv=None):
     options.output = options.output or str(RESULT)
     options.work = options.work or str(WORK)
 
-    began = time.monotonic()
     simulator = Simulator(corners(), max(1, options.jobs), options.work)
-    failure = None
-    try:
-        result = search(simulator)
-    except (ngspice.SimulationError, SearchError) as error:
-        failure = error
-    finally:
-        simulator.close()
-    wall = time.monotonic() - began
-
-    rows = simulator.rows
-    if failure is None:
-        rows += summary_rows(result)
-    rows += [dict(step="chosen", quantity="wall_time_s", value=wall), dict(step="chosen", quantity="workers", value=options.jobs)]
-    if failure is not None:
-        rows.append(dict(step="failed", quantity="error", value=str(failure)))
-    write_rows(options.output, rows, command.strip())
-    if failure is not None:
-        print(f"search failed: {failure}", file=sys.stderr)
+    result, wall = run_recorded(simulator, search, summary_rows, "chosen", options.jobs, options.output, command.strip())
+    if result is None:
         return 1
 
     choice = result["choice"]

@@ -5,7 +5,6 @@ import datetime
 import math
 import re
 import sys
-import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -293,26 +292,10 @@ def summary_rows(result):
 
 def main(options, command):
     jobs = max(1, JOBS if options.jobs is None else options.jobs)
-    began = time.monotonic()
     simulator = Simulator(search.corners(), jobs, options.work or WORK)
-    failure = None
-    try:
-        result = check(simulator)
-    except (ngspice.SimulationError, search.SearchError) as error:
-        failure = error
-    finally:
-        simulator.close()
-    wall = time.monotonic() - began
-
-    rows = simulator.rows
-    if failure is None:
-        rows += summary_rows(result)
-    rows += [dict(step="summary", quantity="wall_time_s", value=wall), dict(step="summary", quantity="workers", value=jobs)]
-    if failure is not None:
-        rows.append(dict(step="failed", quantity="error", value=str(failure)))
-    write_rows(options.output or RESULT, rows, command)
-    if failure is not None:
-        print(f"search failed: {failure}", file=sys.stderr)
+    result, wall = search.run_recorded(simulator, check, summary_rows, "summary", jobs, options.output or RESULT, command,
+                                       write_rows)
+    if result is None:
         return 1
 
     print(f"built switch: W_n = {result['nmos']:.2f} um, W_p = {result['pmos']:.2f} um at code 8")
