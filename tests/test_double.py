@@ -78,7 +78,7 @@ def test_each_hold_starts_at_its_previous_level():
 def test_middle_line_is_read_at_the_end_of_its_line():
     deck = double.deck(HEADER, "cells.spice", (7, 15), 1.2, 0.8, 2.8)
     read = double.MIDDLE + column.LINE - 2 * column.WINDOW
-    assert f".meas tran line_end avg v(line_middle) from={read:.6g} to={read + column.WINDOW:.6g}" in deck
+    assert f".meas tran line_end avg v(line_middle0) from={read:.6g} to={read + column.WINDOW:.6g}" in deck
     assert "line_track" not in deck
 
 

@@ -30,8 +30,15 @@ OFFSET_DWELL = 1.5e-6         # track at one video level until the line has sett
 # 1 uV and the model's hold runs at tt by 11 uV, in about 60 % of the time. On the one-line writes
 # at tt it still moves them by at most 10 uV (0.00045 points), and the shorter trim runs by 2 uV.
 STEP = "2n"
-LINE_LADDER = [f"Rline{section} line{section} line{section + 1} 200\nCline{section} line{section + 1} 0 2p"
-               for section in range(10)]
+
+
+def line_ladder(prefix="line"):
+    """The column line, a 10-section RC ladder of 20 pF and 2 kohm, driven at node prefix0."""
+    return [f"R{prefix}{section} {prefix}{section} {prefix}{section + 1} 200\nC{prefix}{section} {prefix}{section + 1} 0 2p"
+            for section in range(10)]
+
+
+LINE_LADDER = line_ladder()
 
 
 def far_end(volts):
@@ -76,17 +83,26 @@ def _video_steps(steps):
     return _pwl(points)
 
 
-def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step=STEP, double=False):
+def code_pins(codes):
+    """(.param lines, sources, pin names) of the static trim and offset codes, each pin through 1 kohm."""
     code, offset = codes
     pins = {"trim": trim.bits(code), "offset": trim.bits(offset, trim.OFFSET_BITS)}
+    parameters = [".param " + " ".join(f"{name}bit{bit}={value}" for bit, value in enumerate(values))
+                  for name, values in pins.items()]
     sources = [f"V{name}{bit} {name}{bit}_source 0 {{vdd*{name}bit{bit}}}\nR{name}{bit} {name}{bit}_source {name}{bit} 1k"
                for name, values in pins.items() for bit in range(len(values))]
+    names = " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
+    return parameters, sources, names
+
+
+def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step=STEP, double=False):
+    parameters, sources, pin_names = code_pins(codes)
     lines = [
         f"* {title}",
         header.rstrip(),
         f".include {netlist}",
         f".include {COLUMN}",
-        *[".param " + " ".join(f"{name}bit{bit}={value}" for bit, value in enumerate(values)) for name, values in pins.items()],
+        *parameters,
         "",
         "* supply and bias reference",
         "Vdd vdd 0 {vdd}",
@@ -106,8 +122,7 @@ def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step
         "* line: 10-section RC ladder, 20 pF and 2 kohm",
         *LINE_LADDER,
         "",
-        "Xdut video clk track double " + " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
-        + " ibias line0 vdd 0 column",
+        f"Xdut video clk track double {pin_names} ibias line0 vdd 0 column",
         "",
         ".options method=gear",
         f".tran {step} {stop:.6g}",

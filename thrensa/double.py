@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import column, ngspice, trim
+from . import column, ngspice
 
 STROBE = 2 * column.INTERVAL  # strobe width in double mode, s
 MIDDLE = 0.2e-6               # middle column's strobe; the left one comes an interval earlier
@@ -42,12 +42,6 @@ def bus(previous, target, following):
     return steps
 
 
-def _ladder(name):
-    nodes = [f"line_{name}"] + [f"line_{name}{section}" for section in range(1, 11)]
-    return [f"Rline_{name}{section} {nodes[section]} {nodes[section + 1]} 200\nCline_{name}{section} {nodes[section + 1]} 0 2p"
-            for section in range(10)]
-
-
 def deck(header, netlist, codes, target, previous, neighbour, following="far", track_read=False):
     """Three columns on one bus through the 1 kohm source, the middle one read at the end of its line.
 
@@ -56,25 +50,23 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
     its line is read there too.
     """
     code, offset = codes
-    pins = {"trim": trim.bits(code), "offset": trim.bits(offset, trim.OFFSET_BITS)}
+    parameters, sources, pin_names = column.code_pins(codes)
     strobes = {"left": MIDDLE - column.INTERVAL, "middle": MIDDLE, "right": MIDDLE + column.INTERVAL}
     starts = {"left": previous, "middle": previous, "right": neighbour}
     read = MIDDLE + column.LINE - 2 * column.WINDOW
-    pin_names = " ".join(f"{name}{bit}" for name, values in pins.items() for bit in range(len(values)))
     lines = [
         f"* double sampling, {target:g} V from {previous:g} V, neighbour from {neighbour:g} V, "
         f"next level at {column.NEXT_LEVELS[following]}, codes {code} and {offset}",
         header.rstrip(),
         f".include {netlist}",
         f".include {column.COLUMN}",
-        *[".param " + " ".join(f"{name}bit{bit}={value}" for bit, value in enumerate(values)) for name, values in pins.items()],
+        *parameters,
         "",
         "* SUPPLY AND PINS",
         "Vdd vdd 0 {vdd}",
         "Vdouble double_source 0 {vdd}",
         "Rdouble double_source double 1k",
-        *[f"V{name}{bit} {name}{bit}_source 0 {{vdd*{name}bit{bit}}}\nR{name}{bit} {name}{bit}_source {name}{bit} 1k"
-          for name, values in pins.items() for bit in range(len(values))],
+        *sources,
         "",
         "* VIDEO BUS",
         f"Vvideo video_source 0 {column._video_steps(bus(previous, target, following))}",
@@ -93,15 +85,15 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
             f"Rclk_{name} clk_{name}_source clk_{name} 100",
             f"Vtrack_{name} track_{name}_source 0 {track}",
             f"Rtrack_{name} track_{name}_source track_{name} 100",
-            f"X{name} video clk_{name} track_{name} double {pin_names} ibias_{name} line_{name} vdd 0 column",
-            *_ladder(name),
+            f"X{name} video clk_{name} track_{name} double {pin_names} ibias_{name} line_{name}0 vdd 0 column",
+            *column.line_ladder(f"line_{name}"),
             f".ic v(x{name}.hold)={starts[name]:g}",
             f".meas tran hold_start_{name} find v(x{name}.hold) at=0",
         ]
-    measures = [f".meas tran line_end avg v(line_middle) from={read:.6g} to={read + column.WINDOW:.6g}"]
+    measures = [f".meas tran line_end avg v(line_middle0) from={read:.6g} to={read + column.WINDOW:.6g}"]
     if track_read:
         start = TRACK_READ - 2 * column.WINDOW
-        measures.append(f".meas tran line_track avg v(line_middle) from={start:.6g} to={start + column.WINDOW:.6g}")
+        measures.append(f".meas tran line_track avg v(line_middle0) from={start:.6g} to={start + column.WINDOW:.6g}")
     lines += [
         "",
         ".options method=gear",

@@ -168,7 +168,7 @@ def double_wave(corner, codes, case, target, following):
     if lines[-1].strip().lower() != ".end":
         raise ngspice.SimulationError("the double-mode deck does not close with .end")
     vectors = [f"v(clk_{name})" for name in double.COLUMNS] + [f"v(x{name}.xcore.smp)" for name in double.COLUMNS]
-    vectors += ["v(video)", "v(xmiddle.hold)", "v(xright.hold)", "v(line_middle)"]
+    vectors += ["v(video)", "v(xmiddle.hold)", "v(xright.hold)", "v(line_middle0)"]
     control = [".control", "run", *writer(data, vectors), "quit", ".endc"]
     figures = ngspice.run("\n".join(lines[:-1] + control + [".end"]) + "\n", folder, "double", ("line_end",))
     table = read_table(data, len(vectors) + 1)

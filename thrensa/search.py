@@ -343,6 +343,17 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points) + ")"
 
 
+def hold_reads(stop, opened, read):
+    """Closing lines of a switch and hold deck: the hold node as the switch opens and after it, which _simulate reads."""
+    return [
+        ".options reltol=1e-4 method=gear",
+        f".tran 10p {stop:.6g}",
+        f".meas tran held_open find v(hold) at={opened:.6g}",
+        f".meas tran held_after find v(hold) at={read:.6g}",
+        ".end",
+    ]
+
+
 @dataclass(frozen=True)
 class Run:
     corner: Corner
@@ -386,11 +397,7 @@ class Run:
             f"Cwire hold 0 {HOLD_WIRE:g}",
             f".ic v(hold)={self.start:g}",
             "",
-            ".options reltol=1e-4 method=gear",
-            f".tran 10p {stop:.6g}",
-            f".meas tran held_open find v(hold) at={opened:.6g}",
-            f".meas tran held_after find v(hold) at={read:.6g}",
-            ".end",
+            *hold_reads(stop, opened, read),
         ]) + "\n"
 
 

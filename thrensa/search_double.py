@@ -77,10 +77,6 @@ def built_widths(text):
 
 
 # DECK
-def _pwl(points):
-    return "PWL(" + " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points) + ")"
-
-
 @dataclass(frozen=True)
 class Run:
     corner: search.Corner
@@ -112,31 +108,27 @@ class Run:
             f".include {self.switch}",
             "",
             f"Vdd vdd 0 {vdd:g}",
-            f"Vvideo video_source 0 {_pwl(video)}",
+            f"Vvideo video_source 0 {search._pwl(video)}",
             f"Rvideo video_source video {search.SOURCE:g}",
             "",
             "* column",
-            f"Vsmp smp 0 {_pwl(own)}",
-            f"Vsmpb smpb 0 {_pwl([(moment, vdd - level) for moment, level in own])}",
+            f"Vsmp smp 0 {search._pwl(own)}",
+            f"Vsmpb smpb 0 {search._pwl([(moment, vdd - level) for moment, level in own])}",
             "Xswitch video hold smp smpb vdd vdd vdd smpb vdd 0 switch",
             "Xhold hold 0 hold_cap",
             f"Cload hold 0 {search.HOLD_LOAD:g}",
             f"Cwire hold 0 {search.HOLD_WIRE:g}",
             "",
             "* next column, closing at T",
-            f"Vsmp_next smp_next 0 {_pwl(neighbour)}",
-            f"Vsmpb_next smpb_next 0 {_pwl([(moment, vdd - level) for moment, level in neighbour])}",
+            f"Vsmp_next smp_next 0 {search._pwl(neighbour)}",
+            f"Vsmpb_next smpb_next 0 {search._pwl([(moment, vdd - level) for moment, level in neighbour])}",
             "Xswitch_next video hold_next smp_next smpb_next vdd vdd vdd smpb_next vdd 0 switch",
             "Xhold_next hold_next 0 hold_cap",
             f"Cload_next hold_next 0 {search.HOLD_LOAD:g}",
             f"Cwire_next hold_next 0 {search.HOLD_WIRE:g}",
             f".ic v(hold)={case.start:g} v(hold_next)={case.neighbour:g}",
             "",
-            ".options reltol=1e-4 method=gear",
-            f".tran 10p {stop:.6g}",
-            f".meas tran held_open find v(hold) at={opened:.6g}",
-            f".meas tran held_after find v(hold) at={read:.6g}",
-            ".end",
+            *search.hold_reads(stop, opened, read),
         ]) + "\n"
 
 
