@@ -277,8 +277,10 @@ module column #(
     if (!started) video_last = video;  // no feedthrough from the first value
     started = 1;
 
-    ron = lookup(RON, video);
-    tau = (SOURCE_OHMS + ron) * c_hold;
+    if (smp || neighbour_pulse) begin
+      ron = lookup(RON, video);
+      tau = (SOURCE_OHMS + ron) * c_hold;
+    end
     if (neighbour_pulse && !neighbour_last) neighbour = neighbour_start;
     if (neighbour_pulse && !smp) neighbour += (video - neighbour) * (1 - $exp(-DT / tau));
 
