@@ -4,7 +4,8 @@ Thrensa sampling edges: pulse shaper, sampling buffer and core from power-up at 
 * SUPPLY AND BIAS, RAMPED FROM ZERO
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Vpulse vdd vdd_pulse 0       $ pulse shaper supply, measured apart
-Ibias vdd ibias pwl(0 0 200n 10u)
+.param ibias=10u
+Ibias vdd ibias pwl(0 0 200n {ibias})
 
 * INPUTS
 Vclk clk_source 0 pulse(0 {vdd} 500n 1n 1n 99n 2.5u)
@@ -55,7 +56,7 @@ C10 l10 0 2p
 * SECOND PATH AT CODE 7
 * A copy with its own bias, nets and line, so that g0 to g2 switch in the same run as g3 above.
 * Its shaper runs straight from vdd, so delay_power_mw stays the code 8 path's alone.
-Ibias7 vdd ibias7 pwl(0 0 200n 10u)
+Ibias7 vdd ibias7 pwl(0 0 200n {ibias})
 Rclk7 clk_source clk7 100
 Rtrack7 track7 0 10k
 Rdouble7 double7 0 10k

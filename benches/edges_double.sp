@@ -3,11 +3,12 @@ Thrensa sampling edges in double mode: pulse shaper, sampling buffer and core at
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
+.param ibias=10u
+Ibias vdd ibias {ibias}
 
 * INPUTS
-* The strobe is two intervals wide in double mode, once per 2.5 us line.
-Vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 199n 2.5u)
+* In double mode the strobe comes one interval before the column's own, once per 2.5 us line.
+Vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 99n 2.5u)
 Rclk clk_source clk 100
 Rtrack track 0 10k
 Rdouble double vdd 10k
