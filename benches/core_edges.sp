@@ -6,7 +6,8 @@ Thrensa core edges: the drawn core alone, driven at a and b by the sampling buff
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
+.param ibias=10u
+Ibias vdd ibias {ibias}
 Xbias ibias vbn vbp vdd 0 bias
 
 * STROBE

@@ -3,7 +3,8 @@ Thrensa video feedthrough: the video bus steps by 2 V with the switch open, and 
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
+.param ibias=10u
+Ibias vdd ibias {ibias}
 
 * INPUTS
 * One strobe at 0.2 us holds 0.8 V, and the bus then steps to 2.8 V and back once the line has

@@ -3,10 +3,11 @@ output buffer loop gain in unity gain, line ladder and lumped load, offset codes
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
-IREF1 vdd ibias1 10u
-IREF2 vdd ibias2 10u
-IREF3 vdd ibias3 10u
-IREF4 vdd ibias4 10u
+.param ibias=10u
+IREF1 vdd ibias1 {ibias}
+IREF2 vdd ibias2 {ibias}
+IREF3 vdd ibias3 {ibias}
+IREF4 vdd ibias4 {ibias}
 Xbias1 ibias1 vbn1 vbp1 vdd 0 bias
 Xbias2 ibias2 vbn2 vbp2 vdd 0 bias
 Xbias3 ibias3 vbn3 vbp3 vdd 0 bias

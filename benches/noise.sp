@@ -7,7 +7,8 @@ Thrensa line noise: output buffer on the column line from .noise, with kT/C of t
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
-IREF vdd ibias 10u
+.param ibias=10u
+IREF vdd ibias {ibias}
 Xbias ibias vbn vbp vdd 0 bias
 
 * SOURCE

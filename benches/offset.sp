@@ -4,7 +4,8 @@ output buffer input-referred offset in unity gain, 20 pF line, input at the leve
 
 * SUPPLY AND BIAS, RAMPED FROM ZERO
 VDD vdd 0 pwl(0 0 1u {vdd})
-IREF vdd ibias pwl(0 0 1u 10u)
+.param ibias=10u
+IREF vdd ibias pwl(0 0 1u {ibias})
 Xbias ibias vbn vbp vdd 0 bias
 
 * BUFFER

@@ -4,7 +4,8 @@ Thrensa column power, one sample per 2.5 us line
 
 * supply and bias reference, both from the one rail
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+.param ibias=10u
+Iref vdd ibias {ibias}
 
 * video alternates 0.8 / 2.8 V from pixel to pixel, 1 kohm source
 Vvideo video_source 0 PULSE(0.8 2.8 0.2u 1n 1n 2.499u 5u)

@@ -4,12 +4,14 @@ Thrensa column power in double mode, one sample per 2.5 us line
 
 * supply and bias reference, both from the one rail
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+.param ibias=10u
+Iref vdd ibias {ibias}
 
 * video alternates 0.8 / 2.8 V from pixel to pixel, 1 kohm source
 Vvideo video_source 0 PULSE(0.8 2.8 0.2u 1n 1n 2.499u 5u)
 Rvideo video_source video 1k
-Vclk clk_source 0 PULSE(0 {vdd} 0.2u 1n 1n 199n 2.5u)
+* In double mode the strobe is one interval wide and comes one interval before the column's own.
+Vclk clk_source 0 PULSE(0 {vdd} 0.2u 1n 1n 99n 2.5u)
 Rclk clk_source clk 100
 Rtrack track 0 100
 Rdouble double vdd 100

@@ -3,7 +3,8 @@ output buffer step response into the column line
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
-IREF vdd ibias 10u
+.param ibias=10u
+IREF vdd ibias {ibias}
 Xbias ibias vbn vbp vdd 0 bias
 
 * SOURCE

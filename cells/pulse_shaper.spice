@@ -29,9 +29,10 @@ XMP12 run single clkd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as
 
 * Ramp reset while the strobe is high in double mode. The ramp sits near vdd after its last trip,
 * and the starved sink would take about 250 ns to clear it, longer than the strobe, so the reset
-* is unstarved: about 5 ns from 5.5 V.
-XMR1 ramp clkd reset vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 reset double vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* is unstarved and takes the ramp below the trip in 8 ns at tt. The switched device is small and
+* on the vss side, because its channel charge at turn-off lands on the ramp and delays the trip.
+XMR1 ramp double reset vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR2 reset clkd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TRIP DETECTOR
 * An NMOS against a 10 uA load trips near 1.1 V whatever the supply, where an inverter would trip
@@ -52,7 +53,7 @@ XMN6 nand1 armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=
 XMN13 pulseb double either vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN14 either clkd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN15 either armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Two PMOS in series end the pulse in either mode, so they are twice the width of the old NAND's.
+* The pulse ends through two series PMOS in either mode, so each is drawn at twice the width.
 XMP5 pulseb clkd both vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP6 both armed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP13 pulseb double neither vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

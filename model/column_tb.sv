@@ -6,7 +6,7 @@ module column_tb;
   localparam real FIRST = 200.0;     // first clk rise, ns
   localparam real LINE = 2500.0;     // line period, ns
   localparam real INTERVAL = 100.0;  // video interval, ns
-  localparam real CLK_HIGH = 99.0;   // ns, two intervals longer in double mode
+  localparam real CLK_HIGH = 99.0;   // ns, one interval in both modes
   localparam real WINDOW = 20.0;     // line read, ns
 
   real video, line, start, low, high, spacing, target, base, sum, line_v, probe;
@@ -41,9 +41,10 @@ module column_tb;
   // which is read at the end of its line. The bus then holds the next level given by +next. After the first point the start level goes on the
   // video bus as soon as the previous point has been read, 20 ns before its strobe. Reads fall
   // midway between the model's time steps, so they never race its update.
-  // With +double=A,B the strobe is two intervals wide and the target's interval is the second
-  // of them. The bus holds A in the first, and the right-hand column samples from the second on,
-  // its hold starting at B. The first line keeps the start level on the bus throughout.
+  // With +double=A,B the strobe is one interval wide and comes one interval before the target's.
+  // The bus holds A in the strobe's interval, and the right-hand column's strobe rises with the
+  // target's interval, its hold starting at B. The first line keeps the start level on the bus
+  // throughout.
   initial begin
     string text, rest;
     if ($value$plusargs("double=%s", text)) begin
@@ -91,8 +92,8 @@ module column_tb;
     #(FIRST);
     forever begin
       clk = 1;
-      #(CLK_HIGH + lead) clk = 0;
-      #(LINE - CLK_HIGH - lead);
+      #(CLK_HIGH) clk = 0;
+      #(LINE - CLK_HIGH);
     end
   end
 
@@ -102,8 +103,8 @@ module column_tb;
     if (double)
       forever begin
         neighbour_clk = 1;
-        #(CLK_HIGH + lead) neighbour_clk = 0;
-        #(2 * LINE - CLK_HIGH - lead);
+        #(CLK_HIGH) neighbour_clk = 0;
+        #(2 * LINE - CLK_HIGH);
       end
   end
 

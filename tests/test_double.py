@@ -1,11 +1,21 @@
 import os
 import re
+from pathlib import Path
 
 import pytest
 
 from thrensa import column, double, double_bench, ngspice
 
 HEADER = ".temp 27\n.param vdd=5.0\n"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def seconds(text):
+    """A time in a plain deck, with or without its scale factor."""
+    if text[-1].lower() in SCALE:
+        return float(text[:-1]) * SCALE[text[-1].lower()]
+    return float(text)
 
 
 def fake_ngspice(tmp_path, monkeypatch, output):
@@ -53,12 +63,29 @@ def test_bench_points_cover_every_case_level_and_next_level_once():
 
 # DECK
 
-def test_strobes_are_an_interval_apart_and_two_wide():
+def test_strobes_are_an_interval_apart_and_one_wide():
     found = pulses(double.deck(HEADER, "cells.spice", (7, 15), 1.65, 2.8, 0.8))
     assert found["middle"][0] - found["left"][0] == pytest.approx(column.INTERVAL)
     assert found["right"][0] - found["middle"][0] == pytest.approx(column.INTERVAL)
     for _, width in found.values():
-        assert width == pytest.approx(2 * column.INTERVAL)
+        assert width == pytest.approx(column.INTERVAL)
+
+
+def test_middle_strobe_comes_one_interval_before_its_own_interval():
+    """The bus takes the target one interval after the middle strobe and holds it for one interval."""
+    found = pulses(double.deck(HEADER, "cells.spice", (7, 15), 1.65, 2.8, 0.8))
+    steps = double.bus(2.8, 1.65, "far")
+    assert steps[1][0] - found["middle"][0] == pytest.approx(column.INTERVAL)
+    assert steps[2][0] - steps[1][0] == pytest.approx(column.INTERVAL)
+
+
+@pytest.mark.parametrize("name", ["edges_double.sp", "power_double.sp"])
+def test_plain_double_decks_strobe_one_interval_wide(name):
+    deck = (BENCHES / name).read_text()
+    assert re.search(r"(?mi)^Rdouble\s+double\s+vdd\b|^Rdouble\s+vdd\s+double\b", deck)
+    match = re.search(r"(?mi)^Vclk\s+\S+\s+0\s+pulse\(0\s+\{vdd\}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\)", deck)
+    assert match, f"{name} has no strobe pulse"
+    assert seconds(match[2]) + seconds(match[4]) == pytest.approx(column.INTERVAL)
 
 
 def test_bus_holds_the_previous_level_then_the_target_then_the_next_one():

@@ -1,12 +1,13 @@
 import copy
 import math
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from thrensa import model, ngspice
+from thrensa import blocks, column, model, ngspice
 from thrensa.column import far_end, next_level
 
 CASES = Path(__file__).parent / "cases"
@@ -208,6 +209,18 @@ def test_double_mode_keeps_the_turn_off_terms(vvp, tmp_path):
         assert agrees(model.rpv(vvp, path, start, target, 4, double=(start, start)), reference(params, start, target, 4))
 
 
+def test_double_mode_pulse_outlasts_the_strobe(vvp, tmp_path):
+    """SMP falls one delay after the one-interval strobe, here 190 ns after its rise.
+
+    The bus holds a while the strobe is high and the target only from its fall, so a pulse that
+    ended with the strobe would leave the hold at a.
+    """
+    params = with_changes(double_smp_delay=3e-9, double_smp_width=187e-9)
+    value = model.rpv(vvp, write(tmp_path, params), 0.8, 2.2, 4, double=(0.8, 0.8))
+    assert agrees(value, double_reference(params, 0.8, 0.8, 2.2))
+    assert agrees(value, 100.0)
+
+
 def test_single_mode_ignores_the_double_mode_pulse(vvp, tmp_path):
     single = model.rpv(vvp, write(tmp_path, EXAMPLE), 0.8, 2.2, 4)
     params = copy.deepcopy(EXAMPLE)
@@ -325,3 +338,29 @@ def test_sweep_matches_single_writes(vvp, tmp_path):
 def test_sweep_without_pedestal_rows_raises(vvp, tmp_path):
     with pytest.raises(ngspice.SimulationError):
         model.sweep(vvp, write(tmp_path, EXAMPLE), 0.8, 0.8, 2.8, 1.0, 9)
+
+
+# HOLD RUNS THAT GIVE THE MODEL ITS PULSE
+def hold_stimulus(double):
+    """(strobe rise, strobe width, video PWL points) of a hold run."""
+    deck = blocks.hold_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (8, 16), 0.8, 2.2, double=double)
+    clk = re.search(r"(?m)^Vclk clk_source 0 PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) ", deck)
+    video = re.search(r"(?m)^Vvideo video_source 0 PWL\(([^)]*)\)", deck)
+    numbers = [float(word) for word in video[1].split()]
+    return float(clk[1]), float(clk[2]) + float(clk[4]), list(zip(numbers[::2], numbers[1::2]))
+
+
+@pytest.mark.parametrize("double, intervals", [(False, 1), (True, 2)])
+def test_hold_run_strobe_is_one_interval_and_video_leaves_at_the_end_of_the_own_interval(double, intervals):
+    rise, width, video = hold_stimulus(double)
+    assert width == pytest.approx(INTERVAL)
+    # the target until the end of the column's own interval, then the far end
+    held = [time for time, level in video if level == 2.2]
+    assert max(held) - rise == pytest.approx(intervals * INTERVAL)
+    assert video[-1] == (pytest.approx(rise + intervals * INTERVAL + column.EDGE), far_end(2.2))
+
+
+def test_hold_run_times_smp_from_the_strobe_rise():
+    deck = blocks.hold_deck(".temp 27\n.param vdd=5.0\n", "cells.spice", (8, 16), 0.8, 2.2, double=True)
+    assert f"let smp_delay = smp_rise - {blocks.STROBE + column.EDGE / 2:.6g}" in deck
+    assert "let smp_width = smp_fall - smp_rise" in deck

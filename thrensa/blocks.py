@@ -23,11 +23,15 @@ def hold_deck(header, netlist, codes, start, target, double=False):
     Track holds SMP high from power-up, so the hold node and the line begin settled at the start
     level. The strobe then samples the target while the buffer is still at the start, so the switch
     opens in the middle of the slew, as in a pixel write.
+
+    The strobe is one interval wide in both modes. The video moves to the far end at the end of the
+    column's own interval: one interval after the strobe's rise, or two in double mode, where the
+    strobe comes one interval before the column's own.
     """
-    width = (2 if double else 1) * column.INTERVAL  # strobe
-    video = column._video_steps([(0, start), (VIDEO_MOVE, target), (STROBE + width, column.far_end(target))])
+    own_end = STROBE + (2 if double else 1) * column.INTERVAL
+    video = column._video_steps([(0, start), (VIDEO_MOVE, target), (own_end, column.far_end(target))])
     track = f"PWL(0 {{vdd}} {TRACK_END:.6g} {{vdd}} {TRACK_END + column.EDGE:.6g} 0)"
-    clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {column.EDGE:.6g} {column.EDGE:.6g} {width - column.EDGE:.6g} 1)"
+    clk = f"PULSE(0 {{vdd}} {STROBE:.6g} {column.EDGE:.6g} {column.EDGE:.6g} {column.INTERVAL - column.EDGE:.6g} 1)"
     stop = STROBE + SETTLED + column.WINDOW
     measures = [
         ".save v(vdd) v(xdut.hold) v(xdut.xcore.smp)",
@@ -62,8 +66,8 @@ def hold_run(header, netlist, codes, start, target, folder, double=False):
 
 def _opening(title, header, netlist):
     """Title, corner, blocks, supply and bias cell of a block run."""
-    return [f"* {title}", header.rstrip(), f".include {netlist}", "Vdd vdd 0 {vdd}", "Iref vdd ibias 10u",
-            "Xbias ibias vbn vbp vdd 0 bias"]
+    return [f"* {title}", header.rstrip(), f".include {netlist}", "Vdd vdd 0 {vdd}", column.bias_parameter(),
+            "Iref vdd ibias {ibias}", "Xbias ibias vbn vbp vdd 0 bias"]
 
 
 def _pins(name, code, width):

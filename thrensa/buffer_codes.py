@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, ngspice, trim
+from . import column, corners, ngspice, trim
 
 WORK = corners.ROOT / "runs" / "work" / "buffer_codes"
 LEVEL = 1.65
@@ -54,7 +54,8 @@ def deck(header, netlist, code, level=LEVEL, devices=None):
         f".include {netlist}",
         "",
         "VDD vdd 0 pwl(0 0 1u {vdd})",
-        "IREF vdd ibias pwl(0 0 1u 10u)",
+        column.bias_parameter(),
+        "IREF vdd ibias pwl(0 0 1u {ibias})",
         "Xbias ibias vbn vbp vdd 0 bias",
         f"VIN inp 0 {level:g}",
         *pins(code),

@@ -1,5 +1,6 @@
 """Column transients shared by the trim and write benches: stimulus, deck and figures."""
 
+import os
 import re
 from pathlib import Path
 
@@ -30,6 +31,32 @@ OFFSET_DWELL = 1.5e-6         # track at one video level until the line has sett
 # 1 uV and the model's hold runs at tt by 11 uV, in about 60 % of the time. On the one-line writes
 # at tt it still moves them by at most 10 uV (0.00045 points), and the shorter trim runs by 2 uV.
 STEP = "2n"
+BIAS_REFERENCE = "10u"        # bias reference current into the ibias pin, A
+# A SPICE number: mantissa, exponent, scale factor, then an optional unit of amperes.
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:meg|mil|[tgkmunpfa])?a?", re.I)
+
+
+def bias_reference():
+    """The bias reference current as a SPICE number, for a deck's .param ibias.
+
+    signoff sets SIGNOFF_IBIAS for a row run at another level (the datasheet's 10 uA ±10 %); where
+    it is unset the level is 10u. A value that is not a positive SPICE number raises.
+    """
+    text = os.environ.get("SIGNOFF_IBIAS")
+    if text is None:
+        return BIAS_REFERENCE
+    value = text.strip()
+    number = SPICE_NUMBER.fullmatch(value)
+    if not number:
+        raise ngspice.SimulationError(f"SIGNOFF_IBIAS='{text}' is not a SPICE number")
+    if float(number[1]) <= 0:
+        raise ngspice.SimulationError(f"SIGNOFF_IBIAS='{text}' is not a positive current")
+    return value
+
+
+def bias_parameter():
+    """The .param line that gives the decks' bias reference sources their level, {ibias}."""
+    return f".param ibias={bias_reference()}"
 
 
 def line_ladder(prefix="line"):
@@ -106,7 +133,8 @@ def _deck(title, header, netlist, codes, video, track, clk, stop, measures, step
         "",
         "* supply and bias reference",
         "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias 10u",
+        bias_parameter(),
+        "Iref vdd ibias {ibias}",
         "",
         "* inputs through their source impedances",
         f"Vvideo video_source 0 {video}",

@@ -1,10 +1,12 @@
-"""Double sampling: three adjacent columns on one video bus, strobes one interval apart and two wide."""
+"""Double sampling: three adjacent columns on one video bus, strobes one interval apart and one wide."""
 
 from pathlib import Path
 
 from . import column, ngspice
 
-STROBE = 2 * column.INTERVAL  # strobe width in double mode, s
+# In double mode each strobe is one interval wide and comes one interval before the column's own
+# interval; SMP rises with it and falls one delay after its fall.
+STROBE = column.INTERVAL      # strobe width in double mode, s
 MIDDLE = 0.2e-6               # middle column's strobe; the left one comes an interval earlier
 TRACK_READ = 0.1e-6           # pedestal run: track falls here, line read just before
 COLUMNS = ("left", "middle", "right")
@@ -64,6 +66,7 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
         "",
         "* SUPPLY AND PINS",
         "Vdd vdd 0 {vdd}",
+        column.bias_parameter(),
         "Vdouble double_source 0 {vdd}",
         "Rdouble double_source double 1k",
         *sources,
@@ -80,7 +83,7 @@ def deck(header, netlist, codes, target, previous, neighbour, following="far", t
         lines += [
             "",
             f"* {name.upper()} COLUMN",
-            f"Iref_{name} vdd ibias_{name} 10u",
+            f"Iref_{name} vdd ibias_{name} {{ibias}}",
             f"Vclk_{name} clk_{name}_source 0 {clk}",
             f"Rclk_{name} clk_{name}_source clk_{name} 100",
             f"Vtrack_{name} track_{name}_source 0 {track}",

@@ -31,10 +31,10 @@ def deck(header, netlist, levels=LEVELS):
     The offsets are read from a transient because a failed operating point would silently become one.
     """
     lines = [f"* offset trim span, codes {CODES['bottom']} and {CODES['top']}", header.rstrip(), f".include {netlist}", "",
-             "VDD vdd 0 pwl(0 0 1u {vdd})", f"VIN inp 0 {_input(levels)}"]
+             "VDD vdd 0 pwl(0 0 1u {vdd})", column.bias_parameter(), f"VIN inp 0 {_input(levels)}"]
     for name, code in CODES.items():
         pins = " ".join(f"{name}{bit}" for bit in range(trim.OFFSET_BITS))
-        lines += [f"IREF{code} vdd ibias{code} pwl(0 0 1u 10u)",
+        lines += [f"IREF{code} vdd ibias{code} pwl(0 0 1u {{ibias}})",
                   f"Xbias{code} ibias{code} vbn{code} vbp{code} vdd 0 bias",
                   *_pins(name, code),
                   f"Xbuffer{code} inp line{code} line{code} vbn{code} vbp{code} {pins} vdd 0 output_buffer",
