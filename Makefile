@@ -41,7 +41,7 @@ search: $(READY)
 	$(PYTHON) -m thrensa.search
 
 search-double: $(READY)
-	$(PYTHON) -m thrensa.search --double
+	$(PYTHON) -m thrensa.search_double
 
 thresholds: $(READY)
 	$(PYTHON) -m thrensa.thresholds

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thrensa import corners, ngspice, search, search_double, thresholds
+from thrensa import corners, ngspice, search, thresholds
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -295,115 +295,11 @@ def test_command_exits_nonzero_on_bad_output(fake_ngspice, tmp_path, monkeypatch
     assert lines[-1].startswith("failed,")
 
 
-# DOUBLE MODE
-def _points(deck, name):
-    line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
-    values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
-    return list(zip(values[::2], values[1::2]))
-
-
-def _level(points, moment):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= moment <= t1:
-            return v0 + (moment - t0) * (v1 - v0) / (t1 - t0)
-    return points[-1][1]
-
-
-def test_double_deck_steps_the_video_and_closes_the_neighbour_at_t():
-    corner = search.corners()["tt"]
-    case = search_double.Case("tt", 1.65, 0.8, 0.8, "far")
-    flat = search.flat_width(150e-9, 0.9e-9, 0.3e-9)
-    deck = search_double.Run(corner, (0.9e-9, flat, 0.3e-9), case).deck("* no models")
-    period, vdd = 100e-9, corner.vdd
-
-    video = _points(deck, "Vvideo")
-    assert _level(video, period - 1e-12) == pytest.approx(0.8)
-    assert _level(video, period + search.VIDEO_EDGE) == pytest.approx(1.65)
-    assert _level(video, 2 * period) == pytest.approx(1.65)
-    assert _level(video, 2 * period + search.VIDEO_EDGE) == pytest.approx(2.8)
-
-    own, neighbour = _points(deck, "Vsmp"), _points(deck, "Vsmp_next")
-    assert _crossing(own, 0.9 * vdd, True) == pytest.approx(0.9e-9)
-    assert _crossing(own, 0.5 * vdd, False) - _crossing(own, 0.5 * vdd, True) == pytest.approx(150e-9)
-    assert _crossing(own, 0.1 * vdd, False) - _crossing(own, 0.9 * vdd, False) == pytest.approx(0.3e-9)
-    assert _level(neighbour, period) == 0
-    assert _crossing(neighbour, 0.9 * vdd, True) == pytest.approx(period + 0.9e-9)
-    assert _crossing(neighbour, 0.5 * vdd, False) == pytest.approx(period + _crossing(own, 0.5 * vdd, False))
-    for name, smp in (("Vsmpb", own), ("Vsmpb_next", neighbour)):
-        complement = _points(deck, name)
-        assert [moment for moment, _ in complement] == [moment for moment, _ in smp]
-        assert [vdd - level for _, level in complement] == pytest.approx([level for _, level in smp])
-
-    assert "Xswitch_next video hold_next smp_next smpb_next vdd vdd vdd smpb_next vdd 0 switch" in deck
-    assert ".ic v(hold)=0.8 v(hold_next)=0.8" in deck
-    read = float(deck.split("find v(hold) at=")[-1].split()[0])
-    assert read == pytest.approx(2 * period + search.VIDEO_EDGE + search.READ_DELAY)
-
-
-def test_double_cases_cover_b_equal_to_a_and_a_equal_to_v():
-    cases = search_double.all_cases(["tt"])
-    assert len(cases) == 18
-    for video in search.VIDEOS:
-        for following in ("far", "target"):
-            found = {(case.previous, case.neighbour) for case in cases if case.video == video and case.following == following}
-            assert found == {(0.8, 0.8), (2.8, 2.8), (video, search.far_end(video))}
-    near = search_double.Case("tt", 1.65, 1.65, 0.8, "target")
-    assert (near.kind, near.start, near.after) == ("a_equals_v", 2.8, 1.65)
-    assert search_double.Case("tt", 1.65, 2.8, 2.8, "far").start == 2.8
-
-
-def test_double_budget_is_equation_2():
-    assert search_double.bound() == pytest.approx(196e-9)
-    allowed, total = search_double.equation_2(1e-9, 0.3e-9, 150e-9)
-    assert allowed == pytest.approx((196e-9 - 1.3e-9 - 0.39e-9) / 1.25)
-    assert total == pytest.approx(1.3e-9 + 1.25 * 150e-9 + 0.39e-9)
-
-
-def test_built_widths_of_the_switch_netlist():
-    assert search_double.built_widths(search_double.SWITCH.read_text()) == pytest.approx((1.58, 3.94))
-    with pytest.raises(search.SearchError, match="single NMOS"):
-        search_double.built_widths(".subckt switch video hold smp smpb g0 g1 g2 g3 vdd vss\n.ends switch\n")
-
-
-def test_double_path_edges_from_both_benches():
-    edges = ngspice.parse("tr_ns = 0.987\nsmp_fall_ns = 0.305\ntw_ns = 72.3\n", search.PATH_FIGURES)
-    double = ngspice.parse("tw_ns = 162.6\nsmp_fall_mid_ns = 163.4\nsmp_fall_end_ns = 163.5\n",
-                           search_double.DOUBLE_FIGURES)
-    assert search_double.path_edges(edges, double) == pytest.approx((0.987e-9, 0.305e-9, 162.6e-9, 163.4e-9, 163.5e-9))
-    with pytest.raises(ngspice.SimulationError, match="smp_fall_end_ns"):
-        ngspice.parse("tw_ns = 162.6\nsmp_fall_mid_ns = 163.4\nsmp_fall_end_ns = 16#.5\n", search_double.DOUBLE_FIGURES)
-    with pytest.raises(search.SearchError, match="out of reach"):
-        search_double.path_edges(edges, {"tw_ns": [162.6], "smp_fall_mid_ns": [163.4], "smp_fall_end_ns": [201.0]})
-
-
-@pytest.mark.parametrize("name, status, message", [
-    ("search_ngspice_missing.txt", 0, "held_after"),
-    ("search_ngspice_failed.txt", 0, "held_after"),
-    ("search_ngspice_garbled.txt", 0, "held_after"),
-    ("search_ngspice_missing.txt", 1, "exit code 1"),
-])
-def test_bad_simulator_output_raises_in_double_mode(fake_ngspice, tmp_path, name, status, message):
-    fake_ngspice(name, status)
-    table = search.corners()
-    simulator = search_double.Simulator(table, 1, tmp_path / "work")
-    run = search_double.Run(table["tt"], (1e-9, 150e-9, 0.3e-9), search_double.Case("tt", 1.65, 0.8, 0.8, "far"))
-    try:
-        with pytest.raises(ngspice.SimulationError, match=message):
-            simulator.held([run])
-    finally:
-        simulator.close()
-
-
-def test_double_command_exits_nonzero_on_bad_output(fake_ngspice, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(search.netlists, "netlist", lambda folder: tmp_path / "cells.spice")
-    fake_ngspice("search_ngspice_garbled.txt")
-    record = tmp_path / "search_double.csv"
-    assert search.main(["--double", "-j", "1", "--output", str(record), "--work", str(tmp_path / "work")]) != 0
-    assert "search failed" in capsys.readouterr().err
-    lines = record.read_text().splitlines()
-    assert lines[0].startswith("# generated by thrensa/search_double.py")
-    assert "--double" in lines[0]
-    assert lines[-1].startswith("failed,")
+def test_the_search_has_no_double_mode(capsys):
+    with pytest.raises(SystemExit):
+        search.main(["--double"])
+    assert "--double" in capsys.readouterr().err
+    assert "search_double" not in Path(search.__file__).read_text()
 
 
 # SWITCH THRESHOLDS

@@ -718,15 +718,11 @@ def run_recorded(simulator, run, summary, step, jobs, output, command, writer=No
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thrensa.search")
-    parser.add_argument("--double", action="store_true", help="double sampling: the built switch at the built edges")
-    parser.add_argument("-j", "--jobs", type=int, help="parallel ngspice runs (all cores, or 3 in double mode)")
+    parser.add_argument("-j", "--jobs", type=int, help="parallel ngspice runs (all cores)")
     parser.add_argument("--output", help="CSV record of the search")
     parser.add_argument("--work", help="run folders, one per worker")
     options = parser.parse_args(argv)
     command = "python3 -m thrensa.search " + " ".join(sys.argv[1:] if argv is None else argv)
-    if options.double:
-        from . import search_double
-        return search_double.main(options, command.strip())
     options.jobs = os.cpu_count() if options.jobs is None else options.jobs
     options.output = options.output or str(RESULT)
     options.work = options.work or str(WORK)

@@ -144,7 +144,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make search` | edges of the built sampling path, width relation and bracketing search of W_n, t_r and t_f, writes `runs/search.csv` |
-| `make search-double` | the built switch in double mode with the next column on the bus, its margin and the pulse budget at every corner, writes `runs/search_double.csv` |
+| `make search-double` | the built switch in double mode with the next column on the bus, its RPV margin at every corner and at both ends of the bias reference, the SMP fall window, and equation 2 with each edge's spread measured over the corners and crossings at 9, 10 and 11 uA, writes `runs/search_double.csv` |
 | `make trim` | production trim at every corner, offset code then switch code, writes `runs/trim.csv` |
 | `make sweep` | pixel writes at every corner after trim, writes `runs/write.csv` |
 | `make thresholds` | operating point of the switch devices, writes `runs/switch_thresholds.csv` |
