@@ -491,3 +491,63 @@ and switch, which is not built yet, and stay open with it.
        mode, ``double_fall_end`` (189.1 ns at ss_cold) and ``double_fall_end_high_cap``
        (183.3 ns) in double mode. Over the crossings the longest double-mode pulse ends at
        177.3 ns (ff_hot with high R and C, ``runs/crossings.csv``).
+
+Double mode against its bias current
+------------------------------------
+
+A sixth reading ran the three-column bench of the landed double mode with the bias reference
+10 % and 5 % low at ss_cold and 10 % high at ff_hot, and read the plan for the bias repair,
+joint sizing and the whole column drawn against the cells, benches and configurations. Findings
+37 to 39 are built and listed below. Finding 42 belongs to joint sizing and stays open with it.
+Findings 40 and 41 belong to the drawn column, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - ss_cold with the bias reference at 9 uA: the double-mode pulse, a doubled
+       current-starved delay (139 to 189 ns over the corners at 10 uA), ends past the bus's
+       move at 2T. The pedestal reads 164.6 mV and RPV 90.4 to 137 %.
+     - high
+     - The bias reference is stated as 10 uA ±10 %, and the double-mode pulse is re-timed from
+       the strobe's fall (finding 38), so only the single-mode delay lies past the column's
+       interval. Every deck takes the reference as ``.param ibias``, and the command benches
+       read ``SIGNOFF_IBIAS``.
+     - Rows ``sample_end_bias``, ``double_fall_end_bias`` and ``rpv_bias_low`` and
+       ``double_rpv_bias_low`` at ss_cold with 9 uA, ``double_fall_mid_bias``,
+       ``rpv_bias_high`` and ``double_rpv_bias_high`` at ff_hot with 11 uA, ``settle_bias``
+       and ``phase_margin_bias`` at every corner at both ends, ``power_bias`` and
+       ``double_power_bias`` at tt with 11 uA
+   * - 38
+     - Starting today's one-shot on the strobe's fall fails: its ramp charges only while clk is
+       high and is cleared only by the starved sink, and the pulse is NAND(clkd, armed), so
+       SMP would end with the strobe (50 % fall about 101 ns against 130 ns).
+     - high
+     - In double mode the strobe is one interval wide and one interval early. The ramp is held
+       at vss by an unstarved reset while the strobe is high and runs from its fall, and the
+       one-shot gate is the majority of clkd, armed and double, which is clkd OR armed in the
+       mode. armed rises early in the strobe, so SMP runs from the strobe into the ramp with no
+       gap. The double-mode edges deck, the three-column bench, the hold runs, the power deck
+       and the model's testbench take the one-interval strobe.
+     - Rows ``double_fall_mid``, ``double_fall_end`` and their bias-end rows;
+       ``tests/test_double.py`` and ``tests/test_model.py`` for the strobe in every stimulus
+   * - 39
+     - Removing the second ramp MIM leaves its planted fault with nothing to patch.
+     - medium
+     - The fault ``pulse_gate_on_inverted_select`` takes the one-shot gate's mode input from
+       the inverted select, so in double mode SMP ends with the strobe.
+     - The fault list of ``signoff/thrensa.toml``, caught by ``double_fall_mid``
+   * - 42
+     - Joint sizing that drops stage-2 designs only by a margin and runs stage 3 at 10 uA can
+       choose a design whose double-mode fall end passes 196 ns at ss_cold with 9 uA.
+     - medium
+     - Every sized design runs the bias-end rows, and stage 2 drops a design that misses a
+       window row at 9 or 11 uA, with no margin taken off the rows.
+     - Open until joint sizing is built (``make size`` does not exist yet). The bias-end rows
+       that it must run are in place.
