@@ -1,6 +1,5 @@
 import csv
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -250,22 +249,6 @@ def test_a_failed_extraction_raises(tmp_path, monkeypatch):
 
 
 # SIMULATOR FAILURES
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text('#!/bin/sh\ncat "$FAKE_NGSPICE_OUTPUT"\nexit "${FAKE_NGSPICE_STATUS:-0}"\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def use(name, status=0):
-        monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(CASES / name))
-        monkeypatch.setenv("FAKE_NGSPICE_STATUS", str(status))
-
-    return use
-
-
 @pytest.mark.parametrize("name, status, message", [
     ("search_ngspice_missing.txt", 0, "held_after"),
     ("search_ngspice_failed.txt", 0, "held_after"),

@@ -1,5 +1,4 @@
 import csv
-import os
 from dataclasses import astuple
 from pathlib import Path
 
@@ -19,22 +18,6 @@ def synthetic_edges():
                 Edges(*(float(row[name]) * 1e-9 for name in ("t_r_ns", "t_f_ns", "t_w_ns", "smp_fall_mid_ns",
                                                                "smp_fall_end_ns")))
                 for row in table}
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text('#!/bin/sh\ncat "$FAKE_NGSPICE_OUTPUT"\nexit "${FAKE_NGSPICE_STATUS:-0}"\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-    def use(name, status=0):
-        monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(CASES / name))
-        monkeypatch.setenv("FAKE_NGSPICE_STATUS", str(status))
-
-    return use
 
 
 # EQUATION 2
