@@ -14,7 +14,7 @@ the column (``model/column.sv``) takes its parameters from block runs and is hel
 transistors at every corner. Each table names its run and whether its figures come from the
 model, a schematic or the extracted blocks, and figures are without mismatch unless stated.
 The sign-off run of CI that the tables name is ``bash .ci/run`` on a clean clone of commit
-4f47545 on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
+3e2935f on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
 core and the output buffer).
 
 Pins
@@ -38,8 +38,8 @@ Pins
    * - clk
      - input
      - 0 / vdd
-     - column strobe, once a line. It rises at the start of the video interval and is 100 ns
-       wide, or in double mode rises one interval earlier and is 200 ns wide.
+     - column strobe, once a line, 100 ns wide. It rises at the start of the video interval, or
+       one interval earlier in double mode.
    * - track
      - input
      - 0 / vdd
@@ -60,7 +60,7 @@ Pins
        higher code raises the line by about 2.4 mV a step at tt.
    * - ibias
      - input
-     - 10 uA into the pin
+     - 10 uA ±10 % into the pin
      - bias reference, sunk by an NMOS diode
    * - line
      - output
@@ -71,7 +71,7 @@ Operation
 ---------
 
 The strobe's rising edge starts a current-starved one-shot, which sets the sampling pulse width
-t_w. The ramp capacitor is charged from a 10 uA copy of the bias reference and detected by an
+t_w (in double mode the strobe's fall starts it, see Double sampling). The ramp capacitor is charged from a 10 uA copy of the bias reference and detected by an
 NMOS whose trip point is its own gate-source voltage, so t_w does not follow the supply. Two
 tapered inverter chains and a last stage with weak cross-coupled inverters give SMP and SMPB,
 and each trim finger's gate is driven by a NAND of the SMPB-phase signal and its trim bit, so
@@ -258,56 +258,62 @@ Double sampling
 With ``double`` high, each column's switch closes one interval early, while the bus still holds
 the previous column's pixel, and stays closed through its own interval, so the pulses of
 adjacent columns overlap by one interval. This is the double sampling of the sampling switch
-procedure (section 2.5, "Sampling Methods"). The shift register then gives each column a strobe
-200 ns wide that rises one interval before the column's own video interval. In the mode the
-pulse shaper switches a second ramp MIM (19.75 um square) in beside the first through an NMOS
-whose gate is the pin, and in single mode a second NMOS holds that plate at vss. Single mode is
-otherwise unchanged. Its pulse grew by 0.11 to 0.17 ns over the corners from the open switch's
-drain on the ramp (edges bench in the sign-off runs of CI at commits 205707c and 4f47545, the
-second also at a 5 ns largest step).
+procedure (section 2.5, "Sampling Methods"). The shift register gives each column the same
+100 ns strobe as in single mode, one interval before the column's own video interval.
+
+In the mode the pulse shaper holds its ramp at vss through an unstarved NMOS pair while the
+strobe is high, and the ramp runs from the strobe's fall. The one-shot gate is the majority of
+the buffered strobe, armed and the pin. That is the strobe AND armed in single mode, and the
+strobe OR armed in double mode. The reset raises armed about 12 ns into the strobe at tt, so SMP
+rises with the strobe and runs on into the ramp with no gap, and it falls one delay after the
+strobe's fall. Only the single-mode delay's spread, which goes as 1/I_bias, lies past the
+column's interval. After its trip the ramp charges on to vdd until the next strobe, so the trip
+detector's 10 uA load runs for most of the line, which costs about 50 uW in the mode. The switch
+code trimmed in single mode is kept, since the turn-off edge and the hold node are the same in
+both modes.
 
 During the first interval the hold node is precharged toward the previous column's level a.
 From T the next column closes onto the same bus, starting from its own level of the previous
 line b, and the two hold nodes settle together through the 1 kohm source. Their mean settles
 with τ ≈ (2 kohm + R_on)·C_H, about 3 to 5 ns, and leaves (a + b − 2v)/2 · e^(−window/τ) at
-turn-off, so the pulse must stay on well past T. The second MIM is sized to that window at both
-ends. SMP's 50 % fall must come at least T + 30 ns after the strobe in the shortest case (ff,
-5.5 V, low C, at −20 and 85 C), and its fall must end by 2T(1 − ε_T) = 196 ns in the longest
-(ss_cold at 4.5 V, and high C at 5.5 V). The switch code trimmed in single mode is kept, since the
-turn-off edge and the hold node are the same in both modes.
+turn-off, so the pulse must stay on well past T. SMP's 50 % fall must come at least T + 30 ns
+after the strobe in the shortest case (ff_hot with the bias reference at 11 uA, and ff, 5.5 V,
+low C at −20 and 85 C). Its fall must end by 2T(1 − ε_T) = 196 ns in the longest (ss_cold at
+4.5 V with the reference at 9 uA, and high C at 5.5 V).
 
-.. list-table:: Timing in double mode (sign-off run of CI at commit 4f47545, 2026-12-25, bench ``edges_double``)
+.. list-table:: Timing in double mode (sign-off run of CI at commit 3e2935f, 2026-12-25, bench ``edges_double``, extracted core)
    :header-rows: 1
 
    * - Interval
      - Value
      - Note
    * - Strobe width
-     - 200 ns
+     - 100 ns
      - rises one interval before the column's own interval
    * - Strobe 50 % to SMP 50 % on its fall
-     - 136.9 ns (ff_hot at −20 C) to 189.0 ns (ss_cold)
-     - at least 130 ns
+     - 163.4 ns (ff_hot) to 185.7 ns (ss_cold)
+     - at least 130 ns; 161.8 ns at ff_hot and −20 C
    * - Strobe 50 % to SMP 10 % on its fall
-     - at most 189.1 ns (ss_cold), 183.3 ns with high C at 5.5 V
+     - at most 185.8 ns (ss_cold), 182.8 ns with high C at 5.5 V
      - at most 196 ns
-   * - Sampling pulse t_w, SMP 50 % to 50 %
-     - 136.2 to 188.2 ns
-     - 162.6 ns at tt
+   * - The same at the ends of the bias reference
+     - 50 % fall 158.8 ns (ff_hot, 11 uA), fall end 193.7 ns (ss_cold, 9 uA)
+     - rows ``double_fall_mid_bias`` and ``double_fall_end_bias``
    * - Over the seven crossings
-     - 50 % fall from 148.7 ns, fall end at most 177.3 ns
-     - ``runs/crossings.csv``
+     - 50 % fall from 167.6 ns, fall end at most 180.5 ns
+     - ``runs/crossings.csv`` (``make crossings``, run of 2026-12-25)
 
 .. image:: figures/double.png
 
 The timing diagram is made by ``make plots`` from the three-column bench's deck at tt, on the
 extracted core and buffer (run of 2026-12-25). It shows a write of 1.65 V after 2.8 V with the
 right column starting from 2.8 V and the bus moving to 0.8 V after the middle column's interval.
-Each strobe rises 100 ns after its left neighbour's, and SMP falls about 163 ns after its own
-strobe. Both hold nodes reach 1.65 V within a few ns of T, long before the middle column opens.
+Each strobe rises 100 ns after its left neighbour's and lasts one interval, and SMP falls about
+174 ns after its own strobe. Both hold nodes reach 1.65 V within a few ns of T, long before the
+middle column opens.
 
 The three-column bench (bench ``double``) puts three columns on one video bus through the
-1 kohm source, with strobes 100 ns apart and 200 ns wide, and reads the middle column at the end
+1 kohm source, with strobes 100 ns apart and 100 ns wide, and reads the middle column at the end
 of its line. Each hold node starts at its level of the previous line, the left and middle ones at
 a and the right one at b. The writes take b = a at the far end of each target, which both leaves
 the largest residual and leaves the buffer slewing at turn-off, and a = v with b at the far end,
@@ -316,7 +322,7 @@ end and at the target, which gives twenty writes a corner at 0.8, 1.2, 1.65, 2.2
 pedestal is read on the same bench with every level at 1.65 V, as the line after turn-off less
 the line in track.
 
-.. list-table:: Three-column bench in double mode (sign-off run of CI at commit 4f47545, 2026-12-25, extracted core and buffer)
+.. list-table:: Three-column bench in double mode (sign-off run of CI at commit 3e2935f, 2026-12-25, extracted core and buffer)
    :header-rows: 1
 
    * - Corner
@@ -326,40 +332,50 @@ the line in track.
      - Model less transistors (points)
    * - tt
      - 7
-     - −0.163
-     - 99.543 to 100.180
-     - −0.0125 to +0.0004
+     - −0.175
+     - 99.545 to 100.180
+     - −0.0135 to +0.0010
    * - ss_cold
      - 8
-     - +0.366
-     - 99.969 to 100.269
-     - −0.0043 to +0.0051
+     - +0.360
+     - 99.968 to 100.270
+     - −0.0033 to +0.0051
    * - ff_hot
      - 7
-     - −0.147
-     - 99.688 to 100.297
-     - −0.0129 to +0.0055
+     - −0.169
+     - 99.706 to 100.300
+     - −0.0136 to +0.0027
    * - sf_hot
      - 8
-     - +0.540
-     - 99.864 to 100.307
-     - −0.0071 to +0.0030
+     - +0.525
+     - 99.870 to 100.310
+     - −0.0079 to +0.0040
    * - fs_hot
      - 7
-     - +0.781
-     - 99.618 to 100.234
-     - −0.0060 to +0.0053
+     - +0.767
+     - 99.618 to 100.230
+     - −0.0058 to +0.0054
+   * - ss_cold, 9 uA
+     - 8
+     - +0.360
+     - 99.970 to 100.266
+     - −0.0033 to +0.0051
+   * - ff_hot, 11 uA
+     - 7
+     - −0.173
+     - 99.701 to 100.301
+     - −0.0136 to +0.0030
 
-The lowest write at every corner is b = a = 2.8 V at 0.8 V, and the highest b = a = 0.8 V at
-2.8 V, both with the bus left at the target. The window from T to turn-off is 39 ns at ff_hot
-and 63 ns at tt against τ of 3.1 to 3.5 ns, so nothing of the residual is left. Against the
-single-mode write with the same start and target (``runs/write.csv``, ``make sweep``, run of
-2026-12-25) RPV moves by at most 0.014 points, the most at ff_hot and 0.8 V, where double mode
-reads lower. The double-mode pedestal
-differs from the single-mode one by up to 0.07 mV (−0.163 against −0.229 mV at tt), since the
-next column's switch is still on the bus when the middle column opens.
+The last two lines are the bias-end runs of the same bench (rows ``double_rpv_bias_low`` and
+``double_rpv_bias_high``); their pedestal and model columns come from the same runs made with
+``signoff sim`` while designing, since those rows judge RPV alone. The lowest write at every
+corner is b = a = 2.8 V at 0.8 V, and the highest b = a = 0.8 V at 2.8 V. The window from T to
+turn-off is about 63 ns at ff_hot and 74 ns at tt against τ of 3.1 to 3.5 ns, so nothing of the
+residual is left. The double-mode pedestal differs from the single-mode one by up to 0.054 mV
+(−0.175 against −0.229 mV at tt), since the next column's switch is still on the bus when the
+middle column opens.
 
-.. list-table:: Rows of double mode (sign-off run of CI at commit 4f47545, 2026-12-25)
+.. list-table:: Rows of double mode (sign-off run of CI at commit 3e2935f, 2026-12-25)
    :header-rows: 1
 
    * - Row
@@ -369,42 +385,62 @@ next column's switch is still on the bus when the middle column opens.
      - Source
    * - SMP 50 % fall after the strobe (``double_fall_mid``)
      - ≥ 130 ns
-     - 139.2 ns
+     - 163.4 ns
      - ff_hot
      - extracted core and buffer
    * - The same at ff, 5.5 V, low C, −20 and 85 C (``double_fall_mid_temperature``)
      - ≥ 130 ns
-     - 136.9 ns
+     - 161.8 ns
      - ff_hot at −20 C
+     - extracted core and buffer
+   * - The same with the bias reference at 11 uA (``double_fall_mid_bias``)
+     - ≥ 130 ns
+     - 158.8 ns
+     - ff_hot
      - extracted core and buffer
    * - SMP fall end after the strobe (``double_fall_end``)
      - ≤ 196 ns
-     - 189.1 ns
+     - 185.8 ns
      - ss_cold
      - extracted core and buffer
    * - SMP fall end, high capacitance at 5.5 V (``double_fall_end_high_cap``)
      - ≤ 196 ns
-     - 183.3 ns
+     - 182.8 ns
      - ss_cold at 5.5 V
+     - extracted core and buffer
+   * - SMP fall end with the bias reference at 9 uA (``double_fall_end_bias``)
+     - ≤ 196 ns
+     - 193.7 ns
+     - ss_cold
      - extracted core and buffer
    * - RPV after trim, every write case (``double_rpv``)
      - 99 to 101 %
-     - 99.543 %
+     - 99.545 %
      - tt
+     - extracted core and buffer
+   * - The same with the bias reference at 9 and 11 uA (``double_rpv_bias_low``, ``double_rpv_bias_high``)
+     - 99 to 101 %
+     - 100.30 %
+     - ff_hot, 11 uA
      - extracted core and buffer
    * - Pedestal at 1.65 V, single-mode code (``double_pedestal``)
      - ±2 mV
-     - +0.781 mV
+     - +0.767 mV
      - fs_hot
      - extracted core and buffer
    * - Power at 5.0 V, one sample a line (``double_power``)
      - ≤ 1.2 mW
-     - 0.916 mW
+     - 0.964 mW
+     - tt
+     - extracted core and buffer
+   * - The same with the bias reference at 11 uA (``double_power_bias``)
+     - ≤ 1.2 mW
+     - 1.058 mW
      - tt
      - extracted core and buffer
    * - Model RPV less transistor RPV (``double_model_agreement``)
      - ±0.2 points
-     - −0.0129 points
+     - −0.0136 points
      - ff_hot
      - model against extracted core and buffer
 
@@ -412,24 +448,82 @@ In double mode the column model settles its hold node together with a neighbour 
 starts at b when the neighbour's pulse rises. The mean of the two settles with
 τ = (2 R_s + R_on)·C_H and half their difference with R_on·C_H, and the turn-off terms are those
 of single mode. The double-mode pulse (``double_smp_delay``, ``double_smp_width``) comes from one
-hold run in double mode at 1.65 V at the same corner, 162.6 ns at tt. The planted fault
-``second_ramp_on_inverted_select`` drives the second MIM's switch from the inverted select. The
-double-mode pulse then ends at 62.4 to 84.7 ns after the strobe, and the row ``double_fall_mid``
-fails at every corner.
+hold run in double mode at 1.65 V at the same corner, 173.2 ns at tt. The planted fault
+``pulse_gate_on_inverted_select`` takes the one-shot gate's mode input from the inverted select.
+In double mode SMP then ends with the strobe, 100.9 to 101.1 ns after its rise, and the row
+``double_fall_mid`` fails at every corner.
 
-The pulse budget is a check here, not the source of the size. With the single mode's spreads
-(ε_w = 0.25) it allows 155.5 ns of t_w in the mode, and the built pulse is 162.6 ns at tt, so the
-budget is met at ff_hot alone (``runs/search_double.csv``, ``make search-double``, run of
-2026-12-25). A pulse sized to the budget would leave the shortest case about 130 ns, with no
-margin on T + 30 ns. The built spread over the corners is −16 to +16 %, inside the ±25 % that
-ε_w takes. The same record runs the built switch with the next column's switch and hold on the
-bus at each corner's built edges, and every case stays inside the search's 0.55 % band, with
-0.297 points left at the least (ff_hot, 0.8 V).
+The pulse budget of the mode, equation 2 of the sampling switch procedure, is checked with
+nominal edges and measured spreads, as the paper writes it. ``make search-double`` takes t_r,
+t_w and t_f at tt with 10 uA (1.199, 173.2 and 0.304 ns) and each ε as the largest relative
+distance from nominal over the five corners and the seven crossings, each at 9, 10 and 11 uA.
+ε_r is 0.304 (ss_hot at 9 uA), ε_w 0.112 (ss_cold at 9 uA) and ε_f 0.343 (ss_hot), and ε_T is
+the budget's 0.02, since the testbench's T has no spread. The left side is 194.6 ns against
+2T(1 − ε_T) = 196 ns, so the budget is met (``runs/search_double.csv``, run of 2026-12-25, on
+the extracted core and buffer). Over the same 36 conditions the 50 % fall is 158.8 ns at the
+earliest and the fall end 193.7 ns at the latest. The same record runs the built switch with the
+next column's switch and hold on the bus at each corner's built edges, and at ss_cold with 9 uA
+and ff_hot with 11 uA. Every case stays inside the search's 0.55 % band, with 0.297 points left
+at the least (ff_hot, 0.8 V). The target exits 0 when the band and the window hold.
+
+Bias reference
+--------------
+
+The bias reference is specified as 10 uA ±10 %. Every bias current of the column is a copy of
+it, so the delay's pulse goes as 1/I_bias and the buffer's currents follow it. Rows of the
+project's own hold each end where it is worst. A low reference gives the longest pulse and the
+slowest buffer, so it is held at ss_cold. A high reference gives the shortest pulse and the most
+power, so it is held at ff_hot and, for power, at tt. The buffer's settling and phase margin are
+held at both ends at every corner.
+
+.. list-table:: Rows at the ends of the bias reference (sign-off run of CI at commit 3e2935f, 2026-12-25)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - SMP fall end, 9 uA (``sample_end_bias``)
+     - ≤ 98 ns
+     - 92.8 ns
+     - ss_cold
+     - extracted core and buffer
+   * - RPV after trim, every write case, 9 uA (``rpv_bias_low``)
+     - 99 to 101 %
+     - 99.97 to 100.27 %
+     - ss_cold
+     - extracted core and buffer
+   * - RPV after trim, every write case, 11 uA (``rpv_bias_high``)
+     - 99 to 101 %
+     - 99.70 to 100.30 %
+     - ff_hot
+     - extracted core and buffer
+   * - Buffer error 2 us after a 0.8 to 2.8 V step, 9 and 11 uA (``settle_bias``)
+     - ≤ 5 mV
+     - under 0.0001 mV
+     - every corner
+     - extracted buffer
+   * - Buffer phase margin into the 20 pF line, 9 and 11 uA (``phase_margin_bias``)
+     - ≥ 55°
+     - 66.2°
+     - ff_hot, 9 uA
+     - extracted buffer
+   * - Power at 5.0 V, one sample a line, 11 uA (``power_bias``)
+     - ≤ 1.2 mW
+     - 1.00 mW
+     - tt
+     - extracted core and buffer
+
+The rows of double mode at the ends are in the Double sampling section above. Single mode's
+sample end at ss_cold with 9 uA is 92.8 ns, and the double-mode fall end is T plus that delay
+plus about 1 ns, 193.7 ns, so the single-mode delay bounds both modes. The pulse's own mismatch is
+not held by a row at that corner (design notes, "Pulse mismatch at the long end").
 
 Characteristics
 ---------------
 
-.. list-table:: Sign-off run of CI at commit 4f47545, 2026-12-25, worst over the five corners
+.. list-table:: Sign-off run of CI at commit 3e2935f, 2026-12-25, worst over the five corners
    :header-rows: 1
 
    * - Parameter
@@ -459,7 +553,7 @@ Characteristics
      - extracted core and buffer
    * - SMP fall against SMPB rise, 50 % points
      - ±150 ps
-     - −29.5 ps
+     - −29.8 ps
      - sf_hot
      - extracted core and buffer
    * - SMP fall time, 90 to 10 %
@@ -474,7 +568,7 @@ Characteristics
      - extracted core
    * - Finger gate rise against SMPB rise, codes 7 and 8 (project row)
      - ±150 ps
-     - +59.2 ps (g2)
+     - +59.6 ps
      - fs_hot
      - extracted core and buffer
    * - Trim step at 1.65 V, 5.0 V and 27 C, all 16 codes (project row)
@@ -494,17 +588,17 @@ Characteristics
      - extracted core and buffer
    * - SMP fall end after the strobe
      - ≤ 98 ns
-     - 84.9 ns
+     - 85.0 ns
      - ss_cold
      - extracted core and buffer
    * - SMP fall end, high capacitance at 5.5 V
      - ≤ 98 ns
-     - 81.9 ns
+     - 82.0 ns
      - ss_cold at 5.5 V
      - extracted core and buffer
    * - Sampling pulse width t_w (stretch, reported)
      - none
-     - 61.6 to 84.0 ns
+     - 61.5 to 83.8 ns
      - ff_hot to ss_cold
      - extracted core and buffer
    * - Pedestal at code 8, before trim (stretch, reported)
@@ -579,7 +673,7 @@ Characteristics
      - extracted buffer
    * - Model RPV less transistor RPV, twenty writes a corner
      - ±0.2 points
-     - −0.0120 points
+     - −0.0118 points
      - ff_hot
      - model against extracted core and buffer
    * - Model RPV after trim, 0.8 to 2.8 V, both directions, both next levels (project row)
@@ -614,7 +708,7 @@ as a vertical line, so rows of the project's own run the kit's mismatch models a
 seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
 are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI at commit 4f47545, 2026-12-25)
+.. list-table:: Mismatch at tt (sign-off run of CI at commit 3e2935f, 2026-12-25)
    :header-rows: 1
 
    * - Figure
@@ -623,11 +717,11 @@ are printed.
      - Netlist
    * - SMP fall against SMPB rise (row smp_skew_mismatch, ±150 ps)
      - 20
-     - −14.2 to −7.7 ps
+     - −12.5 to −7.8 ps
      - extracted core and buffer
    * - Pedestal after trim (row pedestal_mismatch, ±2 mV)
      - 20
-     - −0.26 to −0.18 mV
+     - −0.24 to −0.17 mV
      - extracted core and buffer
    * - Output buffer input-referred offset at 1.65 V, code 16 (row buffer_offset)
      - 20
@@ -635,23 +729,23 @@ are printed.
      - extracted buffer
    * - Line less video in track at 1.65 V, offset code 16 (row offset_untrimmed_mismatch)
      - 20
-     - σ 10.33 mV
+     - σ 14.51 mV
      - extracted core and buffer
    * - Offset code chosen at test (row offset_code_mismatch)
      - 20
-     - 7 to 26
+     - 3 to 28
      - extracted core and buffer
    * - Line less video in track at 0.8, 1.65 and 2.8 V after both trims (row offset_trimmed, ±2.6 mV)
      - 20
-     - −0.87 to +1.05 mV in all 60 readings
+     - −1.15 to +1.21 mV in all 60 readings
      - extracted core and buffer
    * - The same at −20 and 85 C, codes found at 27 C and 5.0 V (row offset_trimmed_temperature, ±2.6 mV, stretch)
      - 20
-     - −0.89 to +1.05 mV in all 120 readings
+     - −1.23 to +1.28 mV in all 120 readings
      - extracted core and buffer
    * - RPV after both trims, both next levels (row rpv_mismatch, 99 to 101 %)
      - 10
-     - 99.58 to 100.26 %, every sample inside
+     - 99.55 to 100.26 %, every sample inside
      - extracted core and buffer
 
 The offset bench holds the buffer alone in unity gain with its bias cell and a 20 pF line at a
@@ -677,8 +771,8 @@ netlist, so these are not the samples of earlier records. The largest offset of 
 −23.3 mV, is well inside the trim's range of ±34.4 mV.
 
 The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
-``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −0.89 to +1.05 mV
-at −20 and 85 C in the sign-off run of CI at commit 4f47545, on the extracted core and buffer.
+``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.23 to +1.28 mV
+at −20 and 85 C in the sign-off run of CI at commit 3e2935f, on the extracted core and buffer.
 
 Crossings
 ---------
@@ -1119,8 +1213,11 @@ Limitations
 - The column's noise is an estimate from ``.noise`` of the buffer and the kT/C of the hold
   node, not a transient or periodic analysis.
 - In double mode the switch keeps the code trimmed in single mode, and no trim is made in the
-  mode. The pulse budget of the mode is not met with the single mode's spreads, and the window
-  rows stand in its place (see Double sampling).
+  mode. The mode's pulse budget is met with 1.4 ns to spare on measured spreads (see Double
+  sampling).
+- The delay's pulse has a mismatch σ of 3.8 ns at ss_cold with 9 uA, and its mismatch is run at
+  tt alone, so a column far out in that spread can end its pulse past 98 ns in single mode and
+  196 ns in double mode at that corner (design notes, "Pulse mismatch at the long end").
 - The three-column bench gives the two neighbours the middle column's codes and reads the middle
   column alone, and its double-mode rows run at the five corners, not at the crossings, where
   only the mode's pulse timing is run.

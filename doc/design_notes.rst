@@ -747,20 +747,56 @@ Double sampling
 ---------------
 
 Second ramp MIM sized by hand first
-   The first cut of the second MIM, 19.9 um square, put SMP's 50 % fall at 138.0 ns at ff_hot
-   and −20 C and the fall end at 190.7 ns at ss_cold, 8.0 and 5.3 ns inside the mode's limits
-   (``signoff sim`` of ``edges_double`` while designing, 2026-12-25). A second trial at 19.65 um
-   and a scaling for equal margins gave 19.75 um. The sign-off run of CI at commit 4f47545 reads 136.9 ns and 189.1 ns, 6.9 and
-   6.9 ns inside 130 and 196 ns.
+   The first double mode switched a second ramp MIM in beside the first. Its first cut, 19.9 um
+   square, put SMP's 50 % fall at 138.0 ns at ff_hot and −20 C and the fall end at 190.7 ns at
+   ss_cold (``signoff sim`` of ``edges_double`` while designing, 2026-12-25). A second trial at
+   19.65 um and a scaling for equal margins gave 19.75 um, and the sign-off run of CI at commit
+   4f47545 read 136.9 ns and 189.1 ns, 6.9 ns inside 130 and 196 ns at both ends. The MIM has
+   since gone (next note).
 
-The pulse budget is not met in double mode
-   With the spreads of single mode (ε_r = ε_f = 0.3, ε_w = 0.25, ε_T = 0.02) the budget over
-   2T allows 155.5 ns of t_w, and the built pulse is 162.6 ns at tt, so ``make search-double``
-   reports the budget met at ff_hot alone and exits with an error by design. Shortening the
-   pulse by the 4.4 % that the budget asks would leave the shortest case at about 130 ns, with
-   nothing left on T + 30 ns. The two limits of the window only just fit inside ±25 % of t_w,
-   and the built spread is −16 to +16 %, so we keep the window rows and take the budget as a
-   check that is not met.
+The doubled delay lost its window at 9 uA
+   With the second MIM the mode's pulse was a current-starved delay about 2.25 times as long as
+   t_w, and its spread over the corners already filled most of the 130 to 196 ns window. A
+   starved delay goes as 1/I_bias. With the bias reference 10 % low at ss_cold the pulse ran
+   past the bus's move at 2T, the strobe's own fall ended it at 200.9 ns, and the three-column
+   bench read a pedestal of 164.6 mV and RPV from 90.4 to 137 % (a review run of the landed
+   column on the extracted core and buffer). At 9.5 uA it still held, and single mode held at
+   9 uA.
+
+   We now state the reference as 10 uA ±10 % and time the end of the double-mode pulse from the
+   strobe's fall, so only the single-mode delay lies past the column's interval. The strobe is
+   one interval wide in both modes. In double mode an unstarved NMOS pair holds the ramp at vss
+   while the strobe is high, the ramp runs from the strobe's fall, and the one-shot gate is the
+   majority of clkd, armed and double, which is clkd OR armed in the mode. The reset raises armed
+   about 12 ns into the strobe at tt, long before its fall, so SMP has no gap. Designing with
+   ``signoff sim`` of ``edges_double`` on the extracted core, the fall end at ss_cold with 9 uA
+   came to 193.7 ns and the 50 % fall at ff_hot with 11 uA to 158.8 ns.
+
+   The fall end is about 2 ns later than T plus the single-mode fall end (174.3 against 172.3 ns
+   at tt). A 2/0.5 um reset pair with its switched device on the ramp side added 0.5 ns of it,
+   since that device's channel charge lands on the ramp as it starts, so the pair is now
+   0.84/0.5 um with the switched device on the vss side. Of the rest, the ramp starts one gate
+   later from the strobe's fall than from its rise, and the remainder was not traced further.
+
+Equation 2 counted the spread twice
+   The first double-mode search applied (1 + ε_w), with the single mode's ε_w = 0.25, to each
+   corner's own t_w. That counts the corner spread twice, and ``make search-double`` exited with
+   an error on a window that held. The paper writes equation 2 on nominal edges, each ε the
+   spread of its own edge. The search now takes t_r, t_w and t_f at tt with 10 uA and measures
+   each ε over the five corners and seven crossings at 9, 10 and 11 uA. It finds ε_r = 0.304
+   (ss_hot at 9 uA), ε_w = 0.112 (ss_cold at 9 uA) and ε_f = 0.343 (ss_hot), with ε_T the
+   budget's 0.02 since the testbench's T has no spread. The left side is 194.6 ns against
+   2T(1 − ε_T) = 196 ns (``runs/search_double.csv``, ``make search-double``, run of
+   2026-12-25). Note that t_r is read from the strobe's 50 % point, so it carries the strobe to
+   SMP delay, which is most of ε_r.
+
+Pulse mismatch at the long end
+   The rows hold mismatch at tt alone. A ``signoff sim`` of ``edges`` at ss_cold with 9 uA,
+   made while designing with the bench's 20 fixed-seed mismatch samples, gave t_w a σ of
+   3.78 ns, and one sample ended its fall at 98.68 ns, past the 98 ns of ``sample_end``. The
+   double-mode fall end carries the same delay, so a column two σ long at that corner would end
+   near 201 ns. The delay's devices did not change in the re-timing. The pulse is to be set
+   against its mismatch spread when the delay, sampling buffer and switch are sized together.
 
 Three columns cost four times one
    A three-column write solves 4938 equations against 1645 for one column, and every column's
@@ -776,6 +812,24 @@ Double-mode pedestal is not the single-mode one
    difference at turn-off between the modes, and the pedestal at 1.65 V reads −0.163 mV against
    −0.229 mV in single mode at tt (sign-off run of CI at commit 4f47545). It stays inside ±2 mV at every corner, so the single-mode code is kept, and the
    model keeps the single-mode tables, which still agree within 0.013 points.
+
+The worst double-mode write at 9 uA
+   At ss_cold with the bias reference at 9 uA the write farthest from 100 % is 2.8 V after
+   a = b = 0.8 V, with the bus left at the target, at 100.266 % (three-column bench, ``signoff
+   sim`` of ``double`` on the extracted core and buffer while designing; the deck was rerun with
+   the strobes, SMP, SMPB, the bus, both hold nodes and the line saved).
+
+   - SMP rises 0.96 ns after the strobe's 50 % point and falls 194.3 ns after it, 5.7 ns before
+     the bus could move again. SMPB crosses SMP 20 ps later. Around turn-off SMP peaks at
+     4.73 V, 0.23 V over the supply, and SMPB dips to −0.12 V.
+   - The bus steps from 0.8 to 2.8 V at T. Both hold nodes are at 2.7973 V 30 ns later and at
+     2.80001 V just before turn-off, so nothing of the residual is left.
+   - At turn-off the hold node steps +4.0 mV, the pedestal at 2.8 V. It then rises another
+     2.1 mV while the buffer slews up, which is the input pair's kick, and ends at 2.80621 V.
+   - The line slews at about 4 V/us, overshoots to 3.029 V at the buffer (3.016 V at the far
+     end) 750 ns after the strobe, and is within 1 mV of its final value 0.91 us after
+     turn-off. It reads 2.80744 V at the end of the line, 1.23 mV over the hold node, which is
+     the offset trim's residual.
 
 Sign-off run time
 -----------------

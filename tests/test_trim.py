@@ -172,7 +172,7 @@ def test_pedestal_deck_turns_off_soon_after_the_start_in_track():
     assert "Vvideo video_source 0 PWL(0 1.65 1.1e-07 1.65 1.11e-07 2.8)" in deck
     assert ".meas tran line_track avg v(line0) from=6e-08 to=8e-08" in deck
     assert ".meas tran line_held avg v(line0) from=1.08e-06 to=1.1e-06" in deck
-    assert ".tran 2n 1.12e-06\n" in deck
+    assert ".tran 5n 1.12e-06\n" in deck
 
 
 def test_next_level_is_the_far_end_or_the_target():
@@ -199,7 +199,7 @@ def test_write_deck_starts_with_the_start_level_held():
     assert "Vclk clk_source 0 PULSE(0 {vdd} 1e-07 1e-09 1e-09 9.9e-08 2.5e-06)" in deck
     assert "Vtrack track_source 0 0\n" in deck
     assert ".meas tran line_end avg v(line0) from=2.56e-06 to=2.58e-06" in deck
-    assert ".tran 2n 2.58e-06\n" in deck
+    assert ".tran 5n 2.58e-06\n" in deck
 
 
 def fake_ngspice(tmp_path, monkeypatch, output):

@@ -30,7 +30,9 @@ OFFSET_DWELL = 1.5e-6         # track at one video level until the line has sett
 # tt, ff_hot and fs_hot by at most 10 uV against 1 ns (0.0004 points at 2.8 V), the pedestals by
 # 1 uV and the model's hold runs at tt by 11 uV, in about 60 % of the time. On the one-line writes
 # at tt it still moves them by at most 10 uV (0.00045 points), and the shorter trim runs by 2 uV.
-STEP = "2n"
+# 5 ns against 2 ns moved the writes of one write bench at each of tt, ss_cold, ff_hot and fs_hot
+# by at most 16 uV (0.0006 points) and the trim reads by 2 uV, in two thirds of the time.
+STEP = "5n"
 BIAS_REFERENCE = "10u"        # bias reference current into the ibias pin, A
 # A SPICE number: mantissa, exponent, scale factor, then an optional unit of amperes.
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:meg|mil|[tgkmunpfa])?a?", re.I)

@@ -11,13 +11,14 @@ gates across a resistor ladder, so that a trim set at 27 C holds from −20 to 8
 voltage over the video voltage, within 100 ± 1 % from 0.8 to 2.8 V at every corner. With the
 `double` pin high the column samples in double mode: its switch closes one interval early, while
 the bus still holds the previous column's pixel, and the pulses of adjacent columns overlap by
-one interval.
+one interval. The mode's pulse ends one delay after the strobe's fall, so it holds over the bias
+reference's ±10 % as the single mode does.
 
 ```
  clk ──► pulse_shaper ──smp_pre──► sampling_buffer ──a,b──► ┌──────────── core ────────────┐
  track ─►  (one-shot,            (two tapered chains)       │ last stage ─► SMP, SMPB,     │
  double ─► current-starved,                                 │   finger gates g0..g3        │
-           second MIM in double)                            │                              │
+           from the strobe's fall in double)                │                              │
  ibias ─► bias ──vbn,vbp──► pulse_shaper, output_buffer     │ NMOS ∥ base PMOS ∥ 4 fingers │
  trim[3:0] ───────────────────────────────────────────────► │        └──► hold (1 pF MIM)  │
  video ───────────────────────────────────────────────────► └──────────────┬───────────────┘
@@ -29,17 +30,17 @@ one interval.
 |---|---|---|---|
 | vdd, vss | supply | 5.0 V ±10 %, 0 V | the one supply |
 | video | input | 0.8 to 2.8 V | video bus, driven from about 1 kohm |
-| clk | input | 0 / vdd | column strobe, once a line: 100 ns wide, or 200 ns wide and one interval early in double mode |
+| clk | input | 0 / vdd | column strobe, once a line, 100 ns wide: at the column's own video interval, or one interval early in double mode |
 | track | input | 0 / vdd | holds the switch on, for production trim only |
 | double | input | 0 / vdd, static | double sampling across adjacent columns when high |
 | trim0 to trim3 | input | 0 / vdd, static | switch trim code, trim0 the least significant bit |
 | offset0 to offset4 | input | 0 / vdd, static | buffer offset code, offset0 the least significant bit, 16 at mid-scale |
-| ibias | input | 10 uA into the pin | bias reference |
+| ibias | input | 10 uA ±10 % into the pin | bias reference |
 | line | output | 0.8 to 2.8 V | column line, 20 pF |
 
 ## Results
 
-All figures come from the sign-off run of CI on 2026-12-25 at commit 4f47545 (`bash .ci/run` on
+All figures come from the sign-off run of CI on 2026-12-25 at commit 3e2935f (`bash .ci/run` on
 a clean clone with an empty HOME and the distribution's `python3` first on PATH, `signoff run`
 on `signoff/core.toml`, `signoff/output_buffer.toml` and `signoff/thrensa.toml`), after both
 trims and without mismatch unless stated. The core and the output buffer are simulated as
@@ -58,50 +59,68 @@ video is 0.094 fF in all, against the 0.1 fF that the error budget allows (datas
 | RPV, typical corner | 99 to 101 % | 99.54 % | tt | extracted core and buffer |
 | RPV, every corner | 99 to 101 % | 99.54 % | tt | extracted core and buffer |
 | Pedestal after trim at 1.65 V | ±2 mV | 0.79 mV | fs_hot | extracted core and buffer |
-| SMP fall against SMPB rise | ±150 ps | −29.5 ps | sf_hot | extracted core and buffer |
+| SMP fall against SMPB rise | ±150 ps | −29.8 ps | sf_hot | extracted core and buffer |
 | SMP fall time, 90 to 10 % | ≤ 2 ns | 0.40 ns | fs_hot | extracted core and buffer |
 | SMP fall time, core alone driven by the sampling buffer | ≤ 2 ns | 0.40 ns | fs_hot | extracted core |
 | Buffer error 2 us after a 0.8 to 2.8 V step | ≤ 5 mV | under 0.0001 mV | every corner | extracted buffer |
 | Buffer error 2 us after the step, buffer alone (its own sign-off) | ≤ 5 mV | under 0.0001 mV | every corner | extracted buffer |
 | Buffer phase margin, 20 pF line | ≥ 55° | 67.1° | ff_hot | extracted buffer |
 | Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.91 mW | tt | extracted core and buffer |
-| Model RPV against the transistors | ±0.2 points | −0.0120 points | ff_hot | model against extracted core and buffer |
+| Model RPV against the transistors | ±0.2 points | −0.0118 points | ff_hot | model against extracted core and buffer |
 | Model RPV after trim (project row) | 99 to 101 % | 99.53 % | tt | model |
 | Trim step at 1.65 V, all 16 codes (project row) | 0.2 to 1.0 mV | 0.80 mV | ff_hot | extracted core and buffer |
 | Hold move for a 2 V video step with the switch open (project row) | ±0.2 mV | −0.036 mV | ff_hot | extracted core and buffer |
-| Every enabled finger gate against SMPB, codes 7 and 8 (project row) | ±150 ps | +59.2 ps | fs_hot | extracted core and buffer |
+| Every enabled finger gate against SMPB, codes 7 and 8 (project row) | ±150 ps | +59.6 ps | fs_hot | extracted core and buffer |
 | Buffer phase margin at offset codes 0 and 31 (project row) | ≥ 55° | 69.9° | ff_hot | extracted buffer |
-| SMP fall end before the video moves (project row) | ≤ 98 ns | 84.9 ns | ss_cold | extracted core and buffer |
-| SMP fall end, high capacitance at 5.5 V (project row) | ≤ 98 ns | 81.9 ns | ss_cold, 5.5 V | extracted core and buffer |
-| Offset after trim, 0.8, 1.65 and 2.8 V, 20 mismatch samples (project row) | ±2.6 mV | +1.05 mV | tt | extracted core and buffer |
-| RPV after both trims, 10 mismatch samples (project row) | 99 to 101 % | 99.58 % | tt | extracted core and buffer |
+| SMP fall end before the video moves (project row) | ≤ 98 ns | 85.0 ns | ss_cold | extracted core and buffer |
+| SMP fall end, high capacitance at 5.5 V (project row) | ≤ 98 ns | 82.0 ns | ss_cold, 5.5 V | extracted core and buffer |
+| Offset after trim, 0.8, 1.65 and 2.8 V, 20 mismatch samples (project row) | ±2.6 mV | +1.21 mV | tt | extracted core and buffer |
+| RPV after both trims, 10 mismatch samples (project row) | 99 to 101 % | 99.55 % | tt | extracted core and buffer |
 | RPV within 100 ± 0.5 % (stretch) | 99.5 to 100.5 % | 99.54 % | tt | extracted core and buffer |
 | Hold to video coupling (stretch) | ≤ 0.1 fF | 0.016 fF | every corner | extracted core and buffer |
 | Offset trim span against 27 C and 5.0 V, each corner's own conditions (stretch) | ±2.5 % | +1.09 % | fs_hot | extracted buffer |
 | Offset trim span at −20 and 85 C (stretch) | ±2.5 % | −0.80 % | tt, −20 C | extracted buffer |
 | Offset trim span at 4.5 and 5.5 V (stretch) | ±2.5 % | +0.42 % | tt, 4.5 V | extracted buffer |
-| Offset after trim at −20 and 85 C, trimmed at 27 C, 20 mismatch samples (stretch) | ±2.6 mV | +1.05 mV | tt, 85 C | extracted core and buffer |
-| Pedestal after trim, 20 mismatch samples (stretch) | ±2 mV | −0.26 mV | tt | extracted core and buffer |
-| SMP skew, 20 mismatch samples (stretch) | ±150 ps | −14.2 ps | tt | extracted core and buffer |
+| Offset after trim at −20 and 85 C, trimmed at 27 C, 20 mismatch samples (stretch) | ±2.6 mV | +1.28 mV | tt, 85 C | extracted core and buffer |
+| Pedestal after trim, 20 mismatch samples (stretch) | ±2 mV | −0.24 mV | tt | extracted core and buffer |
+| SMP skew, 20 mismatch samples (stretch) | ±150 ps | −12.5 ps | tt | extracted core and buffer |
 | Settle time within 5 mV (stretch) | ≤ 2 us | 0.98 us | ff_hot | extracted buffer |
 | Buffer offset at code 16, σ of 20 samples (printed) | none | 9.82 mV | tt | extracted buffer |
-| Offset code chosen at test, 20 samples (printed) | none | 7 to 26 | tt | extracted core and buffer |
+| Offset code chosen at test, 20 samples (printed) | none | 3 to 28 | tt | extracted core and buffer |
 | Line noise, rms, estimate from .noise and kT/C (printed) | none | 129.2 uV | tt (115.8 uV at ss_cold) | extracted buffer |
 
 Double mode has rows of the project's own, on the three-column bench (three columns on one
-video bus, strobes 100 ns apart and 200 ns wide, the middle one read) and on the edges bench in
+video bus, strobes 100 ns apart and 100 ns wide, the middle one read) and on the edges bench in
 the mode. The datasheet's Double sampling section gives its timing diagram.
 
 | Row, double mode | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| SMP 50 % fall after the strobe | ≥ 130 ns | 139.2 ns | ff_hot | extracted core and buffer |
-| SMP 50 % fall at ff, 5.5 V, low C, −20 and 85 C | ≥ 130 ns | 136.9 ns | ff_hot, −20 C | extracted core and buffer |
-| SMP fall end after the strobe | ≤ 196 ns | 189.1 ns | ss_cold | extracted core and buffer |
-| SMP fall end, high capacitance at 5.5 V | ≤ 196 ns | 183.3 ns | ss_cold, 5.5 V | extracted core and buffer |
-| RPV after trim, every write case | 99 to 101 % | 99.543 % | tt | extracted core and buffer |
-| Pedestal at 1.65 V, single-mode code | ±2 mV | +0.781 mV | fs_hot | extracted core and buffer |
-| Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.916 mW | tt | extracted core and buffer |
-| Model RPV against the transistors | ±0.2 points | −0.0129 points | ff_hot | model against extracted core and buffer |
+| SMP 50 % fall after the strobe | ≥ 130 ns | 163.4 ns | ff_hot | extracted core and buffer |
+| SMP 50 % fall at ff, 5.5 V, low C, −20 and 85 C | ≥ 130 ns | 161.8 ns | ff_hot, −20 C | extracted core and buffer |
+| SMP fall end after the strobe | ≤ 196 ns | 185.8 ns | ss_cold | extracted core and buffer |
+| SMP fall end, high capacitance at 5.5 V | ≤ 196 ns | 182.8 ns | ss_cold, 5.5 V | extracted core and buffer |
+| RPV after trim, every write case | 99 to 101 % | 99.545 % | tt | extracted core and buffer |
+| Pedestal at 1.65 V, single-mode code | ±2 mV | +0.767 mV | fs_hot | extracted core and buffer |
+| Power at 5.0 V, one sample a line | ≤ 1.2 mW | 0.964 mW | tt | extracted core and buffer |
+| Model RPV against the transistors | ±0.2 points | −0.0136 points | ff_hot | model against extracted core and buffer |
+
+The bias reference is specified as 10 uA ±10 %. Rows of the project's own hold each end where it
+is worst: the long pulse at ss_cold with 9 uA, the short pulse at ff_hot with 11 uA, the buffer's
+settling and phase margin at both ends at every corner, and power at 11 uA.
+
+| Row, bias reference at its ends | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| SMP fall end, 9 uA | ≤ 98 ns | 92.8 ns | ss_cold | extracted core and buffer |
+| SMP fall end in double mode, 9 uA | ≤ 196 ns | 193.7 ns | ss_cold | extracted core and buffer |
+| SMP 50 % fall in double mode, 11 uA | ≥ 130 ns | 158.8 ns | ff_hot | extracted core and buffer |
+| RPV after trim, every write case, 9 uA | 99 to 101 % | 100.27 % (99.97 % at the least) | ss_cold | extracted core and buffer |
+| RPV after trim, every write case, 11 uA | 99 to 101 % | 100.30 % (99.70 % at the least) | ff_hot | extracted core and buffer |
+| RPV in double mode, every write case, 9 uA | 99 to 101 % | 100.27 % (99.97 % at the least) | ss_cold | extracted core and buffer |
+| RPV in double mode, every write case, 11 uA | 99 to 101 % | 100.30 % (99.70 % at the least) | ff_hot | extracted core and buffer |
+| Buffer error 2 us after the step, 9 and 11 uA | ≤ 5 mV | under 0.0001 mV | every corner | extracted buffer |
+| Buffer phase margin, 9 and 11 uA | ≥ 55° | 66.2° | ff_hot, 9 uA | extracted buffer |
+| Power at 5.0 V, 11 uA | ≤ 1.2 mW | 1.00 mW | tt | extracted core and buffer |
+| Power in double mode at 5.0 V, 11 uA | ≤ 1.2 mW | 1.06 mW | tt | extracted core and buffer |
 
 The sign-off tool labels every row of the column's configuration as met "on the schematic".
 The core and buffer that it simulates are Magic's extractions all the same (the run's
