@@ -307,7 +307,7 @@ low C at −20 and 85 C). Its fall must end by 2T(1 − ε_T) = 196 ns in the lo
 
 The timing diagram is made by ``make plots`` from the three-column bench's deck at tt, on the
 extracted core and buffer (run of 2026-12-25). It shows a write of 1.65 V after 2.8 V with the
-right column starting from 2.8 V and the bus moving to 0.8 V after the middle column's interval.
+right column starting from 2.8 V and the bus moving back to 2.8 V after the middle column's interval.
 Each strobe rises 100 ns after its left neighbour's and lasts one interval, and SMP falls about
 174 ns after its own strobe. Both hold nodes reach 1.65 V within a few ns of T, long before the
 middle column opens.
@@ -759,16 +759,17 @@ range (7.8 mV), so 3σ of what the trim leaves stays under one step at every lev
 
 The figure is made by ``make plots`` from ``make offset-samples`` (``runs/offset_samples.csv``,
 run of 2026-12-25, tt, seeds 1 to 20, extracted core and buffer), which repeats the
-trimmed-offset bench's steps on the same seeds. Before trim the offset spans −23.33 to
-+21.36 mV (σ 10.33 mV at each level), and no sample moves by more than 0.09 mV from its
-1.65 V offset at 0.8 or 2.8 V. After trim it spans −0.87 to +1.05 mV (σ 0.59 to 0.60 mV at each
-level), no sample moves by more than 0.16 mV from its 1.65 V offset, and the offset codes run
-from 7 to 26. The switch trim keeps code 7 in every sample, because its differential read does
-not see the offset. The column's 20 seeds give σ 10.33 mV, and the buffer alone gives σ 9.82 mV
+trimmed-offset bench's steps on the same seeds. Before trim the offset spans −29.05 to
++29.76 mV (σ 14.50 to 14.53 mV at each level), and no sample moves by more than 0.08 mV from its
+1.65 V offset at 0.8 or 2.8 V. After trim it spans −1.15 to +1.21 mV (σ 0.78 to 0.80 mV at each
+level), no sample moves by more than 0.19 mV from its 1.65 V offset, and the offset codes run
+from 3 to 28. The switch trim keeps code 7 in every sample, because its differential read does
+not see the offset. The column's 20 seeds give σ 14.51 mV, and the buffer alone gives σ 9.82 mV
 over the same seeds, a different draw, since the column holds more devices. The draws moved
-when the double pin added five devices to the pulse shaper, which comes before the buffer in the
-netlist, so these are not the samples of earlier records. The largest offset of the 20,
-−23.3 mV, is well inside the trim's range of ±34.4 mV.
+again when the re-timed pulse shaper, which comes before the buffer in the netlist, went from
+30 to 39 devices, so these are not the samples of earlier records (σ 10.33 mV on the
+previous draw). Three of the 20 samples sit near ±29 mV, which is what raises σ. The largest
+offset of the 20, +29.7 mV, is inside the trim's range of ±34.4 mV.
 
 The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
 ``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.23 to +1.28 mV
@@ -1039,12 +1040,15 @@ of them.
      - −0.009 to −0.001
 
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
-row ``model_rpv`` holds the model's own RPV within 99 to 101 %. The planted fault
+rows ``model_rpv`` and ``model_rpv_typical`` (tt alone) hold the model's own RPV within 99 to
+101 %. The planted fault
 ``mirror_output_half_width`` draws the buffer's mirror output at half width, in the schematic
 and so in the layout. It gives the buffer an offset of −193 to −217 mV at code 16 over the
 corners, and code 31 still leaves −155 to −181 mV (``buffer_codes.measure`` at codes 16 and 31 on
 a copy with the patch applied, extracted core and buffer, 2026-12-25). The block runs hand what
-remains to the model, and the model's RPV row fails, at 76.27 to 94.84 % in the sign-off run.
+remains to the model, and the model's RPV fails, at 76.27 to 94.84 % over the five corners in
+the sign-off run of CI at commit 3e2935f. The fault is aimed at ``model_rpv_typical``, which
+reruns the model bench at tt alone.
 
 .. list-table:: Model parameters from the block runs of the same run
    :header-rows: 1

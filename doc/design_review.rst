@@ -197,8 +197,8 @@ the netlists and the kit's Magic tech file. Nothing was simulated in that readin
      - high
      - The model's fault goes into a block that stays schematic (the output buffer's mirror
        output at half width), against a row on the model's own RPV.
-     - Planted fault ``mirror_output_half_width`` fails row ``model_rpv``
-       (``signoff run signoff/thrensa.toml``, faults)
+     - Planted fault ``mirror_output_half_width`` fails row ``model_rpv_typical``, the model's
+       RPV at tt (``signoff run signoff/thrensa.toml``, faults)
    * - 14
      - After the estimated wire capacitors leave the core schematic for LVS, the Python runs
        (search, trim, sweep, crossings), which join ``cells/`` themselves, simulate a core with
