@@ -136,3 +136,10 @@ def test_missing_garbled_or_unsettled_output_fails(output, tmp_path, monkeypatch
     fake_ngspice(tmp_path, monkeypatch, output)
     with pytest.raises(ngspice.SimulationError):
         double.rpv(HEADER, "cells.spice", (7, 15), 1.2, 0.8, 2.8, tmp_path)
+
+
+def test_read_windows_hold_two_steps():
+    # a 20 ns read window needs two time steps or ngspice finds no point inside it
+    for step in (double.STEP, column.STEP):
+        assert step.endswith("n")
+        assert float(step[:-1]) * 1e-9 <= column.WINDOW / 2

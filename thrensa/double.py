@@ -11,10 +11,11 @@ MIDDLE = 0.2e-6               # middle column's strobe; the left one comes an in
 TRACK_READ = 0.1e-6           # pedestal run: track falls here, line read just before
 COLUMNS = ("left", "middle", "right")
 # Three columns make a run about four times as long as one, and the error control sets the step
-# near every edge anyway: 5 ns against 2 ns moved two writes at tt by under 1 uV, and 20 ns against
-# 5 ns moved three writes each at tt, ss_cold with 9 uA and ff_hot with 11 uA by at most 1.6 uV, in
-# 84 % of the time. Almost all of a run is spent on the edges.
-STEP = "20n"
+# near every edge anyway: 5 ns against 2 ns moved two writes at tt by under 1 uV, and 10 ns against
+# 5 ns moved three writes and the pedestal run each at tt, ss_cold with 9 uA and ff_hot with 11 uA
+# by at most 1 uV. Keep at least two steps in a 20 ns read window: at 20 ns the track read of the
+# pedestal run found no point inside its window.
+STEP = "10n"
 
 # Write cases as (name, previous level a, neighbour's previous level b) for a target v. The
 # residual goes as (a + b - 2v)/2, so b = a at the far end of v is the worst, and it also leaves
