@@ -14,7 +14,7 @@ the column (``model/column.sv``) takes its parameters from block runs and is hel
 transistors at every corner. Each table names its run and whether its figures come from the
 model, a schematic or the extracted blocks, and figures are without mismatch unless stated.
 The sign-off run of CI that the tables name is ``bash .ci/run`` on a clean clone of commit
-3e2935f on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
+e85d1d0 on 2026-12-25, which ended SIGNOFF PASS for all three configurations (the column, the
 core and the output buffer).
 
 Pins
@@ -118,20 +118,20 @@ nulling resistor, with 20 uA in the first stage and 100 uA in the second. Beside
 an auxiliary pair with a 5 uA tail, its gates across a resistor ladder, trims the buffer's offset
 by a 5-bit code (see Production trim).
 
-.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit 4f47545, 2026-12-25, extracted core and buffer)
+.. list-table:: Timing of one write, over the five corners (sign-off run of CI at commit e85d1d0, 2026-12-25, extracted core and buffer; t_r from the edges runs of ``make search-double`` on the same netlists)
    :header-rows: 1
 
    * - Interval
      - Value
      - Note
    * - Strobe 50 % to SMP 90 %
-     - 0.98 to 1.22 ns
+     - 1.19 to 1.46 ns
      - edges bench
    * - Sampling pulse t_w, SMP 50 % to 50 %
-     - 61.6 to 84.0 ns
+     - 61.5 to 83.8 ns
      - edges bench
    * - Strobe 50 % to SMP 10 % on its fall
-     - at most 84.9 ns (ss_cold)
+     - at most 85.0 ns (ss_cold)
      - must end before the video moves at 100 ns
    * - Video stable
      - from the strobe to 100 ns after it
@@ -281,7 +281,7 @@ after the strobe in the shortest case (ff_hot with the bias reference at 11 uA, 
 low C at −20 and 85 C). Its fall must end by 2T(1 − ε_T) = 196 ns in the longest (ss_cold at
 4.5 V with the reference at 9 uA, and high C at 5.5 V).
 
-.. list-table:: Timing in double mode (sign-off run of CI at commit 3e2935f, 2026-12-25, bench ``edges_double``, extracted core)
+.. list-table:: Timing in double mode (sign-off run of CI at commit e85d1d0, 2026-12-25, bench ``edges_double``, extracted core)
    :header-rows: 1
 
    * - Interval
@@ -322,7 +322,7 @@ end and at the target, which gives twenty writes a corner at 0.8, 1.2, 1.65, 2.2
 pedestal is read on the same bench with every level at 1.65 V, as the line after turn-off less
 the line in track.
 
-.. list-table:: Three-column bench in double mode (sign-off run of CI at commit 3e2935f, 2026-12-25, extracted core and buffer)
+.. list-table:: Three-column bench in double mode (sign-off run of CI at commit e85d1d0, 2026-12-25, extracted core and buffer)
    :header-rows: 1
 
    * - Corner
@@ -333,28 +333,28 @@ the line in track.
    * - tt
      - 7
      - −0.175
-     - 99.545 to 100.180
-     - −0.0135 to +0.0010
+     - 99.545 to 100.179
+     - −0.0133 to +0.0008
    * - ss_cold
      - 8
      - +0.360
      - 99.968 to 100.270
-     - −0.0033 to +0.0051
+     - −0.0033 to +0.0047
    * - ff_hot
      - 7
-     - −0.169
-     - 99.706 to 100.300
-     - −0.0136 to +0.0027
+     - −0.170
+     - 99.706 to 100.296
+     - −0.0137 to +0.0028
    * - sf_hot
      - 8
-     - +0.525
-     - 99.870 to 100.310
-     - −0.0079 to +0.0040
+     - +0.526
+     - 99.870 to 100.307
+     - −0.0079 to +0.0034
    * - fs_hot
      - 7
      - +0.767
-     - 99.618 to 100.230
-     - −0.0058 to +0.0054
+     - 99.618 to 100.233
+     - −0.0056 to +0.0050
    * - ss_cold, 9 uA
      - 8
      - +0.360
@@ -368,14 +368,14 @@ the line in track.
 
 The last two lines are the bias-end runs of the same bench (rows ``double_rpv_bias_low`` and
 ``double_rpv_bias_high``); their pedestal and model columns come from the same runs made with
-``signoff sim`` while designing, since those rows judge RPV alone. The lowest write at every
+``signoff sim`` while designing (at the 5 ns step of that day), since those rows judge RPV alone. The lowest write at every
 corner is b = a = 2.8 V at 0.8 V, and the highest b = a = 0.8 V at 2.8 V. The window from T to
 turn-off is about 63 ns at ff_hot and 74 ns at tt against τ of 3.1 to 3.5 ns, so nothing of the
 residual is left. The double-mode pedestal differs from the single-mode one by up to 0.054 mV
 (−0.175 against −0.229 mV at tt), since the next column's switch is still on the bus when the
 middle column opens.
 
-.. list-table:: Rows of double mode (sign-off run of CI at commit 3e2935f, 2026-12-25)
+.. list-table:: Rows of double mode (sign-off run of CI at commit e85d1d0, 2026-12-25)
    :header-rows: 1
 
    * - Row
@@ -440,7 +440,7 @@ middle column opens.
      - extracted core and buffer
    * - Model RPV less transistor RPV (``double_model_agreement``)
      - ±0.2 points
-     - −0.0136 points
+     - −0.0137 points
      - ff_hot
      - model against extracted core and buffer
 
@@ -474,9 +474,10 @@ it, so the delay's pulse goes as 1/I_bias and the buffer's currents follow it. R
 project's own hold each end where it is worst. A low reference gives the longest pulse and the
 slowest buffer, so it is held at ss_cold. A high reference gives the shortest pulse and the most
 power, so it is held at ff_hot and, for power, at tt. The buffer's settling and phase margin are
-held at both ends at every corner.
+held at every corner with 9 uA, where both are worst (the phase margin at ff_hot is 66.2° there
+against 67.8° with 11 uA, from ``signoff sim`` of ``loop`` at both ends while designing).
 
-.. list-table:: Rows at the ends of the bias reference (sign-off run of CI at commit 3e2935f, 2026-12-25)
+.. list-table:: Rows at the ends of the bias reference (sign-off run of CI at commit e85d1d0, 2026-12-25)
    :header-rows: 1
 
    * - Row
@@ -499,12 +500,12 @@ held at both ends at every corner.
      - 99.70 to 100.30 %
      - ff_hot
      - extracted core and buffer
-   * - Buffer error 2 us after a 0.8 to 2.8 V step, 9 and 11 uA (``settle_bias``)
+   * - Buffer error 2 us after a 0.8 to 2.8 V step, 9 uA (``settle_bias``)
      - ≤ 5 mV
      - under 0.0001 mV
      - every corner
      - extracted buffer
-   * - Buffer phase margin into the 20 pF line, 9 and 11 uA (``phase_margin_bias``)
+   * - Buffer phase margin into the 20 pF line, 9 uA (``phase_margin_bias``)
      - ≥ 55°
      - 66.2°
      - ff_hot, 9 uA
@@ -523,7 +524,7 @@ not held by a row at that corner (design notes, "Pulse mismatch at the long end"
 Characteristics
 ---------------
 
-.. list-table:: Sign-off run of CI at commit 3e2935f, 2026-12-25, worst over the five corners
+.. list-table:: Sign-off run of CI at commit e85d1d0, 2026-12-25, worst over the five corners
    :header-rows: 1
 
    * - Parameter
@@ -673,7 +674,7 @@ Characteristics
      - extracted buffer
    * - Model RPV less transistor RPV, twenty writes a corner
      - ±0.2 points
-     - −0.0118 points
+     - −0.0120 points
      - ff_hot
      - model against extracted core and buffer
    * - Model RPV after trim, 0.8 to 2.8 V, both directions, both next levels (project row)
@@ -708,7 +709,7 @@ as a vertical line, so rows of the project's own run the kit's mismatch models a
 seeds (sample n takes seed n). The trimmed offset and RPV over mismatch gate CI, and the others
 are printed.
 
-.. list-table:: Mismatch at tt (sign-off run of CI at commit 3e2935f, 2026-12-25)
+.. list-table:: Mismatch at tt (sign-off run of CI at commit e85d1d0, 2026-12-25)
    :header-rows: 1
 
    * - Figure
@@ -773,7 +774,7 @@ offset of the 20, +29.7 mV, is inside the trim's range of ±34.4 mV.
 
 The trimmed-offset bench also runs at −20 and 85 C with the codes found at 27 C and 5.0 V (row
 ``offset_trimmed_temperature``, ±2.6 mV). Over the same 20 samples it reads −1.23 to +1.28 mV
-at −20 and 85 C in the sign-off run of CI at commit 3e2935f, on the extracted core and buffer.
+at −20 and 85 C in the sign-off run of CI at commit e85d1d0, on the extracted core and buffer.
 
 Crossings
 ---------
@@ -1005,7 +1006,7 @@ the twenty transistor writes of the write bench itself, each with the next level
 and at the target, and prints ``rpv_delta_pts``, the model's RPV less the transistors', for each
 of them.
 
-.. list-table:: Model against transistors (sign-off run of CI at commit 4f47545, 2026-12-25, extracted core and buffer, twenty writes a corner)
+.. list-table:: Model against transistors (sign-off run of CI at commit e85d1d0, 2026-12-25, extracted core and buffer, twenty writes a corner)
    :header-rows: 1
 
    * - Corner
@@ -1022,7 +1023,7 @@ of them.
      - 8
      - 99.97 to 100.27
      - 99.96 to 100.27
-     - −0.007 to −0.000
+     - −0.008 to −0.000
    * - ff_hot
      - 7
      - 99.70 to 100.30
@@ -1037,7 +1038,7 @@ of them.
      - 7
      - 99.62 to 100.24
      - 99.61 to 100.24
-     - −0.009 to −0.001
+     - −0.008 to −0.001
 
 The row ``model_agreement`` holds the difference within ±0.2 points at every corner, and the
 rows ``model_rpv`` and ``model_rpv_typical`` (tt alone) hold the model's own RPV within 99 to
@@ -1047,8 +1048,9 @@ and so in the layout. It gives the buffer an offset of −193 to −217 mV at co
 corners, and code 31 still leaves −155 to −181 mV (``buffer_codes.measure`` at codes 16 and 31 on
 a copy with the patch applied, extracted core and buffer, 2026-12-25). The block runs hand what
 remains to the model, and the model's RPV fails, at 76.27 to 94.84 % over the five corners in
-the sign-off run of CI at commit 3e2935f. The fault is aimed at ``model_rpv_typical``, which
-reruns the model bench at tt alone.
+the sign-off run of CI at commit 3e2935f. The fault is now aimed at ``model_rpv_typical``, which
+reruns the model bench at tt alone, and fails it at 79.24 to 94.64 % in the run at commit
+e85d1d0.
 
 .. list-table:: Model parameters from the block runs of the same run
    :header-rows: 1

@@ -865,3 +865,28 @@ Double mode on three columns over the 30 minutes
    third of the time. The sign-off run of CI at commit 4f47545 took 1344 s on 8 cores: 1054 s of
    the column's rows, with the three-column bench the longest at 586 s a corner, and 236 s of
    planted faults.
+
+Bias-end rows over the 30 minutes
+   The first sign-off run of CI with the bias-end rows (commit 3e2935f) took 2457 s on 8 cores,
+   2025 s of the column's rows and 340 s of planted faults. On the same machine the landed commit
+   2a91578 took 1748 s (1334 s of rows, 330 s of faults), so this machine is slower than the one
+   that read 1344 s, and the new rows added about 690 s. Most of that is the two three-column
+   runs at 9 and 11 uA, about 700 CPU-s each when run alone. The rows also stood behind the
+   locked rows, so the seven three-column runs started 600 s into the run. Four changes took
+   time back:
+
+   - The double-mode rows, and the three-column rows at the bias ends, stand first among the
+     project's rows, so the longest runs start early.
+   - Column transients step at most 5 ns and three-column runs 10 ns, each checked against the
+     smaller step (the STEP comments give the figures). A first cut at 20 ns for three columns
+     left the pedestal run's 20 ns track window without a time point, and CI failed on it at
+     commit c293291. A test now keeps two steps in a read window.
+   - Settling and phase margin at the bias ends run at 9 uA alone, the end where both are worst
+     (phase margin 66.2° against 67.8° at 11 uA, both at ff_hot, and the 5 mV settling time
+     1.07 us against 0.90 us; ``signoff sim`` of ``loop`` and ``step`` at both ends while
+     designing).
+   - The model fault is aimed at a row of the model's RPV at tt alone, so it reruns the model
+     bench once instead of at five corners. The planted faults took 86 s instead of 340 s.
+
+   The sign-off run of CI at commit e85d1d0 took 1467 s on 8 cores on that machine, 1306 s of
+   the column's rows and 93 s of planted faults, and every configuration ended SIGNOFF PASS.

@@ -522,7 +522,7 @@ Findings 40 and 41 belong to the drawn column, which is not built yet.
      - Rows ``sample_end_bias``, ``double_fall_end_bias`` and ``rpv_bias_low`` and
        ``double_rpv_bias_low`` at ss_cold with 9 uA, ``double_fall_mid_bias``,
        ``rpv_bias_high`` and ``double_rpv_bias_high`` at ff_hot with 11 uA, ``settle_bias``
-       and ``phase_margin_bias`` at every corner at both ends, ``power_bias`` and
+       and ``phase_margin_bias`` at every corner with 9 uA, ``power_bias`` and
        ``double_power_bias`` at tt with 11 uA
    * - 38
      - Starting today's one-shot on the strobe's fall fails: its ramp charges only while clk is
