@@ -84,11 +84,14 @@ class Budget:
         """Longest t_f: SMPB must be up before the video moves, and the core's fall reach."""
         return min(2 * (self.strobe_to_video - self.skew), self.fall_reach) / (1 + self.fall_spread)
 
+    def span(self):
+        """Right side of the pulse budget, T(1 - e_T) for each video interval that the pulse spans."""
+        return self.intervals * self.period * (1 - self.period_spread)
+
     def width(self, rise, fall):
         if not 0 < fall <= self.fall_bound() * (1 + 1e-9):
             raise SearchError(f"t_f = {fall * 1e9:g} ns is outside 0 to {self.fall_bound() * 1e9:.3f} ns")
-        span = self.intervals * self.period * (1 - self.period_spread)
-        spare = span - (1 + self.rise_spread) * rise - (1 + self.fall_spread) * fall
+        spare = self.span() - (1 + self.rise_spread) * rise - (1 + self.fall_spread) * fall
         if spare <= 0 or rise <= 0:
             raise SearchError(f"t_r = {rise * 1e9:g} ns leaves no t_w in the pulse budget")
         return spare / (1 + self.width_spread)

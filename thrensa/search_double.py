@@ -237,13 +237,12 @@ def spreads(found, nominal=NOMINAL):
 def equation_2(edges, epsilons, budget=BUDGET):
     """Left side (1 + e_r)t_r + (1 + e_w)t_w + (1 + e_f)t_f at the nominal edges, and right side 2T(1 - e_T)."""
     left = sum((1 + epsilons[name]) * getattr(edges, name) for name in EDGE_NAMES)
-    return left, budget.intervals * budget.period * (1 - budget.period_spread)
+    return left, budget.span()
 
 
 def budget_width(edges, epsilons, budget=BUDGET):
     """The t_w that equation 2 leaves at the nominal t_r and t_f and the measured spreads."""
-    right = budget.intervals * budget.period * (1 - budget.period_spread)
-    spare = right - (1 + epsilons["rise"]) * edges.rise - (1 + epsilons["fall"]) * edges.fall
+    spare = budget.span() - (1 + epsilons["rise"]) * edges.rise - (1 + epsilons["fall"]) * edges.fall
     return spare / (1 + epsilons["width"])
 
 
