@@ -52,7 +52,7 @@ Pins
      - input
      - 0 / vdd, static
      - trim code, with trim0 as the least significant bit. Code 8 is the design point of the
-       width relation, and the drawn core trims to code 4 or 5.
+       width relation, and the drawn core trims to code 7 or 8.
    * - offset0 to offset4
      - input
      - 0 / vdd, static
@@ -519,7 +519,9 @@ against 67.8° with 11 uA, from ``signoff sim`` of ``loop`` at both ends while d
 The rows of double mode at the ends are in the Double sampling section above. Single mode's
 sample end at ss_cold with 9 uA is 92.8 ns, and the double-mode fall end is T plus that delay
 plus about 1 ns, 193.7 ns, so the single-mode delay bounds both modes. The pulse's own mismatch is
-not held by a row at that corner (design notes, "Pulse mismatch at the long end").
+not held by a row at that corner, and a column far out in its spread can keep its switch closed
+past the 100 ns video interval as the next pixel arrives, so that its RPV falls outside
+100 ± 1 % (Limitations; design notes, "Pulse mismatch at the long end").
 
 Characteristics
 ---------------
@@ -1222,8 +1224,12 @@ Limitations
   mode. The mode's pulse budget is met with 1.4 ns to spare on measured spreads (see Double
   sampling).
 - The delay's pulse has a mismatch σ of 3.8 ns at ss_cold with 9 uA, and its mismatch is run at
-  tt alone, so a column far out in that spread can end its pulse past 98 ns in single mode and
-  196 ns in double mode at that corner (design notes, "Pulse mismatch at the long end").
+  tt alone. At that corner a column far out in the spread can end its pulse past the 100 ns
+  video interval in single mode, where the switch still conducts as the next pixel arrives and
+  that column's RPV falls outside 100 ± 1 %. In double mode nothing cuts the pulse short, so
+  such a column ends it past 196 ns, and one far enough out past the 200 ns at which the next
+  pixel arrives; no run holds that case in double mode. The specification holds RPV without
+  mismatch, so none of its rows is missed (design notes, "Pulse mismatch at the long end").
 - The three-column bench gives the two neighbours the middle column's codes and reads the middle
   column alone, and its double-mode rows run at the five corners, not at the crossings, where
   only the mode's pulse timing is run.

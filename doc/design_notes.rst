@@ -793,10 +793,24 @@ Equation 2 counted the spread twice
 Pulse mismatch at the long end
    The rows hold mismatch at tt alone. A ``signoff sim`` of ``edges`` at ss_cold with 9 uA,
    made while designing with the bench's 20 fixed-seed mismatch samples, gave t_w a σ of
-   3.78 ns, and one sample ended its fall at 98.68 ns, past the 98 ns of ``sample_end``. The
-   double-mode fall end carries the same delay, so a column two σ long at that corner would end
-   near 201 ns. The delay's devices did not change in the re-timing. The pulse is to be set
-   against its mismatch spread when the delay, sampling buffer and switch are sized together.
+   3.78 ns, and one sample ended its fall at 98.68 ns, past the 98 ns of ``sample_end``.
+
+   That is more than the project's own 2 ns margin used up. In single mode the one-shot is the
+   strobe AND armed, so a column whose delay outlasts the 100 ns strobe has its pulse ended by
+   the strobe's fall, after the next pixel has reached the bus. Its switch still conducts as the
+   bus moves, and its RPV falls outside 100 ± 1 %. A later run of the whole column at that
+   corner (core and buffer extracted, both codes trimmed at test as the datasheet's Production
+   trim section describes and then held, the 20 fixed-seed samples) found such a column: its
+   plus write to 2.8 V with the next pixel at 0.8 V fell outside the band and its 0.8 V writes
+   stayed inside. That run is not in the project's records, so none of its figures is given
+   here. The datasheet first said only that such a column could end its pulse past 98 ns; its
+   Limitations and Bias reference sections now say that the column writes the wrong level.
+
+   In double mode the pulse runs one delay from the strobe's fall and nothing cuts it short, so
+   a column two σ long at that corner would end near 201 ns, past the 200 ns at which the next
+   pixel arrives. No run holds that case. The specification holds RPV without mismatch, so none
+   of its rows is missed. The delay's devices did not change in the re-timing. The pulse is to be
+   set against its mismatch spread when the delay, sampling buffer and switch are sized together.
 
 Three columns cost four times one
    A three-column write solves 4938 equations against 1645 for one column, and every column's
