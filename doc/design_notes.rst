@@ -800,7 +800,7 @@ Pulse mismatch at the long end
    the strobe's fall, after the next pixel has reached the bus. Its switch still conducts as the
    bus moves, and its RPV falls outside 100 ± 1 %. A later run of the whole column at that
    corner (core and buffer extracted, both codes trimmed at test as the datasheet's Production
-   trim section describes and then held, the 20 fixed-seed samples) found such a column: its
+   trim section describes and then held, 20 fixed-seed mismatch samples) found such a column: its
    plus write to 2.8 V with the next pixel at 0.8 V fell outside the band and its 0.8 V writes
    stayed inside. That run is not in the project's records, so none of its figures is given
    here. The datasheet first said only that such a column could end its pulse past 98 ns; its
